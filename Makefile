@@ -1,0 +1,42 @@
+# Hubiq build and checks
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
+
+JOBS     ?= $(shell nproc)
+LP_RUN   := build/signoff/hubiq.sim.lp/spec/lp/tt
+
+.PHONY: all setup netlist lp test pytest signoff clean
+all: netlist
+
+setup:
+	python3 -m pip install --quiet -r requirements.txt
+
+# main job: the low-pass bench at typical, with its plot
+lp: setup netlist
+	signoff sim signoff/hubiq.toml lp --corner tt
+	python3 tools/plot_lp.py $(LP_RUN)/lp_ac.txt doc/plots/lp_tt.png
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlist
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	signoff run -j $(JOBS) signoff/hubiq.toml
+
+test: pytest signoff
+
+netlist: $(NETLISTS)
+
+# xschem drops the netlist on a first run where HOME has no .xschem folder
+build/spice/%.spice: cells/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/spice $<
+	@test -s $@
+
+clean:
+	rm -rf build

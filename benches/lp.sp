@@ -1,0 +1,14 @@
+* Hubiq low-pass response at the nominal code
+.include $ROOT/spice/hubiq.spice
+.param code=11
+.include $ROOT/benches/fixture.spice
+vin vin_src 0 dc 0.70 ac 1
+vmode mode_src 0 0
+vten ten_src 0 0
+
+.control
+set num_threads=1
+ac dec 40 1k 100meg
+wrdata lp_ac.txt v(vout)
+.endc
+.end

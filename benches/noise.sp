@@ -1,0 +1,16 @@
+* Hubiq output noise 10 kHz to 1 MHz, low-pass mode (.noise on transistors)
+.include $ROOT/spice/hubiq.spice
+.param code=11
+.include $ROOT/benches/fixture.spice
+vin vin_src 0 dc 0.70 ac 1
+vmode mode_src 0 0
+vten ten_src 0 0
+
+.control
+set num_threads=1
+noise v(vout) vin dec 20 10k 1meg
+setplot noise2
+let vn_uv = 1e6 * onoise_total
+echo "vn_uv = $&vn_uv"
+.endc
+.end

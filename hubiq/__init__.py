@@ -1,0 +1,1 @@
+"""Hubiq filter IP: measurements, tester procedure and bench drivers."""

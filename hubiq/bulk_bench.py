@@ -1,0 +1,45 @@
+"""Bulk bench: the sum of every DTMOS bulk current against supply current, from an operating point."""
+
+from pathlib import Path
+
+from hubiq import deck, measure, netlist
+
+
+def main():
+    cells = Path(deck.env("SIGNOFF_NETLIST")).read_text()
+    devices = netlist.dtmos_devices(cells + deck.top_level(), "hubiq")
+    if not devices:
+        raise deck.SimError("no DTMOS found below hubiq")
+
+    # nets of the bench's dut instance
+    top = "xdut."
+    vectors = {"isup": "i(vsup)", "ivcm": "i(vvcm)"}
+    for k, (path, source, gate) in enumerate(devices):
+        vectors[f"ib{k}"] = f"{netlist.probe(top + path)}[ibe]"
+        vectors[f"vs{k}"] = f"v({top + source})" if source not in ("vdd", "vss") else f"v({source})"
+        vectors[f"vg{k}"] = f"v({top + gate})" if gate not in ("vdd", "vss") else f"v({gate})"
+    body = "\n".join([
+        "vin vin_src 0 dc 0.70", "vmode mode_src 0 0", "vten ten_src 0 0",
+        ".control", "set num_threads=1", "op",
+        *[f"let {k} = {v}" for k, v in vectors.items()],
+        *[f'echo "hubiq_value {k} $&{k}"' for k in vectors],
+        ".endc"])
+    folder = deck.run("bulk", deck.build("DTMOS bulk currents", body, 11), [])
+    values = deck.values(folder / "bulk.log", vectors)
+    supply = -(values["isup"] + values["ivcm"])
+    currents = {path: values[f"ib{k}"] for k, (path, _, _) in enumerate(devices)}
+    vsg = {path: values[f"vs{k}"] - values[f"vg{k}"] for k, (path, _, _) in enumerate(devices)}
+    name, vsg_max = measure.worst(vsg)
+    print(f"bulk_pct = {measure.bulk_share_pct(currents, supply):.6g}")
+    print(f"bulk_ua = {1e6 * sum(abs(i) for i in currents.values()):.6g}")
+    print(f"supply_ua = {1e6 * supply:.6g}")
+    print(f"vsg_max_v = {vsg_max:.6g}")
+    print(f"dtmos_count = {len(devices)}")
+    print(f"# largest V_SG at {name}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, deck.SimError, ValueError) as e:
+        raise SystemExit(f"bulk: {e}")

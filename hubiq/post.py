@@ -1,0 +1,102 @@
+"""Figures from the whole-filter decks, run by signoff after each deck (python3 -m hubiq.post BENCH)."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hubiq import design, measure, wrdata
+
+Q_TARGET = 1 / math.sqrt(2)
+
+
+def run_dir():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise SystemExit("post: SIGNOFF_DIR is not set")
+    return Path(d)
+
+
+def show(name, value):
+    if value is None or not math.isfinite(value):
+        raise SystemExit(f"post: {name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+def lp(d):
+    f, (h,) = wrdata.read(d / "lp_ac.txt", 1, is_complex=True)
+    f0, q = measure.lowpass_f0_q(f, h)
+    show("f0_hz", f0)
+    show("q", q)
+    show("atten_db", measure.gain_db(f, h, 1e4) - measure.gain_db(f, h, 1e7))
+    show("gain_err_db", abs(measure.gain_db(f, h, 1e4)))
+
+
+def bp(d):
+    f, (h,) = wrdata.read(d / "bp_ac.txt", 1, is_complex=True)
+    fc, peak = measure.bandpass_peak(f, h)
+    show("fc_hz", fc)
+    show("peak_db", peak)
+
+
+def codes(d):
+    q_err = {}
+    f0 = {}
+    for code in range(32):
+        f, (h,) = wrdata.read(d / f"codes_ac_{code}.txt", 1, is_complex=True)
+        f0[code], q = measure.lowpass_f0_q(f, h)
+        q_err[code] = 100 * abs(q / Q_TARGET - 1)
+    worst_code, worst_err = measure.worst(q_err)
+    show("q_err_pct", worst_err)
+    show("q_err_code", worst_code)
+    show("f0_code0_hz", f0[0])
+    show("f0_code31_hz", f0[31])
+    show("f0_code11_hz", f0[11])
+
+
+def thd(d):
+    t, (v, z1, z2) = wrdata.read(d / "thd_tran.txt", 3)
+    show("thd_dbc", measure.thd_dbc(t, v, 1e5, 5))
+    tail = t >= t[-1] - 5e-5
+    show("vout_pp_v", float(v[tail].max() - v[tail].min()))
+    # the Z-node sinks' drain sits on z1 and z2 (sources on vss)
+    show("z_sink_vds_min_v", float(min(z1[tail].min(), z2[tail].min())))
+
+
+def step(d):
+    t, (v,) = wrdata.read(d / "step_tran.txt", 1)
+    show("overshoot_pct", measure.overshoot_pct(t, v, 10e-6))
+
+
+def osc(d):
+    t, (v,) = wrdata.read(d / "osc_tran.txt", 1)
+    t_en = 5e-6
+    show("t_osc_us", 1e6 * measure.start_time(t, v, t_en, 0.1, 1.5e-6))
+    period = measure.period_after(t, v, design.VCM, 60e-6)
+    f_osc = 1 / period
+    tail = t >= t[-1] - 10e-6
+    show("vpp_osc_v", float(v[tail].max() - v[tail].min()))
+    f, (h,) = wrdata.read(d / "osc_ac.txt", 1, is_complex=True)
+    f0, _ = measure.lowpass_f0_q(f, h)
+    k = f_osc / f0
+    show("f_osc_hz", f_osc)
+    show("k", k)
+    show("k_err_pct", 100 * abs(k / design.K_DESIGN - 1))
+
+
+BENCHES = {"lp": lp, "bp": bp, "codes": codes, "thd": thd, "step": step, "osc": osc}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m hubiq.post {{{','.join(BENCHES)}}}")
+    try:
+        BENCHES[argv[1]](run_dir())
+    except measure.MeasureError as e:
+        raise SystemExit(f"post {argv[1]}: {e}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,57 @@
+"""Trim bench: the tester procedure on transistors at 27 C and 1.20 V, then low-pass f0 at the corner's point."""
+
+import os
+
+from hubiq import deck, design, measure, tester, wrdata
+
+TRIM_TEMP = 27
+TRIM_VDD = 1.20
+T_ENABLE = 5e-6
+T_STOP = 95e-6
+
+OSC_BODY = f"""vin vin_src 0 dc 0.70
+vmode mode_src 0 0
+vten ten_src 0 pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 1e-9} {{vdd}})
+.control
+set num_threads=1
+tran 5n {T_STOP} 0 10n
+wrdata osc.txt v(vout)
+.endc"""
+
+AC_BODY = """vin vin_src 0 dc 0.70 ac 1
+vmode mode_src 0 0
+vten ten_src 0 0
+.control
+set num_threads=1
+ac dec 40 100k 10meg
+wrdata ac.txt v(vout)
+.endc"""
+
+
+def count_at(code):
+    text = deck.build(f"trim count at code {code}", OSC_BODY, code, TRIM_TEMP, TRIM_VDD)
+    folder = deck.run(f"count_{code}", text, ["osc.txt"])
+    t, (v,) = wrdata.read(folder / "osc.txt", 1)
+    return measure.count_in_gate(measure.period_after(t, v, design.VCM, 60e-6))
+
+
+def main():
+    result = tester.trim(count_at)
+    text = deck.build(f"trimmed f0 at code {result.code}", AC_BODY, result.code)
+    folder = deck.run("f0", text, ["ac.txt"])
+    f, (h,) = wrdata.read(folder / "ac.txt", 1, is_complex=True)
+    f0, _ = measure.lowpass_f0_q(f, h)
+    print(f"code = {result.code}")
+    print(f"count_start = {result.count_start:.6g}")
+    print(f"count_final = {result.count_final:.6g}")
+    print(f"f0_trimmed_hz = {f0:.6g}")
+    print(f"f0_err_pct = {100 * abs(f0 / design.F_TARGET_HZ - 1):.6g}")
+    if not result.passed:
+        print(f"# the tester would reject this part: recount error {result.error_pct:.2f}%")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (tester.TrimError, measure.MeasureError, deck.SimError) as e:
+        raise SystemExit(f"trim: {e}")

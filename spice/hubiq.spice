@@ -1,0 +1,38 @@
+* Hubiq top level (hand-written): two DTMOS CDBAs, bias, trim banks, resistor network, router, mode decode
+.include sg13g2_stdcell.spice
+
+.subckt hubiq vdd vss vcm vin vout trim4 trim3 trim2 trim1 trim0 mode test_en
+
+* bias
+xbias vdd vss ib1 ib2 ib3 hubiq_bias
+
+* integrators
+xcdba1 vdd vss vcm ib1 p1 n1 z1 w1 hubiq_cdba
+xcdba2 vdd vss vcm ib2 p2 n2 z2 vout hubiq_cdba
+xbank1 z1 vss vdd trim0 trim1 trim2 trim3 trim4 hubiq_trimbank
+xbank2 z2 vss vdd trim0 trim1 trim2 trim3 trim4 hubiq_trimbank
+
+* resistors and switches
+xrnet vin w1 vout p1 n1 p2 n2 r1s r2bs r4bs vss hubiq_rnet
+xrouter vdd vss vcm ib3 s1 s2 s3 s4 r1s r2bs r4bs vout p1 p2 n2 hubiq_router
+
+* mode decode: s1 low-pass, s2 band-pass, s3 R4b to N2, s4 test
+xdec1 s1 mode test_en vdd vss sg13g2_nor2_1
+xdec2 s2 test_en mode vdd vss sg13g2_nor2b_1
+xdec3 s3 test_en vdd vss sg13g2_inv_1
+xdec4 s4 test_en vdd vss sg13g2_buf_1
+
+* estimated wire loads, which LVS never sees
+cw_p1 p1 vss 30f
+cw_n1 n1 vss 30f
+cw_p2 p2 vss 40f
+cw_n2 n2 vss 30f
+cw_z1 z1 vss 40f
+cw_z2 z2 vss 40f
+cw_w1 w1 vss 40f
+cw_vout vout vss 60f
+cw_ib1 ib1 vss 20f
+cw_ib2 ib2 vss 20f
+cw_ib3 ib3 vss 20f
+cw_vcm vcm vss 50f
+.ends hubiq
