@@ -2,7 +2,7 @@
 .include $ROOT/spice/hubiq.spice
 .param code=11
 .include $ROOT/benches/fixture.spice
-vin vin_src 0 dc 0.75
+vin vin_src 0 dc 0.71
 vmode mode_src 0 0
 vten ten_src 0 0
 .csparam vsupply={vdd}
@@ -10,46 +10,34 @@ vten ten_src 0 0
 .control
 set num_threads=1
 
+* each mode settles in a transient, whose last point gives the switch's gds and ids
 * low-pass: S1 carries R1, S3 carries R4b
-op
+tran 10n 20u
 let ron1 = 1/@n.xdut.xrouter.xms1.nsg13_lv_pmos[gds]
 let ron3 = 1/@n.xdut.xrouter.xms3.nsg13_lv_pmos[gds]
 let r1 = (v(vin) - v(xdut.r1s)) / abs(@n.xdut.xrouter.xms1.nsg13_lv_pmos[ids])
 let r4b = (v(vout) - v(xdut.r4bs)) / abs(@n.xdut.xrouter.xms3.nsg13_lv_pmos[ids])
+echo "hubiq_value ron_s1 $&ron1"
+echo "hubiq_value ron_s3 $&ron3"
+let r1_end = r1[length(r1)-1]
+echo "hubiq_value r1 $&r1_end"
+let r4b_end = r4b[length(r4b)-1]
+echo "hubiq_value r4b $&r4b_end"
 
 * band-pass: S2 carries R2b
 alter vmode dc = $&vsupply
-op
+tran 10n 20u
 let ron2 = 1/@n.xdut.xrouter.xms2.nsg13_lv_pmos[gds]
 let r2b = (v(vin) - v(xdut.r2bs)) / abs(@n.xdut.xrouter.xms2.nsg13_lv_pmos[ids])
+echo "hubiq_value ron_s2 $&ron2"
+let r2b_end = r2b[length(r2b)-1]
+echo "hubiq_value r2b $&r2b_end"
 
 * test: S4 carries R4b to P2
 alter vmode dc = 0
 alter vten dc = $&vsupply
-op
+tran 10n 20u
 let ron4 = 1/@n.xdut.xrouter.xms4.nsg13_lv_pmos[gds]
-
-let pct1 = 100 * ron1 / r1
-let pct2 = 100 * ron2 / r2b
-let pct3 = 100 * ron3 / r4b
-let pct4 = 100 * ron4 / r4b
-let worst = pct1
-if pct2 > worst
-  let worst = pct2
-end
-if pct3 > worst
-  let worst = pct3
-end
-if pct4 > worst
-  let worst = pct4
-end
-echo "ron_s1_ohm = $&ron1"
-echo "ron_s2_ohm = $&ron2"
-echo "ron_s3_ohm = $&ron3"
-echo "ron_s4_ohm = $&ron4"
-echo "r1_ohm = $&r1"
-echo "r2b_ohm = $&r2b"
-echo "r4b_ohm = $&r4b"
-echo "ron_pct = $&worst"
+echo "hubiq_value ron_s4 $&ron4"
 .endc
 .end

@@ -14,10 +14,16 @@ def main():
     # nets of the bench's dut instance
     top = "xdut."
     vectors = {"isup": "i(vsup)", "ivcm": "i(vvcm)"}
+    # the fixture names its nets after hubiq's ports
+    ports = set(netlist.subcircuits(cells + deck.top_level())["hubiq"][0])
+
+    def node(net):
+        return f"v({net})" if net in ports else f"v({top + net})"
+
     for k, (path, source, gate) in enumerate(devices):
         vectors[f"ib{k}"] = f"{netlist.probe(top + path)}[ibe]"
-        vectors[f"vs{k}"] = f"v({top + source})" if source not in ("vdd", "vss") else f"v({source})"
-        vectors[f"vg{k}"] = f"v({top + gate})" if gate not in ("vdd", "vss") else f"v({gate})"
+        vectors[f"vs{k}"] = node(source)
+        vectors[f"vg{k}"] = node(gate)
     body = "\n".join([
         "vin vin_src 0 dc 0.70", "vmode mode_src 0 0", "vten ten_src 0 0",
         ".control", "set num_threads=1", "op",

@@ -190,3 +190,43 @@ def bulk_share_pct(bulk_currents, supply_current):
             raise MeasureError(f"bulk_share_pct: {name} has no bulk current")
         total += abs(i)
     return 100 * total / supply_current
+
+
+def phase_margin(freq, loop_gain):
+    """Smallest phase margin in degrees over the downward unity crossings of a loop gain T
+    (closed loop 1 + T), with the frequency of that crossing.
+
+    A local loop inside a larger one can start below one and rise above it, so every place
+    where |T| falls through one counts; upward crossings give no margin. A loop gain that never
+    falls through one is an error.
+    """
+    freq, loop_gain = _check_series(freq, loop_gain, "phase_margin")
+    t = loop_gain.astype(complex)
+    mag = np.abs(t)
+    down = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0] + 1
+    if down.size == 0:
+        raise MeasureError("phase_margin: the loop gain never falls through one")
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    best = None
+    for k in down:
+        # crossover by interpolation of log magnitude against log frequency
+        l0, l1 = math.log(mag[k - 1]), math.log(mag[k])
+        a = l0 / (l0 - l1)
+        fc = math.exp(math.log(freq[k - 1]) + a * (math.log(freq[k]) - math.log(freq[k - 1])))
+        ph = phase[k - 1] + a * (phase[k] - phase[k - 1])
+        # fold into (-360, 0], as a stable negative-feedback loop lags from 0 degrees
+        ph = ph - 360 * math.ceil(ph / 360)
+        margin = 180 + ph
+        if best is None or margin < best[0]:
+            best = (margin, fc)
+    return best
+
+
+def tian_loop_gain(tv, ti):
+    """Loop gain from Tian's two injections: tv, the voltage ratio with the voltage probe driven,
+    and ti, the current ratio with the current probe driven."""
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    if tv.shape != ti.shape:
+        raise MeasureError("tian_loop_gain: the two injections have different sweeps")
+    return (tv * ti - 1) / (tv + ti + 2)

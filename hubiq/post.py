@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hubiq import design, measure, wrdata
+from hubiq import deck, design, measure, wrdata
 
 Q_TARGET = 1 / math.sqrt(2)
 
@@ -86,7 +86,25 @@ def osc(d):
     show("k_err_pct", 100 * abs(k / design.K_DESIGN - 1))
 
 
-BENCHES = {"lp": lp, "bp": bp, "codes": codes, "thd": thd, "step": step, "osc": osc}
+def router(d):
+    names = ["ron_s1", "ron_s2", "ron_s3", "ron_s4", "r1", "r2b", "r4b"]
+    v = deck.values(d / "run.log", names)
+    carried = {"s1": v["r1"], "s2": v["r2b"], "s3": v["r4b"], "s4": v["r4b"]}
+    share = {}
+    for switch, r in carried.items():
+        if not r > 0:
+            raise measure.MeasureError(f"router: resistor carried by {switch} reads {r} Ohm")
+        ron = v[f"ron_{switch}"]
+        show(f"ron_{switch}_ohm", ron)
+        share[switch] = 100 * ron / r
+    for name in ("r1", "r2b", "r4b"):
+        show(f"{name}_ohm", v[name])
+    worst_switch, worst_pct = measure.worst(share)
+    show("ron_pct", worst_pct)
+    print(f"# largest share at {worst_switch}")
+
+
+BENCHES = {"lp": lp, "bp": bp, "codes": codes, "thd": thd, "step": step, "osc": osc, "router": router}
 
 
 def main(argv):
@@ -94,7 +112,7 @@ def main(argv):
         raise SystemExit(f"usage: python3 -m hubiq.post {{{','.join(BENCHES)}}}")
     try:
         BENCHES[argv[1]](run_dir())
-    except measure.MeasureError as e:
+    except (measure.MeasureError, deck.SimError) as e:
         raise SystemExit(f"post {argv[1]}: {e}")
 
 

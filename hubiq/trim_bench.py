@@ -28,11 +28,18 @@ wrdata ac.txt v(vout)
 .endc"""
 
 
+COUNTS = {}
+
+
 def count_at(code):
+    # a recount at the same code is the same simulation
+    if code in COUNTS:
+        return COUNTS[code]
     text = deck.build(f"trim count at code {code}", OSC_BODY, code, TRIM_TEMP, TRIM_VDD)
     folder = deck.run(f"count_{code}", text, ["osc.txt"])
     t, (v,) = wrdata.read(folder / "osc.txt", 1)
-    return measure.count_in_gate(measure.period_after(t, v, design.VCM, 60e-6))
+    COUNTS[code] = measure.count_in_gate(measure.period_after(t, v, design.VCM, 60e-6))
+    return COUNTS[code]
 
 
 def main():

@@ -179,3 +179,100 @@ def test_bulk_share():
         measure.bulk_share_pct({"m1": None}, 400e-6)
     with pytest.raises(MeasureError):
         measure.bulk_share_pct({"m1": 1e-6}, 0.0)
+
+
+def test_phase_margin_known():
+    f = np.logspace(2, 10, 801)
+    s = 2j * math.pi * f
+    # integrator loop: 90 degrees
+    pm, fc = measure.phase_margin(f, 2 * math.pi * 1e6 / s)
+    assert pm == pytest.approx(90.0, abs=0.2)
+    assert fc == pytest.approx(1e6, rel=0.01)
+    # integrator with a second pole where K/p = 1: crossover 0.786 p, margin 51.83 degrees
+    p = 2 * math.pi * 1e7
+    pm, fc = measure.phase_margin(f, p / (s * (1 + s / p)))
+    assert pm == pytest.approx(51.83, abs=0.3)
+    assert fc == pytest.approx(0.786 * 1e7, rel=0.01)
+    # three equal poles with DC gain 8: crossover where the phase is -180, no margin
+    pm, _ = measure.phase_margin(f, 8 / (1 + s / p) ** 3)
+    assert pm == pytest.approx(0.0, abs=0.5)
+
+
+def test_phase_margin_sign_matters():
+    # a loop gain of the wrong sign (positive feedback at DC) shows a margin near 180 - 90 = 90 off
+    f = np.logspace(2, 10, 801)
+    s = 2j * math.pi * f
+    p = 2 * math.pi * 1e7
+    good, _ = measure.phase_margin(f, p / (s * (1 + s / p)))
+    bad, _ = measure.phase_margin(f, -p / (s * (1 + s / p)))
+    assert abs(good - bad) == pytest.approx(180.0, abs=0.5)
+
+
+def test_phase_margin_loop_inside_a_loop():
+    # |T| starts below one, rises through one near 100 Hz, and falls through it again near
+    # 10 MHz; the margin there is found independently by bisection on the analytic T
+    wa, wb, p = (2 * math.pi * x for x in (1e4, 1e5, 1e7))
+
+    def t_of(f):
+        s = 2j * math.pi * f
+        return 100 * s / (s + wa) / (1 + s / wb) / (1 + s / p)
+
+    lo, hi = 1e6, 1e8
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if abs(t_of(mid)) > 1 else (lo, mid)
+    expect = 180 + math.degrees(np.angle(t_of(lo)))
+    f = np.logspace(0, 10, 2001)
+    t = t_of(f)
+    assert abs(t[0]) < 1
+    pm, fc = measure.phase_margin(f, t)
+    assert fc == pytest.approx(lo, rel=0.01)
+    assert pm == pytest.approx(expect, abs=0.2)
+    assert 45 < expect < 55
+
+
+def crossings(margins):
+    """Sampled loop gain with one downward unity crossing for each margin, in that order."""
+    f = np.logspace(3, 3 + 2 * len(margins), 4 * len(margins) + 1)
+    t = []
+    for m in margins:
+        ph = np.exp(1j * math.radians(m - 180))
+        t += [10 * ph, 2 * ph, 0.5 * ph, 2 * ph]
+    t.append(0.1 * ph)
+    return f, np.array(t)
+
+
+def test_phase_margin_picks_the_worst_crossing():
+    for margins in ([60.0, 30.0], [30.0, 60.0]):
+        pm, _ = measure.phase_margin(*crossings(margins))
+        assert pm == pytest.approx(30.0, abs=1e-6)
+
+
+def test_phase_margin_no_crossing_fails():
+    f = np.logspace(2, 10, 101)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f, np.full(f.size, 0.5 + 0j))
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f, np.full(f.size, 5.0 + 0j))
+
+
+def test_tian_known():
+    # a transconductor gm with output resistance ro drives a load zl across the break; the
+    # voltage probe sits between driver (-) and load (+), the current probe feeds the driver
+    # side. Node equations give the two ratios that the loop bench records, and the loop gain
+    # must come out as gm (ro || zl).
+    f = np.logspace(3, 9, 7)
+    gm, ro = 1e-3, 50e3
+    zl = 1 / (2j * math.pi * f * 1e-12) + 2e3
+    v_driver_per_load = -ro * (gm + 1 / zl)
+    tv = -v_driver_per_load
+    v_node = 1 / (gm + 1 / ro + 1 / zl)
+    i_probe = -v_node / zl
+    ti = -(1 + i_probe) / i_probe
+    expect = gm * ro * zl / (ro + zl)
+    assert np.allclose(measure.tian_loop_gain(tv, ti), expect, rtol=1e-9)
+    # swapping the two ratios changes nothing, but a sign slip in one does
+    assert np.allclose(measure.tian_loop_gain(ti, tv), expect, rtol=1e-9)
+    assert not np.allclose(measure.tian_loop_gain(-tv, ti), expect, rtol=1e-3)
+    with pytest.raises(MeasureError):
+        measure.tian_loop_gain(tv, ti[:2])

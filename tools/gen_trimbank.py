@@ -4,7 +4,7 @@ import pathlib
 import sys
 
 UNIT_CAP = '12.5u'     # side of one unit cap_cmim (C_u)
-FIXED_CAP = '33.9u'    # side of each fixed cap_cmim
+FIXED_CAP = '32.7u'    # side of each fixed cap_cmim
 FIXED_COUNT = 4
 SWITCH_WIDTH = 0.5     # um of switch width per unit cap
 KEEPER_WIDTH = 0.5     # um of keeper width per unit cap

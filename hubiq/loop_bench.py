@@ -1,0 +1,95 @@
+"""Loop bench: phase margin of each local loop of both CDBAs, in the whole filter at the nominal code.
+
+The loops are broken in a copy of the CDBA netlist, at the gate of each shunt device, with a
+0 V and a 0 A probe (Tian's method). The product netlist carries no probes.
+"""
+
+import re
+from pathlib import Path
+
+from hubiq import deck, measure, wrdata
+
+# shunt devices whose gate closes each local loop, with the gate net
+BREAKS = {"p": ("xm11", "xp"), "n": ("xm16", "xn"), "w": ("xm25", "g")}
+CDBAS = ("xcdba1", "xcdba2")
+
+
+def probed(netlist):
+    """The netlist with a Tian probe pair inserted at each break of hubiq_cdba."""
+    lines = netlist.splitlines()
+    out = []
+    inside = False
+    found = set()
+    for line in lines:
+        words = line.split()
+        key = words[0].lower() if words else ""
+        if key == ".subckt":
+            inside = words[1].lower() == "hubiq_cdba"
+        elif key == ".ends":
+            if inside:
+                for loop, (_, net) in BREAKS.items():
+                    out.append(f"vbrk_{loop} {net}_brk {net} 0")
+                    out.append(f"ibrk_{loop} vss {net} 0")
+            inside = False
+        elif inside:
+            for loop, (device, net) in BREAKS.items():
+                if key == device:
+                    # pins: drain gate source bulk
+                    if len(words) < 5 or words[2].lower() != net:
+                        raise deck.SimError(f"hubiq_cdba.{device}: gate is not on {net}")
+                    words[2] = f"{net}_brk"
+                    line = " ".join(words)
+                    found.add(loop)
+        out.append(line)
+    missing = set(BREAKS) - found
+    if missing:
+        raise deck.SimError(f"hubiq_cdba: no break device for loop {', '.join(sorted(missing))}")
+    return "\n".join(out) + "\n"
+
+
+def control():
+    steps = ["vin vin_src 0 dc 0.70", "vmode mode_src 0 0", "vten ten_src 0 0", ".control",
+             "set num_threads=1"]
+    for cdba in CDBAS:
+        for loop, (_, net) in BREAKS.items():
+            v = f"v.xdut.{cdba}.vbrk_{loop}"
+            i = f"i.xdut.{cdba}.ibrk_{loop}"
+            node = f"xdut.{cdba}.{net}"
+            steps += [f"alter {v} ac = 1", "ac dec 40 10k 5g",
+                      f"wrdata tv_{cdba}_{loop}.txt v({node}) v({node}_brk)",
+                      f"alter {v} ac = 0", f"alter {i} ac = 1", "ac dec 40 10k 5g",
+                      f"wrdata ti_{cdba}_{loop}.txt i({v})", f"alter {i} ac = 0"]
+    steps.append(".endc")
+    return "\n".join(steps)
+
+
+def main():
+    text = deck.build("CDBA local loop gains", control(), 11)
+    cells = Path(deck.env("SIGNOFF_NETLIST")).read_text()
+    text = text.replace(cells, probed(cells))
+    outputs = [f"{kind}_{c}_{loop}.txt" for c in CDBAS for loop in BREAKS for kind in ("tv", "ti")]
+    folder = deck.run("loop", text, outputs)
+    margins = {}
+    for cdba in CDBAS:
+        for loop in BREAKS:
+            f, (driver, load) = wrdata.read(folder / f"tv_{cdba}_{loop}.txt", 2, is_complex=True)
+            f2, (probe,) = wrdata.read(folder / f"ti_{cdba}_{loop}.txt", 1, is_complex=True)
+            if len(f) != len(f2):
+                raise deck.SimError("the two injections have different sweeps")
+            tv = -driver / load
+            ti = -(1 + probe) / probe
+            pm, fc = measure.phase_margin(f, measure.tian_loop_gain(tv, ti))
+            margins[f"{cdba}_{loop}"] = pm
+            print(f"pm_{cdba}_{loop}_deg = {pm:.4g}")
+            print(f"ugf_{cdba}_{loop}_hz = {fc:.4g}")
+    # the worst margin is the smallest
+    name, worst = measure.worst({k: -v for k, v in margins.items()})
+    print(f"pm_deg = {-worst:.4g}")
+    print(f"# smallest margin in loop {name}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, deck.SimError) as e:
+        raise SystemExit(f"loop: {e}")
