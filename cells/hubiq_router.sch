@@ -35,7 +35,7 @@ C {lab_pin.sym} 120 -830 0 1 {name=l9 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 120 -770 0 1 {name=l10 sig_type=std_logic lab=r1s}
 C {lab_pin.sym} 80 -800 0 0 {name=l11 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 120 -800 0 1 {name=l12 sig_type=std_logic lab=vcm}
-T {S1 carries R1 22.4k, Ron 1% is 224 ohm, sized at 0.70 V ss_cold} 20 -700 0 0 0.2 0.2 {}
+T {S1 carries R1 21.0k, Ron 1% is 210 ohm, sized at 0.70 V ss_cold} 20 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -900 0 0 {name=MD2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -930 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 -870 0 1 {name=l14 sig_type=std_logic lab=g2}
@@ -46,12 +46,12 @@ C {lab_pin.sym} 520 -730 0 1 {name=l17 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 520 -670 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 -700 0 0 {name=l19 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 520 -700 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MS2 l=0.13u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MS2 l=0.13u w=126u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -830 0 1 {name=l21 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 820 -770 0 1 {name=l22 sig_type=std_logic lab=r2bs}
 C {lab_pin.sym} 780 -800 0 0 {name=l23 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 820 -800 0 1 {name=l24 sig_type=std_logic lab=vcm}
-T {S2 carries R2b 11.2k, Ron 1% is 112 ohm, sized at 0.70 V ss_cold} 720 -700 0 0 0.2 0.2 {}
+T {S2 carries R2b 8.4k, Ron 1% is 84 ohm, sized at 0.70 V ss_cold} 720 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -900 0 0 {name=MD3P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -930 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -870 0 1 {name=l26 sig_type=std_logic lab=g3}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 1520 -830 0 1 {name=l33 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1520 -770 0 1 {name=l34 sig_type=std_logic lab=r4bs}
 C {lab_pin.sym} 1480 -800 0 0 {name=l35 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 1520 -800 0 1 {name=l36 sig_type=std_logic lab=vcm}
-T {S3 carries R4b 26.6k, Ron 1% is 266 ohm, sized at 0.70 V ss_cold} 1420 -700 0 0 0.2 0.2 {}
+T {S3 carries R4b 23.8k, Ron 1% is 238 ohm, sized at 0.70 V ss_cold} 1420 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -900 0 0 {name=MD4P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -930 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 -870 0 1 {name=l38 sig_type=std_logic lab=g4}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 2220 -830 0 1 {name=l45 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2220 -770 0 1 {name=l46 sig_type=std_logic lab=r4bs}
 C {lab_pin.sym} 2180 -800 0 0 {name=l47 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2220 -800 0 1 {name=l48 sig_type=std_logic lab=vcm}
-T {S4 carries R4b 26.6k, Ron 1% is 266 ohm, sized at 0.70 V ss_cold} 2120 -700 0 0 0.2 0.2 {}
+T {S4 carries R4b 23.8k, Ron 1% is 238 ohm, sized at 0.70 V ss_cold} 2120 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -400 0 0 {name=ME1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -430 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 -370 0 1 {name=l50 sig_type=std_logic lab=e4}
@@ -242,6 +242,6 @@ C {lab_pin.sym} 2580 -100 0 0 {name=l159 sig_type=std_logic lab=e4}
 C {lab_pin.sym} 2620 -100 0 1 {name=l160 sig_type=std_logic lab=vdd}
 T {Test-mode limiter into p2, normalised to w0 C = 62.8 uS at 1 MHz and 10 pF
 Gm = 24 uS (0.38), I_t = 1.65 uA, V_lin = I_t / Gm = 68 mV at tt
-Test-mode damping 0.24 - 0.38 = -0.14, so Q is near -7
+Test-mode damping: g_a - g_b = 0.37 plus Z-node loss, less about 0.15 of loop excess phase, leaves 0.24; 0.24 - 0.38 = -0.14, so Q is near -7
 I_out = I_t tanh((V(w2) - V(vcm)) / V_lin), the pair in weak inversion makes V_lin about 2 n UT
 I_t is 4/5 of ib, and the MM to MB unit ratio is the knob for Q} -600 800 0 0 0.3 0.3 {}

@@ -29,7 +29,8 @@ figure in every sign-off run.
      - high
      - The W buffer is folded: its follower drains into a low node and a separate branch drives
        the shunt gate.
-     - row ``thd`` at ss_cold; ``benches/cdba.sp`` prints alpha with W 0.1 V below VCM
+     - row ``thd`` at ss_cold, whose 200 mVpp tone takes W2 from 0.60 to 0.80 V; the W buffer
+       at 0.60 V is not yet measured on its own bench
    * - 3
      - Test amplitude limited by hard clipping moves K by up to 8% with Q_test.
      - high

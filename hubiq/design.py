@@ -7,8 +7,8 @@ in doc/design_values.md.
 
 F_TARGET_HZ = 1.00e6
 GATE_S = 1.000e-3
-C_F = 7.30e-12
-C_U = 0.235e-12
+C_F = 7.27e-12
+C_U = 0.2352e-12
 K_DESIGN = 1.039
 CODE_START = 11
 CODE_MAX = 31

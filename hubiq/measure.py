@@ -63,21 +63,34 @@ def gain_db(freq, h, at_hz):
 
 
 def bandpass_peak(freq, h):
-    """Centre frequency and peak gain in dB of a band-pass response."""
-    freq, h = _check_series(freq, h, "bandpass_peak")
-    mag = np.abs(h.astype(complex))
-    k = int(np.argmax(mag))
-    if k == 0 or k == mag.size - 1:
-        raise MeasureError("bandpass_peak: the peak lies at an end of the sweep")
+    """Centre frequency, where the phase falls through zero, and peak gain in dB of a band-pass.
 
-    # parabola through the three points around the peak, in log frequency
-    x = np.log(freq[k - 1:k + 2])
-    y = 20 * np.log10(mag[k - 1:k + 2])
-    a, b, c = np.polyfit(x - x[1], y, 2)
-    if a >= 0:
-        return float(freq[k]), float(y[1])
-    dx = -b / (2 * a)
-    return float(math.exp(x[1] + dx)), float(c - b * b / (4 * a))
+    A band-pass of low Q has a flat top, so its centre is taken from the phase, which crosses
+    zero at the pole frequency; the peak is the largest gain, refined by a parabola.
+    """
+    freq, h = _check_series(freq, h, "bandpass_peak")
+    h = h.astype(complex)
+    if np.any(h == 0):
+        raise MeasureError("bandpass_peak: zero response")
+    phase = np.unwrap(np.angle(h))
+    if not 0 < phase[0] < math.pi:
+        raise MeasureError("bandpass_peak: the first point does not lead in phase")
+    down = np.nonzero((phase[:-1] > 0) & (phase[1:] <= 0))[0]
+    if down.size == 0:
+        raise MeasureError("bandpass_peak: the phase never falls through zero")
+    k = down[0]
+    a = phase[k] / (phase[k] - phase[k + 1])
+    fc = math.exp(math.log(freq[k]) + a * (math.log(freq[k + 1]) - math.log(freq[k])))
+
+    mag = np.abs(h)
+    m = int(np.argmax(mag))
+    if m == 0 or m == mag.size - 1:
+        raise MeasureError("bandpass_peak: the peak lies at an end of the sweep")
+    x = np.log(freq[m - 1:m + 2])
+    y = 20 * np.log10(mag[m - 1:m + 2])
+    c2, c1, c0 = np.polyfit(x - x[1], y, 2)
+    peak = float(y[1]) if c2 >= 0 else float(c0 - c1 * c1 / (4 * c2))
+    return fc, peak
 
 
 def uniform(time, value, step):
@@ -230,3 +243,12 @@ def tian_loop_gain(tv, ti):
     if tv.shape != ti.shape:
         raise MeasureError("tian_loop_gain: the two injections have different sweeps")
     return (tv * ti - 1) / (tv + ti + 2)
+
+
+def k_error_pct(f_osc, f0, k_design):
+    """K = f_osc / f0, and its error from the design K in percent (signed)."""
+    for name, x in (("f_osc", f_osc), ("f0", f0), ("k_design", k_design)):
+        if not x > 0 or not math.isfinite(x):
+            raise MeasureError(f"k_error_pct: {name} must be a positive number")
+    k = f_osc / f0
+    return k, 100 * (k / k_design - 1)

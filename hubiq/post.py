@@ -80,10 +80,11 @@ def osc(d):
     show("vpp_osc_v", float(v[tail].max() - v[tail].min()))
     f, (h,) = wrdata.read(d / "osc_ac.txt", 1, is_complex=True)
     f0, _ = measure.lowpass_f0_q(f, h)
-    k = f_osc / f0
+    k, err = measure.k_error_pct(f_osc, f0, design.K_DESIGN)
     show("f_osc_hz", f_osc)
+    show("f0_hz", f0)
     show("k", k)
-    show("k_err_pct", 100 * abs(k / design.K_DESIGN - 1))
+    show("k_err_pct", abs(err))
 
 
 def router(d):

@@ -70,6 +70,11 @@ def test_gain_db():
         measure.gain_db(FREQ, h, 1e9)
 
 
+def test_bandpass_inverted_fails():
+    with pytest.raises(MeasureError):
+        measure.bandpass_peak(FREQ, -biquad_bp(FREQ, 1.0e6, 0.707))
+
+
 def test_bandpass_peak():
     fc, peak = measure.bandpass_peak(FREQ, biquad_bp(FREQ, 1.0e6, 0.707))
     assert fc == pytest.approx(1.0e6, rel=5e-3)
@@ -276,3 +281,17 @@ def test_tian_known():
     assert not np.allclose(measure.tian_loop_gain(-tv, ti), expect, rtol=1e-3)
     with pytest.raises(MeasureError):
         measure.tian_loop_gain(tv, ti[:2])
+
+
+def test_k_error():
+    k, err = measure.k_error_pct(1.02e6, 1.00e6, 1.00)
+    assert k == pytest.approx(1.02) and err == pytest.approx(2.0)
+    # swapped frequencies give a K below one and an error of the other sign
+    k, err = measure.k_error_pct(1.00e6, 1.02e6, 1.00)
+    assert k == pytest.approx(1 / 1.02) and err == pytest.approx(-1.9608, abs=1e-3)
+    _, err = measure.k_error_pct(2.0e6, 1.0e6, 2.0)
+    assert err == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        measure.k_error_pct(0.0, 1e6, 1.0)
+    with pytest.raises(MeasureError):
+        measure.k_error_pct(1e6, float("nan"), 1.0)

@@ -7,10 +7,10 @@ UNIT_WIDTH = '5u'
 UNIT_LENGTH = '26.7u'
 # name: (start, end, units)
 RESISTORS = {
-    'R1': ('vin', 'r1s', 16),
+    'R1': ('vin', 'r1s', 15),
     'R3': ('w2', 'n1', 16),
     'R2': ('w1', 'p2', 8),
-    'R2b': ('vin', 'r2bs', 8),
+    'R2b': ('vin', 'r2bs', 6),
     'R4a': ('w2', 'n2', 11),
     'R4b': ('w2', 'r4bs', 17),
 }
