@@ -22,7 +22,7 @@ def main(data, out):
     ax_mag.set_ylabel("gain (dB)")
     ax_mag.set_ylim(-80, 10)
     ax_mag.grid(True, which="both", lw=0.3)
-    ax_mag.set_title(f"Hubiq low-pass, code 11, tt (schematic): f0 = {f0 / 1e6:.3f} MHz, Q = {q:.3f}")
+    ax_mag.set_title(f"Hubiq low-pass, code 11, tt, schematic: f0 = {f0 / 1e6:.3f} MHz, Q = {q:.3f}", fontsize=9)
     ax_ph.semilogx(f, np.degrees(np.unwrap(np.angle(h))))
     ax_ph.set_ylabel("phase (deg)")
     ax_ph.set_xlabel("frequency (Hz)")

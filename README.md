@@ -36,12 +36,63 @@ with a Q near -8 and settles at 0.2 to 0.3 Vpp.
 | mode | logic in | 0 low-pass, 1 band-pass |
 | test_en | logic in | 1 oscillation test mode |
 
-VCM must supply about 6 uA (typical corner) into the chip. The benches drive it from 0.70 V
-through 1 kOhm with 10 pF, which costs about 6 mV.
+VCM supplies the replica followers of both CDBAs, so it must source current: 5.6 uA at tt and
+up to 9.5 uA at ff_hot (the row vcm_current holds it to 10 uA). Drive it from a reference with at
+most 1 kOhm of output resistance; the benches use 0.70 V through 1 kOhm with 10 pF, which costs
+under 10 mV. A 50 kOhm divider is not enough: in a trial run at tt VCM fell to 0.46 V and f0 to
+0.65 MHz.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the last full sign-off run, `signoff run signoff/hubiq.toml` (verdict SIGNOFF OPEN),
+on schematic leaf cells at the corners tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and
+ff_hot (ff, 1.32 V, 105 C), with ten fixed-seed mismatch samples at tt where a row asks for them.
+No figure yet comes from an extracted layout or from the model. Each figure is the worst over the
+corners and points that its row runs.
+
+| row | worst figure (where) | limit | status |
+|---|---|---|---|
+| main_tt | 1.0033 MHz (tt) | 0.95 to 1.05 MHz | met |
+| main_corners | 35.3 dB (ff_hot) | at least 30 dB | met |
+| trimmed_f0 | 2.38% (ff_hot, 105 C, 1.08 V) | at most 5% | met |
+| trimmed_f0_mc | 1.10% in 9 samples; sample 2 does not oscillate | at most 5% | pending |
+| lp_q | 8.08% (ff_hot) | at most 15% | met |
+| lp_q_mc | 9.57% (tt, sample 10) | at most 15% | met |
+| trim_span_fast | 1.3595 MHz at code 0 (tt) | at least 1.30 MHz | met |
+| trim_span_slow | 0.6795 MHz at code 31 (tt) | at most 0.70 MHz | met |
+| thd | -51.0 dBc (ss_cold) | at most -40 dBc | met |
+| osc_start | 10.6 us (ss_cold) | at most 40 us | met |
+| osc_start_mc | 4.5 us in 9 samples; sample 2 does not oscillate | at most 40 us | pending |
+| bulk_current | 0.193% (ss_cold at 105 C) | at most 2% | met |
+| supply_current | 362 uA, VCM current included (tt) | at most 500 uA | met |
+| router_ron | 0.858% (ss_cold) | at most 1% | met |
+| stability | 1.20% overshoot (ss_cold) | at most 10% | met |
+| cdba_loop | 49.8 deg (ff_hot) | at least 45 deg | met |
+| bias_startup | 1.49 us (ss_cold) | at most 20 us | met |
+| model_yield, model_match | no model yet | | pending |
+| ctrl_bench, ctrl_setup, ctrl_hold, ctrl_route | no control logic yet | | pending |
+| noise (stretch) | 249 uV (ff_hot) | at most 300 uV | met, gates nothing |
+| dc_gain (stretch) | 0.068 dB (ff_hot) | at most 0.5 dB | met, gates nothing |
+
+Rows of the project's own:
+
+| row | worst figure (where) | limit | status |
+|---|---|---|---|
+| k_spread | 0.67% (ff_hot) | at most 1% | met |
+| osc_amplitude_low | 0.128 Vpp (ss_cold) | at least 0.20 Vpp | pending |
+| osc_amplitude_high | 0.323 Vpp (ff_hot) | at most 0.30 Vpp | pending |
+| vcm_current | 9.49 uA (ff_hot) | at most 10 uA | met |
+| bp_centre | 1.039 MHz (tt) | 0.90 to 1.10 MHz | met |
+| bp_peak | +0.69 dB (ss_cold) | -1 to +1 dB | met |
+| thd_sink_headroom | 0.229 V (ss_cold) | at least 0.15 V | met |
+
+`signoff/pending` gives the reason for every pending row, and lists the parts not built yet: the
+drawn core and its extracted runs, the model, the control logic, the planted faults and the
+datasheet.
+
+![Low-pass response at tt](doc/plots/lp_tt.png)
+
+The plot is written by `make lp` (tools/plot_lp.py) from the low-pass bench at tt.
 
 ## Use
 

@@ -51,6 +51,41 @@ schematic runs in ngspice with the kit's models.
   an ideal-CDBA loop from 0.125 to 0.389 Vpp. An ib3 whose product with R rises about as T^0.4
   would hold both; that change belongs to hubiq_bias.
 
+## Whole filter
+
+- **Q was 0.875 at tt with R4a = 14 and R4b = 19 units.** The P path of each CDBA runs through two
+  mirrors and lags about 5 degrees at 1 MHz, and that excess phase takes damping out of the loop.
+  R4a and R4b were lowered to 11 and 17 units (Q = 0.683 at code 11).
+- **f0 was 0.957 MHz at code 11** with four fixed caps of 33.9 um, because the CDBA and router add
+  more capacitance at Z than the first estimate. The fixed caps were cut to 32.7 um (f0 = 1.003 MHz).
+- **The test-mode oscillation grew to 0.48 Vpp** after R4 was lowered as a whole, because the excess
+  phase left too little positive damping for the limiter to balance at a small amplitude. Spreading
+  R4a and R4b apart (11 and 17 units) raised g_a - g_b and brought the swing to 0.21 Vpp at tt.
+- **DC gain 0.49 dB low and band-pass peak 1.7 dB low.** The 1 kOhm source adds to R1 and R2b, and
+  the band-pass gain follows R4/R2b, which the Q fix had moved. R1 is now 15 units (0.04 dB at tt)
+  and R2b 6 units (band-pass peak +0.55 dB at tt). S2 was widened to 126 um to keep 1% of the
+  smaller R2b at ss_cold.
+- **The DC operating point failed gmin and source stepping on most runs** and fell back on ngspice's
+  transient start, which failed outright at ss_cold in the codes sweep and in 4 of 10 mismatch
+  samples. The off bits' bottom plates are held only by keeper leakage, 8 fA at ss_cold, so their
+  nodes are nearly floating. Every run now has a 1 TOhm shunt from each node to ground (rshunt),
+  which draws 0.6 pA at a plate. That outweighs the keeper at ss_cold and holds an off plate near
+  0 V there, the level it keeps in silicon for minutes after the bit turns off; at tt and above the
+  keeper still sets the plate.
+- **Router switch resistance from operating points** failed in band-pass mode at ss_cold for the
+  same reason. Each mode now settles in a short transient, and the switch's gds and ids are read
+  at its last point.
+- **Loop probes in the product cell.** The first CDBA carried 0 V and 0 A sources at its three loop
+  breaks, which LVS and extraction would see. They are gone; the loop bench inserts them into a copy
+  of the netlist.
+- **The band-pass centre taken at the gain peak read 1.12 MHz** for a centre near 1.04 MHz, because
+  a band-pass of Q 0.7 has a flat top that a slight tilt moves. The centre is now where the phase
+  crosses zero.
+- **One mismatch sample of ten does not oscillate in test mode (tt, sample 2).** Its output sits
+  50 mV below VCM, from the CDBA's offset current times R3, which saturates the limiter's pair
+  (V_lin 69 mV) and takes away its gain. Open: the CDBA's standing currents must match better, or
+  the limiter must take its reference from the output's own DC level.
+
 ## Open
 
 - The kit's gauss-based resistor mismatch gave identical draws in a standalone loop, so the rnet's
