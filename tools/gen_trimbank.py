@@ -59,7 +59,7 @@ for index, net in enumerate(['top', 'vss', 'vdd'] + [f'b{k}' for k in range(BITS
 # fixed part
 for index in range(FIXED_COUNT):
     cap(f'CF{index}', 200 * index, -400, 'top', 'vss', FIXED_CAP)
-text(0, -340, 'C_f, Z-node parasitics make up the rest of 7.30 pF')
+text(0, -340, 'C_f, Z-node parasitics make up the rest of 7.27 pF')
 
 # binary bits
 for k in range(BITS):

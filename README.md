@@ -24,24 +24,6 @@ R_B = R2 = R2b = R4a || R4b. The mode pins select low-pass (mode 0) or band-pass
 test_en moves R4b from N2 to P2 and enables a soft-limited transconductor, so the loop oscillates
 with a Q near -8 and settles at 0.2 to 0.3 Vpp.
 
-## Ports
-
-| pin | direction | function |
-|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V |
-| vcm | input | 0.70 V reference; it supplies the replica followers' current (see below) |
-| vin | input | signal, 0.70 V common mode; the input resistors assume a 1 kOhm source |
-| vout | output | W2, drives the ADC's 2 pF and the feedback resistors |
-| trim4..trim0 | logic in | trim code, both banks |
-| mode | logic in | 0 low-pass, 1 band-pass |
-| test_en | logic in | 1 oscillation test mode |
-
-VCM supplies the replica followers of both CDBAs, so it must source current: 5.6 uA at tt and
-up to 9.5 uA at ff_hot (the row vcm_current holds it to 10 uA). Drive it from a reference with at
-most 1 kOhm of output resistance; the benches use 0.70 V through 1 kOhm with 10 pF, which costs
-under 10 mV. A 50 kOhm divider is not enough: in a trial run at tt VCM fell to 0.46 V and f0 to
-0.65 MHz.
-
 ## Results
 
 Figures from the last full sign-off run, `signoff run signoff/hubiq.toml` (verdict SIGNOFF OPEN),
@@ -104,6 +86,24 @@ means every failing item is listed in `signoff/pending`.
 make lp      # set up, then run the low-pass bench at typical and plot it to doc/plots/lp_tt.png
 make test    # unit tests, then the whole sign-off run, printing signoff/pending
 ```
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vcm | input | 0.70 V reference; it supplies the replica followers' current (see below) |
+| vin | input | signal, 0.70 V common mode; the input resistors assume a 1 kOhm source |
+| vout | output | W2, drives the ADC's 2 pF and the feedback resistors |
+| trim4..trim0 | logic in | trim code, both banks |
+| mode | logic in | 0 low-pass, 1 band-pass |
+| test_en | logic in | 1 oscillation test mode |
+
+VCM supplies the replica followers of both CDBAs, so it must source current: 5.6 uA at tt and
+up to 9.5 uA at ff_hot (the row vcm_current holds it to 10 uA). Drive it from a reference with at
+most 1 kOhm of output resistance; the benches use 0.70 V through 1 kOhm with 10 pF, which costs
+under 10 mV. A 50 kOhm divider is not enough: in a trial run at tt VCM fell to 0.46 V and f0 to
+0.65 MHz.
 
 ## Layout of the repository
 
