@@ -72,6 +72,9 @@ schematic runs in ngspice with the kit's models.
   which draws 0.6 pA at a plate. That outweighs the keeper at ss_cold and holds an off plate near
   0 V there, the level it keeps in silicon for minutes after the bit turns off; at tt and above the
   keeper still sets the plate.
+- **reltol = 1e-4 makes the operating point fail** at ss_cold even with the shunt (seen on the thd
+  bench). The runs use ngspice's default reltol with method=gear; the THD bench's 10 ns step keeps
+  its numerical floor well below the -51 dBc it reads.
 - **Router switch resistance from operating points** failed in band-pass mode at ss_cold for the
   same reason. Each mode now settles in a short transient, and the switch's gds and ids are read
   at its last point.
