@@ -78,8 +78,9 @@ figure in every sign-off run.
        A 50 kOhm reference would collapse VCM.
      - high
      - VCM is a pin that supplies current. Every bench drives it through 1 kOhm with 10 pF, the
-       idle bench adds its current to the supply current, and the datasheet states the largest
-       VCM current and source resistance.
+       idle bench adds its current to the supply current, and the README states the largest
+       VCM current (10 uA) and source resistance (1 kOhm). A trial run at tt with a 50 kOhm source
+       showed the failure: VCM at 0.46 V and f0 at 0.65 MHz.
      - row ``supply_current`` (``idd_ua`` includes the VCM current); our row ``vcm_current``
    * - 11
      - A current limiter in series with R4b adds kOhms at small signal, which makes the test-mode

@@ -68,6 +68,10 @@ Rows of the project's own:
 | bp_peak | +0.69 dB (ss_cold) | -1 to +1 dB | met |
 | thd_sink_headroom | 0.229 V (ss_cold) | at least 0.15 V | met |
 
+The block benches cdba, bank and limiter print their figures in the same run and gate nothing.
+Not run yet: the crossing runs (slow and cold, fast and hot at 1.08 V, passives against
+transistors), mismatch at the corners other than tt, and any extracted netlist.
+
 `signoff/pending` gives the reason for every pending row, and lists the parts not built yet: the
 drawn core and its extracted runs, the model, the control logic, the planted faults and the
 datasheet.
