@@ -6,8 +6,8 @@ from hubiq import deck, measure, netlist
 
 
 def main():
-    cells = Path(deck.env("SIGNOFF_NETLIST")).read_text()
-    devices = netlist.dtmos_devices(cells + deck.top_level(), "hubiq")
+    text = Path(deck.env("SIGNOFF_NETLIST")).read_text() + deck.top_level()
+    devices = netlist.dtmos_devices(text, "hubiq")
     if not devices:
         raise deck.SimError("no DTMOS found below hubiq")
 
@@ -15,7 +15,7 @@ def main():
     top = "xdut."
     vectors = {"isup": "i(vsup)", "ivcm": "i(vvcm)"}
     # the fixture names its nets after hubiq's ports
-    ports = set(netlist.subcircuits(cells + deck.top_level())["hubiq"][0])
+    ports = set(netlist.subcircuits(text)["hubiq"][0])
 
     def node(net):
         return f"v({net})" if net in ports else f"v({top + net})"

@@ -4,7 +4,6 @@ The loops are broken in a copy of the CDBA netlist, at the gate of each shunt de
 0 V and a 0 A probe (Tian's method). The product netlist carries no probes.
 """
 
-import re
 from pathlib import Path
 
 from hubiq import deck, measure, wrdata

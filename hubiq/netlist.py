@@ -1,7 +1,5 @@
 """A small SPICE netlist reader: subcircuits, their instances, and the DTMOS devices below a top cell."""
 
-import re
-
 PMOS_MODEL = "sg13_lv_pmos"
 
 

@@ -5,7 +5,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from hubiq import deck, design, measure, wrdata
 

@@ -1,7 +1,5 @@
 """Trim bench: the tester procedure on transistors at 27 C and 1.20 V, then low-pass f0 at the corner's point."""
 
-import os
-
 from hubiq import deck, design, measure, tester, wrdata
 
 TRIM_TEMP = 27
