@@ -49,8 +49,10 @@ def fixture():
     return (ROOT / "benches" / "fixture.spice").read_text()
 
 
-def build(title, body, code, temp=None, vdd=None):
-    netlist = Path(env("SIGNOFF_NETLIST")).read_text()
+def build(title, body, code, temp=None, vdd=None, netlist=None):
+    """A whole deck; netlist stands in for signoff's cell netlist where a bench alters a copy."""
+    if netlist is None:
+        netlist = Path(env("SIGNOFF_NETLIST")).read_text()
     return "\n".join([f"* {title}", header(temp, vdd), netlist, top_level(), f".param code={code}",
                       fixture(), body, ".end", ""])
 

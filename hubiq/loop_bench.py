@@ -63,9 +63,8 @@ def control():
 
 
 def main():
-    text = deck.build("CDBA local loop gains", control(), 11)
     cells = Path(deck.env("SIGNOFF_NETLIST")).read_text()
-    text = text.replace(cells, probed(cells))
+    text = deck.build("CDBA local loop gains", control(), 11, netlist=probed(cells))
     outputs = [f"{kind}_{c}_{loop}.txt" for c in CDBAS for loop in BREAKS for kind in ("tv", "ti")]
     folder = deck.run("loop", text, outputs)
     margins = {}

@@ -21,6 +21,11 @@ def _check_series(x, y, name):
     return x, y
 
 
+def _log_between(freq, k, a):
+    """Frequency a fraction a of the way from freq[k] to freq[k + 1], in log frequency."""
+    return math.exp(math.log(freq[k]) + a * (math.log(freq[k + 1]) - math.log(freq[k])))
+
+
 def lowpass_f0_q(freq, h):
     """f0 where the phase has turned 90 degrees from DC, and Q = |H(f0)| / |H(DC)|.
 
@@ -45,8 +50,7 @@ def lowpass_f0_q(freq, h):
     # interpolate in log frequency
     p0, p1 = phase[k - 1], phase[k]
     t = (-math.pi / 2 - p0) / (p1 - p0)
-    lf = math.log(freq[k - 1]) + t * (math.log(freq[k]) - math.log(freq[k - 1]))
-    f0 = math.exp(lf)
+    f0 = _log_between(freq, k - 1, t)
     mag = np.abs(h)
     lm = np.log(mag)
     m0 = math.exp(lm[k - 1] + t * (lm[k] - lm[k - 1]))
@@ -80,7 +84,7 @@ def bandpass_peak(freq, h):
         raise MeasureError("bandpass_peak: the phase never falls through zero")
     k = down[0]
     a = phase[k] / (phase[k] - phase[k + 1])
-    fc = math.exp(math.log(freq[k]) + a * (math.log(freq[k + 1]) - math.log(freq[k])))
+    fc = _log_between(freq, k, a)
 
     mag = np.abs(h)
     m = int(np.argmax(mag))
@@ -225,7 +229,7 @@ def phase_margin(freq, loop_gain):
         # crossover by interpolation of log magnitude against log frequency
         l0, l1 = math.log(mag[k - 1]), math.log(mag[k])
         a = l0 / (l0 - l1)
-        fc = math.exp(math.log(freq[k - 1]) + a * (math.log(freq[k]) - math.log(freq[k - 1])))
+        fc = _log_between(freq, k - 1, a)
         ph = phase[k - 1] + a * (phase[k] - phase[k - 1])
         # fold into (-360, 0], as a stable negative-feedback loop lags from 0 degrees
         ph = ph - 360 * math.ceil(ph / 360)

@@ -5,7 +5,6 @@ import os
 import sys
 from pathlib import Path
 
-
 from hubiq import deck, design, measure, wrdata
 
 Q_TARGET = 1 / math.sqrt(2)
