@@ -84,7 +84,7 @@ C {lab_pin.sym} -20 1000 0 0 {name=l40 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 970 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1000 0 1 {name=l42 sig_type=std_logic lab=ib}
 T {2 uA} 60 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M36 l=2.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M36 l=4.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l43 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} -20 1200 0 0 {name=l44 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 20 1230 0 1 {name=l45 sig_type=std_logic lab=vss}
@@ -174,10 +174,10 @@ C {lab_pin.sym} 1780 -200 0 0 {name=l102 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1820 -170 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -200 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {5 uA sink} 1860 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -400 0 0 {name=C2 w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -400 0 0 {name=C2 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2100 -430 0 1 {name=l105 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2100 -370 0 1 {name=l106 sig_type=std_logic lab=n}
-T {Miller across the shunt} 2140 -420 0 0 0.2 0.2 {}
+T {Miller across the shunt, 60 deg at ff_hot} 2140 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M30 l=1.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l111 sig_type=std_logic lab=n}
 C {lab_pin.sym} 1780 200 0 0 {name=l112 sig_type=std_logic lab=vcn}
@@ -202,24 +202,24 @@ C {lab_pin.sym} 2280 400 0 0 {name=l124 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2320 430 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 400 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {Z sink, copy of shunt} 2360 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=M18 l=2u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=M18 l=1u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -570 0 1 {name=l127 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 2580 -600 0 0 {name=l128 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 2620 -630 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 -600 0 1 {name=l130 sig_type=std_logic lab=pm}
-T {mirror input} 2660 -620 0 0 0.2 0.2 {}
+T {mirror input, 1 um keeps the pm pole near 100 MHz} 2660 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=M32 l=1u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -370 0 1 {name=l131 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 2580 -400 0 0 {name=l132 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2620 -430 0 1 {name=l133 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 2620 -400 0 1 {name=l134 sig_type=std_logic lab=vcp}
 T {input cascode} 2660 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -600 0 0 {name=M19 l=2u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -600 0 0 {name=M19 l=1u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -570 0 1 {name=l135 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 2880 -600 0 0 {name=l136 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 2920 -630 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2920 -600 0 1 {name=l138 sig_type=std_logic lab=pm}
-T {sources the P current into Z} 2960 -620 0 0 0.2 0.2 {}
+T {sources the P current into Z, matches the input} 2960 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -400 0 0 {name=M33 l=1u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -370 0 1 {name=l139 sig_type=std_logic lab=z}
 C {lab_pin.sym} 2880 -400 0 0 {name=l140 sig_type=std_logic lab=vcp}
@@ -232,41 +232,41 @@ C {lab_pin.sym} 3180 -600 0 0 {name=l144 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 3220 -630 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3220 -600 0 1 {name=l146 sig_type=std_logic lab=ib}
 T {38 uA, covers the load at the top of the swing} 3260 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -400 0 0 {name=M21 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -400 0 0 {name=M21 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -370 0 1 {name=l147 sig_type=std_logic lab=f}
 C {lab_pin.sym} 3180 -400 0 0 {name=l148 sig_type=std_logic lab=z}
 C {lab_pin.sym} 3220 -430 0 1 {name=l149 sig_type=std_logic lab=w}
 C {lab_pin.sym} 3220 -400 0 1 {name=l150 sig_type=std_logic lab=z}
-T {follower, 8 uA} 3260 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -200 0 0 {name=M22 l=2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower, 16 uA for the buffer bandwidth} 3260 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -200 0 0 {name=M22 l=2u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -230 0 1 {name=l151 sig_type=std_logic lab=f}
 C {lab_pin.sym} 3180 -200 0 0 {name=l152 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3220 -170 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 -200 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {12 uA fold sink} 3260 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -600 0 0 {name=M24 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {24 uA fold sink} 3260 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -600 0 0 {name=M24 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -570 0 1 {name=l155 sig_type=std_logic lab=g}
 C {lab_pin.sym} 3580 -600 0 0 {name=l156 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 3620 -630 0 1 {name=l157 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3620 -600 0 1 {name=l158 sig_type=std_logic lab=ib}
-T {4 uA load} 3660 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -200 0 0 {name=M23 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 uA load} 3660 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -200 0 0 {name=M23 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -230 0 1 {name=l159 sig_type=std_logic lab=g}
 C {lab_pin.sym} 3580 -200 0 0 {name=l160 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 3620 -170 0 1 {name=l161 sig_type=std_logic lab=f}
 C {lab_pin.sym} 3620 -200 0 1 {name=l162 sig_type=std_logic lab=vss}
-T {common gate, 4 uA} 3660 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 200 0 0 {name=M25 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {common gate, 8 uA keeps the fold pole high} 3660 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 200 0 0 {name=M25 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 170 0 1 {name=l167 sig_type=std_logic lab=w}
 C {lab_pin.sym} 3580 200 0 0 {name=l168 sig_type=std_logic lab=g}
 C {lab_pin.sym} 3620 230 0 1 {name=l169 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 200 0 1 {name=l170 sig_type=std_logic lab=vss}
-T {W shunt, 30 uA, gate high enough for M23} 3660 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 -400 0 0 {name=C3 w=17u l=17u m=1 model=cap_cmim spiceprefix=X}
+T {W shunt, 25 uA, narrow so its gate keeps M23 saturated hot} 3660 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 -400 0 0 {name=C3 w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 4200 -430 0 1 {name=l171 sig_type=std_logic lab=g}
 C {lab_pin.sym} 4200 -370 0 1 {name=l172 sig_type=std_logic lab=wc}
 T {Miller across the W shunt} 4240 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 -200 0 0 {name=R1 w=1u l=38u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 4200 -200 0 0 {name=R1 w=1u l=36u m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 4200 -230 0 1 {name=l173 sig_type=std_logic lab=wc}
 C {lab_pin.sym} 4200 -170 0 1 {name=l174 sig_type=std_logic lab=w}
-T {10 kOhm, zero near the W pole} 4240 -220 0 0 0.2 0.2 {}
+T {9.6 kOhm, margin with both a light and a 2.5 pF load} 4240 -220 0 0 0.2 0.2 {}
