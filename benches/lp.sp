@@ -1,4 +1,4 @@
-* Hubiq low-pass response at the nominal code
+* Hubiq low-pass response and output offset at the nominal code
 .include $ROOT/spice/hubiq.spice
 .param code=11
 .include $ROOT/benches/fixture.spice
@@ -8,6 +8,9 @@ vten ten_src 0 0
 
 .control
 set num_threads=1
+op
+let offset = v(vout) - v(vin)
+echo "hubiq_value vout_offset $&offset"
 ac dec 40 1k 100meg
 wrdata lp_ac.txt v(vout)
 .endc

@@ -11,7 +11,7 @@ set num_threads=1
 tran 5n 90u 0 10n
 wrdata osc_tran.txt v(vout)
 alter vten pwl = [ 0 0 1 0 ]
-ac dec 40 100k 10meg
+ac dec 40 10k 10meg
 wrdata osc_ac.txt v(vout)
 .endc
 .end

@@ -1,6 +1,7 @@
-"""Measurements on ngspice results: f0 and Q, attenuation, THD, start time, period, bulk sum."""
+"""Measurements on ngspice results: pole pair, attenuation, THD, start time, period and count, bulk sum."""
 
 import math
+from typing import NamedTuple
 
 import numpy as np
 
@@ -26,35 +27,192 @@ def _log_between(freq, k, a):
     return math.exp(math.log(freq[k]) + a * (math.log(freq[k + 1]) - math.log(freq[k])))
 
 
-def lowpass_f0_q(freq, h):
-    """f0 where the phase has turned 90 degrees from DC, and Q = |H(f0)| / |H(DC)|.
+class PolePair(NamedTuple):
+    h0: float
+    f0: float
+    q: float
+    tau: float
+    leak: float = 0.0
 
-    freq rises from well below f0; h is the complex transfer function.
+
+# fit band about f0, and what the fit must meet
+BAND_LOW = 0.1
+BAND_HIGH = 2.0
+BAND_POINTS = 8
+FIT_ROUNDS = 20
+FIT_SETTLE = 1e-6
+FIT_RESIDUAL = 0.01
+
+# delay search, as phase at w0 in radians
+DELAY_SPAN = (-0.5, 1.0)
+DELAY_STEPS = 151
+GOLDEN = (math.sqrt(5) - 1) / 2
+
+# band-pass leak: passes of the reweighted solution, and the largest leak that still is a band-pass
+LEAK_PASSES = 8
+LEAK_MAX = 0.1
+
+
+def _solve(s, g, band_pass):
+    """Coefficients of D = d0 + d1 s + d2 s^2 with g D = N, where N = 1 for a low-pass and N = s + z
+    for a band-pass with a leak, and the rms of (g D - N)/N, the model's relative error.
+
+    The equation is linear in the coefficients. For the band-pass each pass weighs its rows by
+    1/|N| from the pass before, so that it converges on the relative error (Sanathanan and Koerner).
     """
-    freq, h = _check_series(freq, h, "lowpass_f0_q")
+    cols = [g, g * s, g * s ** 2]
+    if band_pass:
+        cols.append(-np.ones_like(g))
+        rhs = s
+    else:
+        rhs = np.ones_like(g)
+    basis = np.stack(cols, axis=1)
+    z = 0.0
+    for _ in range(LEAK_PASSES if band_pass else 1):
+        weight = 1 / np.abs(rhs + z)
+        a = basis * weight[:, None]
+        b = rhs * weight
+        coef, *_ = np.linalg.lstsq(np.vstack([a.real, a.imag]), np.concatenate([b.real, b.imag]), rcond=None)
+        if band_pass:
+            z = coef[3]
+    r = (basis @ coef - rhs) / (rhs + z)
+    return coef, math.sqrt(float(np.mean(np.abs(r) ** 2)))
+
+
+def _fit_delay(s, h, w_ref, band_pass, name):
+    s_norm = s / w_ref
+
+    def residual(x):
+        return _solve(s_norm, h * np.exp(s * x / w_ref), band_pass)[1]
+
+    # coarse scan, then golden section about the best step
+    xs = np.linspace(*DELAY_SPAN, DELAY_STEPS)
+    res = [residual(x) for x in xs]
+    k = int(np.argmin(res))
+    if k == 0 or k == xs.size - 1:
+        raise MeasureError(f"{name}: the best delay lies at the end of the search")
+    lo, hi = xs[k - 1], xs[k + 1]
+    while hi - lo > 1e-9:
+        x1 = hi - GOLDEN * (hi - lo)
+        x2 = lo + GOLDEN * (hi - lo)
+        if residual(x1) < residual(x2):
+            hi = x2
+        else:
+            lo = x1
+    x = (lo + hi) / 2
+    coef, res = _solve(s_norm, h * np.exp(s * x / w_ref), band_pass)
+    return x / w_ref, coef, res
+
+
+def _pair(coef, w_ref, band_pass, name):
+    """h0, w0, Q and leak from the coefficients, with s normalised to w_ref."""
+    d0, d1, d2 = coef[:3]
+    if not (d0 > 0 and d1 > 0 and d2 > 0):
+        raise MeasureError(f"{name}: the fit gives a gain, f0 or Q that is not positive "
+                           f"(coefficients {d0:.4g}, {d1:.4g}, {d2:.4g})")
+    w0 = w_ref * math.sqrt(d0 / d2)
+    q = math.sqrt(d0 * d2) / d1
+    if not band_pass:
+        return 1 / d0, w0, q, 0.0
+    leak = coef[3] * d1 / d0
+    if abs(leak) > LEAK_MAX:
+        raise MeasureError(f"{name}: the gain at DC is {100 * leak:.3g}% of the band-pass gain, "
+                           f"more than {100 * LEAK_MAX:g}%")
+    return 1 / d1, w0, q, leak
+
+
+def _band(freq, f0, name):
+    lo, hi = BAND_LOW * f0, BAND_HIGH * f0
+    if lo < freq[0] * (1 - 1e-9) or hi > freq[-1] * (1 + 1e-9):
+        raise MeasureError(f"{name}: the band {lo:.4g} to {hi:.4g} Hz is not inside the sweep "
+                           f"{freq[0]:.4g} to {freq[-1]:.4g} Hz")
+    band = (freq >= lo) & (freq <= hi)
+    if np.count_nonzero(band) < BAND_POINTS:
+        raise MeasureError(f"{name}: {np.count_nonzero(band)} points from {lo:.4g} to {hi:.4g} Hz, "
+                           f"need {BAND_POINTS}")
+    return band
+
+
+def _pole_pair(freq, h, f_start, band_pass, name):
+    f0 = f_start
+    used = None
+    for _ in range(FIT_ROUNDS):
+        band = _band(freq, f0, name)
+        if used is not None and np.array_equal(band, used):
+            break
+        used = band
+        w_ref = 2 * math.pi * f0
+        tau, coef, res = _fit_delay(2j * math.pi * freq[band], h[band], w_ref, band_pass, name)
+        h0, w0, q, leak = _pair(coef, w_ref, band_pass, name)
+        # a band edge on a sweep point can flip in and out at the last digit of f0
+        settled = abs(w0 / w_ref - 1) < FIT_SETTLE
+        f0 = w0 / (2 * math.pi)
+        if settled:
+            break
+    else:
+        raise MeasureError(f"{name}: the band has not settled after {FIT_ROUNDS} rounds")
+    if res > FIT_RESIDUAL:
+        raise MeasureError(f"{name}: the fit misses the response by {100 * res:.2f}% rms "
+                           f"(at most {100 * FIT_RESIDUAL:g}%)")
+    return PolePair(float(h0), float(f0), float(q), float(tau), float(leak))
+
+
+def _complex_series(freq, h, name):
+    freq, h = _check_series(freq, h, name)
     h = h.astype(complex)
     if np.any(h == 0):
-        raise MeasureError("lowpass_f0_q: zero response")
+        raise MeasureError(f"{name}: zero response")
+    return freq, h
 
-    # a non-inverting low-pass starts near zero phase
+
+def lowpass_pole_pair(freq, h, f_start=None):
+    """The dominant pole pair of a low-pass, H0 exp(-s tau) / (1 + s/(w0 Q) + s^2/w0^2), fitted
+    to the complex response from f0/10 to 2 f0. The band starts from f_start (default the
+    -90 degree point) and follows the fitted f0 until it settles."""
+    freq, h = _complex_series(freq, h, "lowpass_pole_pair")
+    if f_start is None:
+        f_start = f90(freq, h)
+    return _pole_pair(freq, h, f_start, False, "lowpass_pole_pair")
+
+
+def bandpass_pole_pair(freq, h, f_start=None):
+    """The same fit for a band-pass, H0 exp(-s tau) (s/(w0 Q) + leak) / (1 + s/(w0 Q) + s^2/w0^2);
+    the band starts from f_start (default the largest gain).
+
+    The leak is the low-pass share that the finite Z-node resistance adds, about R_A/Rz. At 1.5%
+    it already reads as a pole pair 2% high in f0 and 6% low in Q when it is left out of the fit.
+    """
+    freq, h = _complex_series(freq, h, "bandpass_pole_pair")
+    if f_start is None:
+        f_start = float(freq[np.argmax(np.abs(h))])
+    return _pole_pair(freq, h, f_start, True, "bandpass_pole_pair")
+
+
+def f3db(freq, h):
+    """First frequency where the gain falls 3 dB (to 1/sqrt(2)) below that of the first point."""
+    freq, h = _complex_series(freq, h, "f3db")
+    lm = np.log(np.abs(h))
+    edge = lm[0] - 0.5 * math.log(2)
+    below = np.nonzero(lm < edge)[0]
+    if below.size == 0:
+        raise MeasureError("f3db: the gain never falls 3 dB")
+    k = below[0]
+    a = (edge - lm[k - 1]) / (lm[k] - lm[k - 1])
+    return _log_between(freq, k - 1, a)
+
+
+def f90(freq, h):
+    """Frequency where the phase of a non-inverting low-pass has turned 90 degrees from DC."""
+    freq, h = _complex_series(freq, h, "f90")
     if abs(np.angle(h[0])) > math.pi / 4:
-        raise MeasureError("lowpass_f0_q: the first point is not in the pass band")
+        raise MeasureError("f90: the first point is not in the pass band")
     phase = np.unwrap(np.angle(h))
     below = np.nonzero(phase <= -math.pi / 2)[0]
     if below.size == 0:
-        raise MeasureError("lowpass_f0_q: the phase never reaches -90 degrees")
+        raise MeasureError("f90: the phase never reaches -90 degrees")
     k = below[0]
-    if k == 0:
-        raise MeasureError("lowpass_f0_q: the phase starts beyond -90 degrees")
-
-    # interpolate in log frequency
-    p0, p1 = phase[k - 1], phase[k]
-    t = (-math.pi / 2 - p0) / (p1 - p0)
-    f0 = _log_between(freq, k - 1, t)
-    mag = np.abs(h)
-    lm = np.log(mag)
-    m0 = math.exp(lm[k - 1] + t * (lm[k] - lm[k - 1]))
-    return f0, m0 / mag[0]
+    a = (-math.pi / 2 - phase[k - 1]) / (phase[k] - phase[k - 1])
+    return _log_between(freq, k - 1, a)
 
 
 def gain_db(freq, h, at_hz):
@@ -66,35 +224,38 @@ def gain_db(freq, h, at_hz):
     return float(np.interp(math.log(at_hz), np.log(freq), mag_db))
 
 
-def bandpass_peak(freq, h):
-    """Centre frequency, where the phase falls through zero, and peak gain in dB of a band-pass.
-
-    A band-pass of low Q has a flat top, so its centre is taken from the phase, which crosses
-    zero at the pole frequency; the peak is the largest gain, refined by a parabola.
-    """
-    freq, h = _check_series(freq, h, "bandpass_peak")
-    h = h.astype(complex)
-    if np.any(h == 0):
-        raise MeasureError("bandpass_peak: zero response")
-    phase = np.unwrap(np.angle(h))
-    if not 0 < phase[0] < math.pi:
-        raise MeasureError("bandpass_peak: the first point does not lead in phase")
-    down = np.nonzero((phase[:-1] > 0) & (phase[1:] <= 0))[0]
-    if down.size == 0:
-        raise MeasureError("bandpass_peak: the phase never falls through zero")
-    k = down[0]
-    a = phase[k] / (phase[k] - phase[k + 1])
-    fc = _log_between(freq, k, a)
-
+def peak_db(freq, h):
+    """Largest gain in dB, refined by a parabola through the three points about it."""
+    freq, h = _complex_series(freq, h, "peak_db")
     mag = np.abs(h)
     m = int(np.argmax(mag))
     if m == 0 or m == mag.size - 1:
-        raise MeasureError("bandpass_peak: the peak lies at an end of the sweep")
+        raise MeasureError("peak_db: the peak lies at an end of the sweep")
     x = np.log(freq[m - 1:m + 2])
     y = 20 * np.log10(mag[m - 1:m + 2])
     c2, c1, c0 = np.polyfit(x - x[1], y, 2)
-    peak = float(y[1]) if c2 >= 0 else float(c0 - c1 * c1 / (4 * c2))
-    return fc, peak
+    return float(y[1]) if c2 >= 0 else float(c0 - c1 * c1 / (4 * c2))
+
+
+def bandpass_peak(freq, h):
+    """Centre frequency of a band-pass (the f0 of its fitted pole pair) and its largest gain in dB."""
+    return bandpass_pole_pair(freq, h).f0, peak_db(freq, h)
+
+
+def largest_step_pct(f0):
+    """Largest f0 step between adjacent codes, 100 (f0[c]/f0[c+1] - 1), as (c, step).
+
+    f0 falls as the code rises, so a right step is positive. The step of largest size is
+    returned with its sign, so a rise shows as a negative step.
+    """
+    f0 = np.asarray(f0, dtype=float)
+    if f0.ndim != 1 or f0.size < 2:
+        raise MeasureError("largest_step_pct: need f0 at two codes or more")
+    if not np.all(np.isfinite(f0)) or np.any(f0 <= 0):
+        raise MeasureError("largest_step_pct: every f0 must be a positive number")
+    steps = 100 * (f0[:-1] / f0[1:] - 1)
+    c = int(np.argmax(np.abs(steps)))
+    return c, float(steps[c])
 
 
 def uniform(time, value, step):
@@ -130,20 +291,70 @@ def rising_crossings(time, value, level):
     return time[k] - v[k] * (time[k + 1] - time[k]) / (v[k + 1] - v[k])
 
 
-def period_after(time, value, level, after, crossings=20):
-    """Mean period from `crossings` rising crossings of level after a time."""
-    t = rising_crossings(time, value, level)
-    t = t[t >= after]
-    if t.size < crossings + 1:
-        raise MeasureError(f"period_after: {t.size} crossings after {after} s, need {crossings + 1}")
-    return float((t[crossings] - t[0]) / crossings)
+def mean_between(time, value, start, stop):
+    """Time average of value from start to stop, by the trapezoid rule on the record's own points."""
+    time, value = _check_series(time, value, "mean_between")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"mean_between: {start} to {stop} s is not inside the record")
+    v = value.astype(float)
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    y = np.concatenate([[np.interp(start, time, v)], v[inside], [np.interp(stop, time, v)]])
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / (2 * (stop - start)))
+
+
+def mean_crossings(time, value, after, crossings=20):
+    """crossings + 1 rising crossings after a time through the signal's own mean, taken over
+    the whole periods between the first and the last of them, with that mean."""
+    time, value = _check_series(time, value, "mean_crossings")
+    if not time[0] <= after < time[-1]:
+        raise MeasureError(f"mean_crossings: {after} s lies outside the record")
+    level = mean_between(time, value, after, time[-1])
+    swing = float(np.ptp(value[time >= after]))
+    for _ in range(10):
+        t = rising_crossings(time, value, level)
+        t = t[t >= after]
+        if t.size < crossings + 1:
+            raise MeasureError(f"mean_crossings: {t.size} crossings after {after} s, need {crossings + 1}")
+        t = t[:crossings + 1]
+        new = mean_between(time, value, t[0], t[-1])
+        if abs(new - level) <= 1e-6 * swing:
+            return t, new
+        level = new
+    raise MeasureError("mean_crossings: the mean level does not settle")
+
+
+def period_after(time, value, after, crossings=20):
+    """Mean period over `crossings` rising crossings through the signal's own mean after a time."""
+    t, _ = mean_crossings(time, value, after, crossings)
+    return float((t[-1] - t[0]) / crossings)
+
+
+def _whole(x):
+    # a ratio within 1e-9 of a whole number is that number, so that rounding in the period
+    # cannot drop one count
+    return int(math.floor(x + 1e-9 * max(1.0, x)))
 
 
 def count_in_gate(period, gate=1e-3):
-    """Rising crossings that a counter sees in a gate, from a period."""
-    if not period > 0 or not math.isfinite(period):
-        raise MeasureError("count_in_gate: the period must be positive")
-    return gate / period
+    """Whole rising crossings that a counter sees in a gate, from a mean period."""
+    if not math.isfinite(period) or not period > 0:
+        raise MeasureError("count_in_gate: the period must be a positive number")
+    if not math.isfinite(gate) or not gate > 0:
+        raise MeasureError("count_in_gate: the gate must be a positive number")
+    return _whole(gate / period)
+
+
+def gate_count(time, value, start, gate=1e-3):
+    """Rising crossings through the signal's own mean (the counter's input is AC-coupled) within
+    a gate from start, counted on a record that covers the gate."""
+    time, value = _check_series(time, value, "gate_count")
+    stop = start + gate
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("gate_count: the gate is not inside the record")
+    level = mean_between(time, value, start, stop)
+    t = rising_crossings(time, value, level)
+    return int(np.count_nonzero((t >= start) & (t < stop)))
 
 
 def start_time(time, value, t_enable, swing, window):

@@ -25,33 +25,46 @@ def show(name, value):
 
 def lp(d):
     f, (h,) = wrdata.read(d / "lp_ac.txt", 1, is_complex=True)
-    f0, q = measure.lowpass_f0_q(f, h)
-    show("f0_hz", f0)
-    show("q", q)
+    pair = measure.lowpass_pole_pair(f, h)
+    show("f0_hz", pair.f0)
+    show("q", pair.q)
+    show("h0", pair.h0)
+    show("tau_ns", 1e9 * pair.tau)
+    show("f3db_hz", measure.f3db(f, h))
+    show("f90_hz", measure.f90(f, h))
     show("atten_db", measure.gain_db(f, h, 1e4) - measure.gain_db(f, h, 1e7))
     show("gain_err_db", abs(measure.gain_db(f, h, 1e4)))
+    op = deck.values(d / "run.log", ["vout_offset"])
+    show("vout_offset_mv", 1e3 * op["vout_offset"])
 
 
 def bp(d):
     f, (h,) = wrdata.read(d / "bp_ac.txt", 1, is_complex=True)
-    fc, peak = measure.bandpass_peak(f, h)
-    show("fc_hz", fc)
-    show("peak_db", peak)
+    pair = measure.bandpass_pole_pair(f, h)
+    show("fc_hz", pair.f0)
+    show("peak_db", measure.peak_db(f, h))
+    show("q", pair.q)
+    show("tau_ns", 1e9 * pair.tau)
+    show("leak_pct", 100 * pair.leak)
 
 
 def codes(d):
+    f0 = []
     q_err = {}
-    f0 = {}
     for code in range(32):
         f, (h,) = wrdata.read(d / f"codes_ac_{code}.txt", 1, is_complex=True)
-        f0[code], q = measure.lowpass_f0_q(f, h)
-        q_err[code] = 100 * abs(q / Q_TARGET - 1)
+        pair = measure.lowpass_pole_pair(f, h)
+        f0.append(pair.f0)
+        q_err[code] = 100 * abs(pair.q / Q_TARGET - 1)
     worst_code, worst_err = measure.worst(q_err)
     show("q_err_pct", worst_err)
     show("q_err_code", worst_code)
     show("f0_code0_hz", f0[0])
     show("f0_code31_hz", f0[31])
     show("f0_code11_hz", f0[11])
+    step_code, step_pct = measure.largest_step_pct(f0)
+    show("step_max_pct", step_pct)
+    show("step_max_code", step_code)
 
 
 def thd(d):
@@ -72,12 +85,11 @@ def osc(d):
     t, (v,) = wrdata.read(d / "osc_tran.txt", 1)
     t_en = 5e-6
     show("t_osc_us", 1e6 * measure.start_time(t, v, t_en, 0.1, 1.5e-6))
-    period = measure.period_after(t, v, design.VCM, 60e-6)
-    f_osc = 1 / period
+    f_osc = 1 / measure.period_after(t, v, design.GATE_AFTER_S, design.GATE_CROSSINGS)
     tail = t >= t[-1] - 10e-6
     show("vpp_osc_v", float(v[tail].max() - v[tail].min()))
     f, (h,) = wrdata.read(d / "osc_ac.txt", 1, is_complex=True)
-    f0, _ = measure.lowpass_f0_q(f, h)
+    f0 = measure.lowpass_pole_pair(f, h).f0
     k, err = measure.k_error_pct(f_osc, f0, design.K_DESIGN)
     show("f_osc_hz", f_osc)
     show("f0_hz", f0)

@@ -3,62 +3,174 @@ import math
 import numpy as np
 import pytest
 
-from hubiq import measure
+from hubiq import deck, measure, post
 from hubiq.measure import MeasureError
 
 
-def biquad_lp(freq, f0, q, gain=1.0):
+def biquad_lp(freq, f0, q, gain=1.0, tau=0.0):
     s = 2j * math.pi * freq
     w0 = 2 * math.pi * f0
-    return gain * w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
+    return gain * np.exp(-s * tau) * w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
 
 
-def biquad_bp(freq, f0, q):
+def biquad_bp(freq, f0, q, gain=1.0, tau=0.0):
     s = 2j * math.pi * freq
     w0 = 2 * math.pi * f0
-    return s * w0 / q / (s ** 2 + s * w0 / q + w0 ** 2)
+    return gain * np.exp(-s * tau) * s * w0 / q / (s ** 2 + s * w0 / q + w0 ** 2)
 
 
 FREQ = np.logspace(3, 8, 401)
+# the codes bench sweeps 20 points a decade from 10 kHz to 10 MHz
+CODES_FREQ = np.logspace(4, 7, 61)
 
 
-@pytest.mark.parametrize("f0,q", [(1.0e6, 0.707), (2.0e6, 0.707), (1.0e6, 1.2), (0.5e6, 0.5)])
-def test_f0_q_known(f0, q):
-    got_f0, got_q = measure.lowpass_f0_q(FREQ, biquad_lp(FREQ, f0, q))
-    assert got_f0 == pytest.approx(f0, rel=2e-3)
-    assert got_q == pytest.approx(q, rel=2e-3)
+@pytest.mark.parametrize("f0,q", [(1.0e6, 0.707), (2.0e6, 0.707), (1.0e6, 1.2), (0.5e6, 0.5), (0.68e6, 3.0)])
+def test_pole_pair_exact(f0, q):
+    for freq in (FREQ, CODES_FREQ):
+        pair = measure.lowpass_pole_pair(freq, biquad_lp(freq, f0, q))
+        assert pair.f0 == pytest.approx(f0, rel=1e-6)
+        assert pair.q == pytest.approx(q, rel=1e-6)
+        assert pair.h0 == pytest.approx(1.0, rel=1e-6)
+        assert pair.tau == pytest.approx(0.0, abs=1e-13)
 
 
-def test_f0_q_gain_does_not_move_q():
-    _, q = measure.lowpass_f0_q(FREQ, biquad_lp(FREQ, 1e6, 0.707, gain=0.5))
-    assert q == pytest.approx(0.707, rel=2e-3)
+@pytest.mark.parametrize("f0,q", [(1.0e6, 0.707), (1.4e6, 0.6), (0.7e6, 0.9)])
+def test_pole_pair_delay_and_gain(f0, q):
+    pair = measure.lowpass_pole_pair(FREQ, biquad_lp(FREQ, f0, q, gain=0.95, tau=20e-9))
+    assert pair.f0 == pytest.approx(f0, rel=1e-6)
+    assert pair.q == pytest.approx(q, rel=1e-6)
+    assert pair.h0 == pytest.approx(0.95, rel=1e-6)
+    assert pair.tau == pytest.approx(20e-9, rel=1e-5)
 
 
-def test_f0_q_inverted_fails():
+def test_delay_moves_the_90_degree_point():
+    # 20 ns is 7.2 degrees at 1 MHz: the -90 degree point falls about 8% below f0, and the
+    # gain there reads Q about 8% high, while the fit holds both
+    h = biquad_lp(FREQ, 1e6, 0.707, gain=0.95, tau=20e-9)
+    f90 = measure.f90(FREQ, h)
+    assert f90 / 1e6 - 1 == pytest.approx(-0.079, abs=0.005)
+    q90 = float(np.interp(math.log(f90), np.log(FREQ), np.abs(h))) / 0.95
+    assert q90 / 0.707 - 1 == pytest.approx(0.078, abs=0.005)
+    assert measure.lowpass_pole_pair(FREQ, h).f0 == pytest.approx(1e6, rel=1e-6)
+
+
+def test_gain_does_not_read_as_q():
+    pair = measure.lowpass_pole_pair(FREQ, biquad_lp(FREQ, 1e6, 0.707, gain=0.95))
+    assert pair.q == pytest.approx(0.707, rel=1e-6)
+    # a fit with its gain held at one would read Q low by about 5%
+    assert pair.h0 == pytest.approx(0.95, rel=1e-6)
+
+
+def test_far_pole_reads_as_delay():
+    # a real pole at 12 MHz outside the loop: about 1/(2 pi 12 MHz) of delay, f0 and Q within 0.5%
+    s = 2j * math.pi * FREQ
+    h = biquad_lp(FREQ, 1e6, 0.707) / (1 + s / (2 * math.pi * 12e6))
+    pair = measure.lowpass_pole_pair(FREQ, h)
+    assert pair.tau == pytest.approx(1 / (2 * math.pi * 12e6), rel=0.1)
+    assert pair.f0 == pytest.approx(1e6, rel=5e-3)
+    assert pair.q == pytest.approx(0.707, rel=5e-3)
+
+
+def test_pole_pair_start_does_not_matter():
+    h = biquad_lp(FREQ, 1e6, 0.707, tau=20e-9)
+    for start in (0.6e6, 1.0e6, 1.8e6):
+        assert measure.lowpass_pole_pair(FREQ, h, f_start=start).f0 == pytest.approx(1e6, rel=1e-6)
+
+
+def test_pole_pair_inverted_fails():
     with pytest.raises(MeasureError):
-        measure.lowpass_f0_q(FREQ, -biquad_lp(FREQ, 1e6, 0.707))
-
-
-def test_f0_q_first_order_fails():
-    h = 1 / (1 + 1j * FREQ / 1e6)
+        measure.lowpass_pole_pair(FREQ, -biquad_lp(FREQ, 1e6, 0.707))
     with pytest.raises(MeasureError):
-        measure.lowpass_f0_q(FREQ, h)
+        measure.lowpass_pole_pair(FREQ, -biquad_lp(FREQ, 1e6, 0.707), f_start=1e6)
 
 
-@pytest.mark.parametrize("bad", ["nan", "short", "descending", "shape"])
-def test_f0_q_garbled(bad):
-    f = FREQ.copy()
-    h = biquad_lp(f, 1e6, 0.707)
+@pytest.mark.parametrize("tau", [0.0, 20e-9])
+def test_first_order_fails(tau):
+    s = 2j * math.pi * FREQ
+    h = np.exp(-s * tau) / (1 + s / (2 * math.pi * 1e6))
+    with pytest.raises(MeasureError):
+        measure.lowpass_pole_pair(FREQ, h, f_start=1e6)
+
+
+def test_third_order_fails():
+    # a pole at f0 beside the pair is no pole pair with a delay
+    s = 2j * math.pi * FREQ
+    h = biquad_lp(FREQ, 1e6, 1.0) / (1 + s / (2 * math.pi * 1e6))
+    with pytest.raises(MeasureError, match="misses"):
+        measure.lowpass_pole_pair(FREQ, h)
+
+
+def test_ripple_fails():
+    h = biquad_lp(FREQ, 1e6, 0.707) * (1 + 0.05 * np.sin(20 * np.log(FREQ)))
+    with pytest.raises(MeasureError, match="misses"):
+        measure.lowpass_pole_pair(FREQ, h)
+
+
+@pytest.mark.parametrize("low,high", [(3e5, 1e8), (1e3, 1.5e6)])
+def test_band_outside_sweep_fails(low, high):
+    f = FREQ[(FREQ >= low) & (FREQ <= high)]
+    with pytest.raises(MeasureError, match="inside the sweep"):
+        measure.lowpass_pole_pair(f, biquad_lp(f, 1e6, 0.707), f_start=1e6)
+
+
+def test_too_few_points_fails():
+    f = np.logspace(3, 8, 21)
+    with pytest.raises(MeasureError, match="points"):
+        measure.lowpass_pole_pair(f, biquad_lp(f, 1e6, 0.707))
+
+
+def test_unsettled_band_fails(monkeypatch):
+    # one round cannot show that the band has settled
+    monkeypatch.setattr(measure, "FIT_ROUNDS", 1)
+    with pytest.raises(MeasureError, match="settled"):
+        measure.lowpass_pole_pair(FREQ, biquad_lp(FREQ, 1e6, 0.707), f_start=0.8e6)
+
+
+def garble(bad, f, h):
+    f, h = f.copy(), h.copy()
     if bad == "nan":
-        h[10] = np.nan
+        h[200] = np.nan
     elif bad == "short":
         f, h = f[:2], h[:2]
     elif bad == "descending":
         f = f[::-1]
     elif bad == "shape":
         h = h[:-1]
+    elif bad == "zero":
+        h[200] = 0
+    return f, h
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "descending", "shape", "zero"])
+@pytest.mark.parametrize("fn", [measure.lowpass_pole_pair, measure.f3db, measure.f90])
+def test_lowpass_garbled(fn, bad):
+    f, h = garble(bad, FREQ, biquad_lp(FREQ, 1e6, 0.707, tau=20e-9))
     with pytest.raises(MeasureError):
-        measure.lowpass_f0_q(f, h)
+        fn(f, h)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "descending", "shape", "zero"])
+def test_bandpass_garbled(bad):
+    f, h = garble(bad, FREQ, biquad_bp(FREQ, 1e6, 0.707, tau=20e-9))
+    with pytest.raises(MeasureError):
+        measure.bandpass_peak(f, h)
+
+
+def test_f3db_known():
+    assert measure.f3db(FREQ, biquad_lp(FREQ, 1e6, 1 / math.sqrt(2))) == pytest.approx(1e6, rel=1e-3)
+    # two real poles at f0: |H| = 1/(1 + x^2), half power at x^2 = sqrt(2) - 1
+    expect = 1e6 * math.sqrt(math.sqrt(2) - 1)
+    assert measure.f3db(FREQ, biquad_lp(FREQ, 1e6, 0.5, gain=0.95)) == pytest.approx(expect, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.f3db(FREQ[:100], biquad_lp(FREQ[:100], 1e6, 0.707))
+
+
+def test_f90_known():
+    assert measure.f90(FREQ, biquad_lp(FREQ, 1.3e6, 0.707)) == pytest.approx(1.3e6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.f90(FREQ, -biquad_lp(FREQ, 1e6, 0.707))
+    with pytest.raises(MeasureError):
+        measure.f90(FREQ[:100], biquad_lp(FREQ[:100], 1e6, 0.707))
 
 
 def test_gain_db():
@@ -77,11 +189,69 @@ def test_bandpass_inverted_fails():
 
 def test_bandpass_peak():
     fc, peak = measure.bandpass_peak(FREQ, biquad_bp(FREQ, 1.0e6, 0.707))
-    assert fc == pytest.approx(1.0e6, rel=5e-3)
+    assert fc == pytest.approx(1.0e6, rel=1e-6)
     assert peak == pytest.approx(0.0, abs=0.02)
-    fc, peak = measure.bandpass_peak(FREQ, 0.5 * biquad_bp(FREQ, 2.0e6, 2.0))
-    assert fc == pytest.approx(2.0e6, rel=5e-3)
+    fc, peak = measure.bandpass_peak(FREQ, biquad_bp(FREQ, 2.0e6, 2.0, gain=0.5))
+    assert fc == pytest.approx(2.0e6, rel=1e-6)
     assert peak == pytest.approx(-6.02, abs=0.02)
+
+
+def test_bandpass_delay():
+    # the delay turns the phase but leaves the gain, so the centre holds and the peak stays 0 dB
+    h = biquad_bp(FREQ, 1.0e6, 0.707, gain=0.95, tau=20e-9)
+    pair = measure.bandpass_pole_pair(FREQ, h)
+    assert pair.f0 == pytest.approx(1e6, rel=1e-6)
+    assert pair.q == pytest.approx(0.707, rel=1e-6)
+    assert pair.h0 == pytest.approx(0.95, rel=1e-6)
+    assert pair.tau == pytest.approx(20e-9, rel=1e-5)
+    _, peak = measure.bandpass_peak(FREQ, h)
+    assert peak == pytest.approx(20 * math.log10(0.95), abs=0.02)
+
+
+@pytest.mark.parametrize("leak", [0.02, -0.02])
+def test_bandpass_leak(leak):
+    # a low-pass share at DC, as a finite Z-node resistance leaves, is fitted and not read as f0
+    h = biquad_bp(FREQ, 1.0e6, 0.62, gain=1.05, tau=13e-9)
+    h += leak * biquad_lp(FREQ, 1.0e6, 0.62, gain=1.05, tau=13e-9)
+    pair = measure.bandpass_pole_pair(FREQ, h)
+    assert pair.f0 == pytest.approx(1e6, rel=1e-6)
+    assert pair.q == pytest.approx(0.62, rel=1e-6)
+    assert pair.h0 == pytest.approx(1.05, rel=1e-6)
+    assert pair.leak == pytest.approx(leak, rel=1e-5)
+    assert measure.bandpass_peak(FREQ, h)[0] == pytest.approx(1e6, rel=1e-6)
+
+
+def test_bandpass_large_leak_fails():
+    h = biquad_bp(FREQ, 1.0e6, 0.707) + 0.2 * biquad_lp(FREQ, 1.0e6, 0.707)
+    with pytest.raises(MeasureError, match="DC"):
+        measure.bandpass_pole_pair(FREQ, h)
+
+
+def test_bandpass_low_pass_fails():
+    with pytest.raises(MeasureError):
+        measure.bandpass_peak(FREQ, biquad_lp(FREQ, 1e6, 0.707))
+
+
+@pytest.mark.parametrize("f0,code,step", [
+    ([100.0, 97.0, 90.0, 88.0], 1, 100 * (97 / 90 - 1)),
+    ([100.0, 93.0, 90.0, 88.0], 0, 100 * (100 / 93 - 1)),
+    ([100.0, 97.0, 95.0, 88.0], 2, 100 * (95 / 88 - 1)),
+])
+def test_largest_step_known(f0, code, step):
+    assert measure.largest_step_pct(f0) == (code, pytest.approx(step))
+
+
+def test_largest_step_shows_a_rise():
+    # f0 that rises with code gives a negative step, which is kept when it is the largest
+    assert measure.largest_step_pct([100.0, 97.0, 102.0, 99.0]) == (1, pytest.approx(100 * (97 / 102 - 1)))
+    assert measure.largest_step_pct([100.0, 104.0, 101.0]) == (0, pytest.approx(100 * (100 / 104 - 1)))
+    assert measure.largest_step_pct([100.0, 101.0, 90.0]) == (1, pytest.approx(100 * (101 / 90 - 1)))
+
+
+@pytest.mark.parametrize("f0", [[1.0], [1.0, float("nan"), 0.9], [1.0, 0.0, 0.9], [1.0, -0.9], [[1.0, 0.9]]])
+def test_largest_step_garbled(f0):
+    with pytest.raises(MeasureError):
+        measure.largest_step_pct(f0)
 
 
 def tone(t, f, amps, phases=None):
@@ -120,13 +290,78 @@ def test_period_and_count():
     f = 0.98e6
     t = np.linspace(0, 100e-6, 400001)
     v = 0.7 + 0.1 * np.sin(2 * math.pi * f * t)
-    p = measure.period_after(t, v, 0.7, 60e-6)
+    p = measure.period_after(t, v, 60e-6)
     assert p == pytest.approx(1 / f, rel=1e-5)
-    assert measure.count_in_gate(p) == pytest.approx(980.0, rel=1e-5)
+    assert measure.count_in_gate(p) == 980
     with pytest.raises(MeasureError):
-        measure.period_after(t, v, 0.7, 90e-6)
+        measure.period_after(t, v, 90e-6)
+
+
+def test_period_through_own_mean():
+    # 60 mV of offset puts a 60 mVpp tone clear of VCM, so only its own mean finds it
+    f = 1.04e6
+    t = np.linspace(0, 100e-6, 200001)
+    v = 0.76 + 0.03 * np.sin(2 * math.pi * f * t)
+    assert measure.rising_crossings(t, v, 0.70).size == 0
+    crossings, level = measure.mean_crossings(t, v, 60e-6)
+    assert level == pytest.approx(0.76, abs=1e-6)
+    assert crossings.size == 21
+    assert measure.period_after(t, v, 60e-6) == pytest.approx(1 / f, rel=1e-5)
+
+
+def test_period_of_a_lopsided_wave():
+    # a second harmonic moves the mean off the midpoint of the swing; the period holds
+    f = 1.0e6
+    t = np.linspace(0, 100e-6, 400001)
+    v = 0.64 + 0.1 * np.sin(2 * math.pi * f * t) + 0.03 * np.cos(4 * math.pi * f * t)
+    _, level = measure.mean_crossings(t, v, 60e-6)
+    assert level == pytest.approx(0.64, abs=1e-4)
+    assert measure.period_after(t, v, 60e-6) == pytest.approx(1 / f, rel=1e-5)
+
+
+def test_mean_between_known():
+    t = np.linspace(0, 1, 11)
+    assert measure.mean_between(t, 2 * t, 0.0, 1.0) == pytest.approx(1.0)
+    assert measure.mean_between(t, 2 * t, 0.25, 0.55) == pytest.approx(0.8)
     with pytest.raises(MeasureError):
-        measure.count_in_gate(0.0)
+        measure.mean_between(t, 2 * t, 0.5, 1.5)
+    with pytest.raises(MeasureError):
+        measure.mean_between(t, 2 * t, 0.5, 0.5)
+
+
+def test_count_is_whole():
+    assert measure.count_in_gate(1 / 980e3) == 980
+    # a counter gives the whole periods in its gate, not the nearest
+    assert measure.count_in_gate(1 / 980.9e3) == 980
+    assert measure.count_in_gate(1 / 981.1e3) == 981
+    assert measure.count_in_gate(1 / 1e6) == 1000
+    assert measure.count_in_gate(1 / 980e3, gate=2e-3) == 1960
+    assert isinstance(measure.count_in_gate(1 / 980e3), int)
+
+
+def test_count_catches_a_factor_of_two():
+    assert measure.count_in_gate(2 / 980e3) != 980
+    assert measure.count_in_gate(0.5 / 980e3) != 980
+
+
+@pytest.mark.parametrize("period", [0.0, -1e-6, float("nan"), float("inf")])
+def test_count_bad_period_fails(period):
+    with pytest.raises(MeasureError):
+        measure.count_in_gate(period)
+
+
+def test_gate_count_known():
+    # rising crossings of sin(2 pi f t - pi/2) sit at (n + 1/4)/f; 980.4 periods in the gate
+    # hold 981 of them whatever the offset
+    f = 980.4e3
+    t = np.linspace(0, 1.01e-3, 2020001)
+    for offset in (0.70, 0.64):
+        v = offset + 0.1 * np.sin(2 * math.pi * f * t - math.pi / 2)
+        assert measure.gate_count(t, v, 0.0) == 981
+    with pytest.raises(MeasureError):
+        measure.gate_count(t, v, 0.1e-3)
+    with pytest.raises(MeasureError):
+        measure.gate_count(t[::-1], v, 0.0)
 
 
 def test_start_time_known():
@@ -295,3 +530,100 @@ def test_k_error():
         measure.k_error_pct(0.0, 1e6, 1.0)
     with pytest.raises(MeasureError):
         measure.k_error_pct(1e6, float("nan"), 1.0)
+
+
+def write_ac(path, freq, h):
+    path.write_text("".join(f"{f:.10e} {x.real:.10e} {x.imag:.10e}\n" for f, x in zip(freq, h)))
+
+
+def figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+def code_sweep(folder, q_at, f0_at):
+    for code in range(32):
+        h = biquad_lp(CODES_FREQ, f0_at(code), q_at.get(code, 0.707), gain=0.97, tau=22e-9)
+        write_ac(folder / f"codes_ac_{code}.txt", CODES_FREQ, h)
+
+
+def bank_f0(code):
+    return 1.4e6 * 7.3 / (7.3 + 0.235 * code)
+
+
+@pytest.mark.parametrize("low,high", [(3, 28), (28, 3)])
+def test_codes_worst_q_both_orders(tmp_path, capsys, low, high):
+    # Q of 0.62 at one code (12.3% low) and 0.78 at another (10.3% high)
+    code_sweep(tmp_path, {low: 0.62, high: 0.78}, bank_f0)
+    post.codes(tmp_path)
+    got = figures(capsys.readouterr().out)
+    assert got["q_err_code"] == low
+    assert got["q_err_pct"] == pytest.approx(100 * (1 - 0.62 * math.sqrt(2)), rel=1e-4)
+    assert got["f0_code0_hz"] == pytest.approx(1.4e6, rel=1e-5)
+    assert got["f0_code11_hz"] == pytest.approx(bank_f0(11), rel=1e-5)
+    assert got["f0_code31_hz"] == pytest.approx(bank_f0(31), rel=1e-5)
+    # the bank alone steps 3.2% at code 0
+    assert got["step_max_code"] == 0
+    assert got["step_max_pct"] == pytest.approx(100 * 0.235 / 7.3, rel=1e-4)
+
+
+@pytest.mark.parametrize("crossed", [7, 20])
+def test_codes_step_shows_crossed_bits(tmp_path, capsys, crossed):
+    # a code whose f0 sits one code too low gives a large step into it and a rise out of it
+    def f0_at(code):
+        return bank_f0(code + 1) * 0.97 if code == crossed else bank_f0(code)
+
+    code_sweep(tmp_path, {}, f0_at)
+    post.codes(tmp_path)
+    got = figures(capsys.readouterr().out)
+    expect = 100 * (bank_f0(crossed - 1) / f0_at(crossed) - 1)
+    rise = 100 * (f0_at(crossed) / bank_f0(crossed + 1) - 1)
+    assert abs(rise) < expect
+    assert got["step_max_code"] == crossed - 1
+    assert got["step_max_pct"] == pytest.approx(expect, rel=1e-4)
+
+
+def test_codes_missing_code_fails(tmp_path):
+    code_sweep(tmp_path, {}, bank_f0)
+    (tmp_path / "codes_ac_17.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.codes(tmp_path)
+
+
+@pytest.mark.parametrize("offset", [0.0123, -0.0045])
+def test_lp_figures(tmp_path, capsys, offset):
+    write_ac(tmp_path / "lp_ac.txt", FREQ, biquad_lp(FREQ, 1.1e6, 0.62, gain=1.004, tau=22e-9))
+    (tmp_path / "run.log").write_text(f"Note: op\nhubiq_value vout_offset {offset}\n")
+    post.lp(tmp_path)
+    got = figures(capsys.readouterr().out)
+    assert got["f0_hz"] == pytest.approx(1.1e6, rel=1e-5)
+    assert got["q"] == pytest.approx(0.62, rel=1e-5)
+    assert got["h0"] == pytest.approx(1.004, rel=1e-5)
+    assert got["tau_ns"] == pytest.approx(22.0, rel=1e-4)
+    assert got["f90_hz"] < got["f0_hz"]
+    assert got["vout_offset_mv"] == pytest.approx(1e3 * offset, rel=1e-5)
+
+
+def test_lp_without_offset_fails(tmp_path):
+    write_ac(tmp_path / "lp_ac.txt", FREQ, biquad_lp(FREQ, 1.1e6, 0.62))
+    (tmp_path / "run.log").write_text("Note: op\n")
+    with pytest.raises(deck.SimError, match="vout_offset"):
+        post.lp(tmp_path)
+
+
+def test_osc_figures(tmp_path, capsys):
+    # a start from the enable edge at 5 us that settles at 0.2 Vpp, 50 mV below VCM, at 0.95 MHz;
+    # the AC run gives a pole pair at 1.05 MHz behind 22 ns of delay
+    f_osc = 0.95e6
+    t = np.arange(0, 90e-6, 5e-9)
+    amp = np.where(t < 5e-6, 0.0, np.minimum(0.01 * np.exp((t - 5e-6) / 1.5e-6), 0.1))
+    v = 0.65 + amp * np.sin(2 * math.pi * f_osc * t)
+    (tmp_path / "osc_tran.txt").write_text("".join(f"{a:.10e} {b:.10e}\n" for a, b in zip(t, v)))
+    freq = np.logspace(4, 7, 121)
+    write_ac(tmp_path / "osc_ac.txt", freq, biquad_lp(freq, 1.05e6, 0.62, tau=22e-9))
+    post.osc(tmp_path)
+    got = figures(capsys.readouterr().out)
+    assert got["f_osc_hz"] == pytest.approx(f_osc, rel=1e-5)
+    assert got["f0_hz"] == pytest.approx(1.05e6, rel=1e-5)
+    assert got["k"] == pytest.approx(0.95 / 1.05, rel=1e-5)
+    assert got["vpp_osc_v"] == pytest.approx(0.2, rel=1e-3)
+    assert got["t_osc_us"] == pytest.approx(1.5 * math.log(5), abs=1.0)

@@ -15,14 +15,19 @@ from hubiq import measure, wrdata  # noqa: E402
 
 def main(data, out):
     f, (h,) = wrdata.read(data, 1, is_complex=True)
-    f0, q = measure.lowpass_f0_q(f, h)
+    pair = measure.lowpass_pole_pair(f, h)
+    f90 = measure.f90(f, h)
     fig, (ax_mag, ax_ph) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     ax_mag.semilogx(f, 20 * np.log10(np.abs(h)))
-    ax_mag.axvline(f0, color="grey", lw=0.8, ls="--")
+    for ax in (ax_mag, ax_ph):
+        ax.axvline(pair.f0, color="grey", lw=0.8, ls="--")
+        ax.axvline(f90, color="grey", lw=0.8, ls=":")
     ax_mag.set_ylabel("gain (dB)")
     ax_mag.set_ylim(-80, 10)
     ax_mag.grid(True, which="both", lw=0.3)
-    ax_mag.set_title(f"Hubiq low-pass, code 11, tt, schematic: f0 = {f0 / 1e6:.3f} MHz, Q = {q:.3f}", fontsize=9)
+    ax_mag.set_title(f"Hubiq low-pass, code 11, tt, schematic\npole pair f0 = {pair.f0 / 1e6:.3f} MHz (dashed), "
+                     f"Q = {pair.q:.3f}, delay {1e9 * pair.tau:.1f} ns; -90 deg at {f90 / 1e6:.3f} MHz (dotted)",
+                     fontsize=8)
     ax_ph.semilogx(f, np.degrees(np.unwrap(np.angle(h))))
     ax_ph.set_ylabel("phase (deg)")
     ax_ph.set_xlabel("frequency (Hz)")
