@@ -11,9 +11,9 @@ class TrimError(RuntimeError):
 
 @dataclass
 class TrimResult:
-    count_start: float
+    count_start: int
     code: int
-    count_final: float
+    count_final: int
     error_pct: float
     passed: bool
 
@@ -24,7 +24,9 @@ def bank_c(code, c_f=design.C_F, c_u=design.C_U):
 
 def pick_code(count, c_start=design.CODE_START, c_f=design.C_F, c_u=design.C_U, k=design.K_DESIGN,
               gate=design.GATE_S, f_target=design.F_TARGET_HZ):
-    """Code that brings f0 to target, from a count taken at code c_start."""
+    """Code that brings f0 to target, from the whole count taken at code c_start."""
+    if not float(count).is_integer():
+        raise TrimError(f"a counter gives whole counts, not {count}")
     if not count > 0:
         raise TrimError(f"no oscillation counted (count {count})")
     f0 = count / (k * gate)
@@ -37,7 +39,8 @@ def pick_code(count, c_start=design.CODE_START, c_f=design.C_F, c_u=design.C_U, 
 
 def trim(count_at, c_start=design.CODE_START, c_f=design.C_F, c_u=design.C_U, k=design.K_DESIGN,
          gate=design.GATE_S, f_target=design.F_TARGET_HZ, pass_pct=design.PASS_PCT):
-    """Run the procedure; count_at(code) returns the rising crossings of vout over one gate in test mode."""
+    """Run the procedure; count_at(code) returns the whole number of rising crossings of vout
+    through its own mean over one gate in test mode."""
     n_start = count_at(c_start)
     code = pick_code(n_start, c_start, c_f, c_u, k, gate, f_target)
     n_final = count_at(code)

@@ -21,7 +21,7 @@ vmode mode_src 0 0
 vten ten_src 0 0
 .control
 set num_threads=1
-ac dec 40 100k 10meg
+ac dec 40 10k 10meg
 wrdata ac.txt v(vout)
 .endc"""
 
@@ -36,7 +36,8 @@ def count_at(code):
     text = deck.build(f"trim count at code {code}", OSC_BODY, code, TRIM_TEMP, TRIM_VDD)
     folder = deck.run(f"count_{code}", text, ["osc.txt"])
     t, (v,) = wrdata.read(folder / "osc.txt", 1)
-    COUNTS[code] = measure.count_in_gate(measure.period_after(t, v, design.VCM, 60e-6))
+    period = measure.period_after(t, v, design.GATE_AFTER_S, design.GATE_CROSSINGS)
+    COUNTS[code] = measure.count_in_gate(period, design.GATE_S)
     return COUNTS[code]
 
 
@@ -45,10 +46,10 @@ def main():
     text = deck.build(f"trimmed f0 at code {result.code}", AC_BODY, result.code)
     folder = deck.run("f0", text, ["ac.txt"])
     f, (h,) = wrdata.read(folder / "ac.txt", 1, is_complex=True)
-    f0, _ = measure.lowpass_f0_q(f, h)
+    f0 = measure.lowpass_pole_pair(f, h).f0
     print(f"code = {result.code}")
-    print(f"count_start = {result.count_start:.6g}")
-    print(f"count_final = {result.count_final:.6g}")
+    print(f"count_start = {result.count_start}")
+    print(f"count_final = {result.count_final}")
     print(f"f0_trimmed_hz = {f0:.6g}")
     print(f"f0_err_pct = {100 * abs(f0 / design.F_TARGET_HZ - 1):.6g}")
     if not result.passed:

@@ -1,15 +1,16 @@
 import pytest
 
-from hubiq import design, tester
+from hubiq import design, measure, tester
 
 
 def part(rc_scale, k=design.K_DESIGN):
-    """A part whose f0 at each code is 1 MHz * C(nominal) / (rc_scale * C(code))."""
+    """A part whose f0 at each code is 1 MHz * C(nominal) / (rc_scale * C(code)), counted as a
+    counter would."""
     c_nominal = design.C_F + 11.5 * design.C_U
 
     def count_at(code):
         f0 = design.F_TARGET_HZ * c_nominal / (rc_scale * tester.bank_c(code))
-        return k * f0 * design.GATE_S
+        return measure.count_in_gate(1 / (k * f0), design.GATE_S)
     return count_at
 
 
@@ -35,11 +36,36 @@ def test_error_pct_sign():
 
 
 def test_pick_code_known():
-    # count at code 11 worth 1.10 MHz: C needed = C(11) * 1.1
-    n = 1.10e6 * design.K_DESIGN * design.GATE_S
-    expect = round((tester.bank_c(11) * 1.10 - design.C_F) / design.C_U)
+    # a count at code 11 worth 1.10 MHz: C needed = C(11) * 1.1
+    n = round(1.10e6 * design.K_DESIGN * design.GATE_S)
+    f0 = n / (design.K_DESIGN * design.GATE_S)
+    expect = round((tester.bank_c(11) * f0 / 1e6 - design.C_F) / design.C_U)
     assert tester.pick_code(n) == expect
-    assert tester.pick_code(n / 1.10 * 0.95) < tester.pick_code(n)
+    assert tester.pick_code(round(n / 1.10 * 0.95)) < tester.pick_code(n)
+
+
+def test_count_must_be_whole():
+    n = round(1.0e6 * design.K_DESIGN * design.GATE_S)
+    assert tester.pick_code(float(n)) == tester.pick_code(n)
+    for bad in (n + 0.5, float("nan"), float("inf")):
+        with pytest.raises(tester.TrimError):
+            tester.pick_code(bad)
+
+
+def test_counts_are_whole():
+    r = tester.trim(part(1.07))
+    assert isinstance(r.count_start, int) and isinstance(r.count_final, int)
+    # the start count is the whole periods of f0(11) K in 1 ms
+    c_nominal = design.C_F + 11.5 * design.C_U
+    f11 = design.F_TARGET_HZ * c_nominal / (1.07 * tester.bank_c(11))
+    assert r.count_start == int(design.K_DESIGN * f11 * design.GATE_S)
+
+
+def test_count_quantum_moves_the_code_by_at_most_one():
+    # one count is 0.1% of f0 against a code step of 2.4% at code 11, so a part one count
+    # slower picks the same code or the next one down
+    n = round(1.05e6 * design.K_DESIGN * design.GATE_S)
+    assert tester.pick_code(n) - tester.pick_code(n - 1) in (0, 1)
 
 
 def test_out_of_range_fails():
