@@ -8,7 +8,12 @@ NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 JOBS     ?= $(shell nproc)
 LP_RUN   := build/signoff/hubiq.sim.lp/spec/lp/tt
 
-.PHONY: all setup netlist lp test pytest signoff clean
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS      := build/gds/hubiq_cdba.gds
+
+.PHONY: all setup netlist lp test pytest signoff gds rules core layout_plot clean
 all: netlist
 
 setup:
@@ -22,14 +27,30 @@ lp: setup netlist
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist gds
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run -j $(JOBS) signoff/hubiq.toml
+	signoff run -j $(JOBS) signoff/hubiq_core.toml
 
 test: pytest signoff
 
 netlist: $(NETLISTS)
+
+# drawn core
+gds: $(GDS)
+
+$(GDS): layout/hubiq_cdba.py build/spice/hubiq_cdba.spice
+	$(KLAYOUT_PYTHON) layout/hubiq_cdba.py
+
+rules: gds
+	python3 -m hubiq.rules $(GDS) --cell hubiq_cdba
+
+core: netlist gds
+	signoff run -j $(JOBS) signoff/hubiq_core.toml
+
+layout_plot: gds
+	$(KLAYOUT_PYTHON) tools/plot_layout.py $(GDS) doc/plots/hubiq_cdba_layout.png
 
 # xschem drops the netlist on a first run where HOME has no .xschem folder
 build/spice/%.spice: cells/%.sch
