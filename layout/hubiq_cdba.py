@@ -16,8 +16,11 @@ CELL = "hubiq_cdba"
 NETLIST = "build/spice/hubiq_cdba.spice"
 GDS = "build/gds/hubiq_cdba.gds"
 PORTS = ["vdd", "vss", "vcm", "ib", "p", "n", "z", "w"]
+# the summing and integrating nodes are kept a track or a spine away from the output and the supplies
+QUIET = {"p", "n", "z"}
+LOUD = {"w", "vdd", "vss"}
 
-# placement groups, rows from bottom to top; each group is interdigitated
+# placement groups, rows from bottom to top; each group is interdigitated and ends in dummies
 ROWS = [
     ["XM3 XM7 XM10 XM15 XM22 XM27", "XM5", "XM36", "XM23", "XM25", "XR1"],
     ["XM11 XM12", "XM28 XM29"],
@@ -39,9 +42,10 @@ LAYERS = {
 }
 
 GRID = 0.005
-FINGER_GAP = 0.3     # PMOS pSD of neighbouring fingers must merge (pSD.b)
+FINGER_GAP = 0.3      # PMOS pSD of neighbouring fingers must merge (pSD.b)
+# wells of different gate nets: the ntap1 buried layer needs 3.2 um to another net's (NBL.c)
 GROUP_GAP = {"nmos": 1.2, "pmos": 4.0, "res": 1.2}
-TAP_OFFSET = 0.8      # tap strip above the tallest finger
+TAP_OFFSET = 0.8      # ntap1's buried layer keeps 0.5 um off the P+ below (NBL.f)
 TAP_WIDTH = 1.0       # an ntap1 narrower than 1 um breaks NBL.a
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
@@ -179,6 +183,9 @@ def build_row(drawing, devices, groups):
         for position, name in enumerate(sequence):
             ref = devices[name or sequence[1 if position == 0 else -2]]
             w, l = ref["w"] / ref["ng"], ref["l"]
+            if w < 0.3 or abs(w * 100 - round(w * 100)) > 1e-6:
+                # the PCell drops the contacts of such a finger and KLayout goes on
+                sys.exit(f"{name or 'dummy'}: finger width {w:.4f} um is under 0.3 um or off the 10 nm grid")
             shape = finger_shape(drawing, mos, w, l)
             nets = dict(d=tap_net, g=tap_net, s=tap_net) if name is None else \
                 {t: devices[name][t] for t in "dgs"}
@@ -248,41 +255,56 @@ def draw_row(drawing, row, y0):
 
 
 def pack_tracks(spans):
-    """Left-edge channel assignment; returns a track index for each net."""
-    ends, index = [], {}
-    for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1][0]):
-        for number, end in enumerate(ends):
-            if end + 0.5 < x0:
-                ends[number], index[net] = x1, number
-                break
-        else:
-            index[net] = len(ends)
-            ends.append(x1)
-    return index, len(ends)
+    """Left-edge channel assignment in three bands (quiet, other, loud) with an empty track
+    between quiet and loud nets; returns a track index for each net and the track count."""
+    index, base = {}, 0
+    bands = [{n: s for n, s in spans.items() if n in QUIET},
+             {n: s for n, s in spans.items() if n not in QUIET | LOUD},
+             {n: s for n, s in spans.items() if n in LOUD}]
+    for number, band in enumerate(bands):
+        if not band:
+            continue
+        if number == 2 and bands[0] and not bands[1]:
+            base += 1
+        ends = []
+        for net, (x0, x1) in sorted(band.items(), key=lambda item: item[1][0]):
+            for track, end in enumerate(ends):
+                if end + 0.5 < x0:
+                    ends[track], index[net] = x1, base + track
+                    break
+            else:
+                index[net] = base + len(ends)
+                ends.append(x1)
+        base += len(ends)
+    return index, base
 
 
 class Spines:
     """Metal4 verticals that join a net's tracks across rows and reach the capacitor plates."""
 
     def __init__(self, x0, x1):
-        self.x0, self.taken, self.nets = x0, set(), {}
+        self.x0, self.taken, self.nets = x0, {}, {}
         self.slots = int((x1 - x0) / SPINE_PITCH)
+
+    def clash(self, net, slot):
+        neighbours = {self.taken.get(slot - 1), self.taken.get(slot + 1)}
+        return (net in QUIET and neighbours & LOUD) or (net in LOUD and neighbours & QUIET)
 
     def claim(self, net, x, rightwards=False):
         steps = (x - self.x0) / SPINE_PITCH
         want = math.ceil(steps) if rightwards else int(round(steps))
         for offset in range(self.slots + 1):
             for slot in (want + offset,) if rightwards else (want + offset, want - offset):
-                if 0 <= slot <= self.slots and slot not in self.taken:
-                    self.taken.add(slot)
+                if 0 <= slot <= self.slots and slot not in self.taken and not self.clash(net, slot):
+                    self.taken[slot] = net
                     position = snap(self.x0 + slot * SPINE_PITCH)
                     self.nets.setdefault(net, []).append(position)
                     return position
         sys.exit(f"no room for a Metal4 spine of {net}")
 
 
-def main():
-    devices = read_netlist(NETLIST)
+def main(netlist=NETLIST, gds=GDS):
+    devices = read_netlist(netlist)
     placed = [n for row in ROWS for g in row for n in g.split()] + [n for r in CAP_ROWS for n in r]
     missing = sorted(set(devices) - set(placed))
     unknown = sorted(set(placed) - set(devices))
@@ -393,12 +415,12 @@ def main():
         drawing.box("Metal3.pin", x0, track_y - TRACK_WIDTH / 2, x0 + 1.0, track_y + TRACK_WIDTH / 2)
         drawing.text("Metal3.text", port, x0 + 0.5, track_y)
 
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    drawing.layout.write(GDS)
+    os.makedirs(os.path.dirname(gds) or ".", exist_ok=True)
+    drawing.layout.write(gds)
     bbox = drawing.top.dbbox()
-    print(f"{GDS}: {bbox.width():.1f} x {bbox.height():.1f} um, "
+    print(f"{gds}: {bbox.width():.1f} x {bbox.height():.1f} um, "
           f"{sum(len(r['fingers']) for r in rows)} fingers, {len(caps)} capacitors")
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:3])
