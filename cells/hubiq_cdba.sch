@@ -89,7 +89,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=l43 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} -20 1200 0 0 {name=l44 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 20 1230 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {fold node 0.1 to 0.2 V over corners} 60 1180 0 0 0.2 0.2 {}
+T {4.5 um diode keeps the fold sink and M23 saturated at both extremes} 60 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1200 0 0 {name=C8 w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 300 1170 0 1 {name=l47 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 300 1230 0 1 {name=l48 sig_type=std_logic lab=vss}
