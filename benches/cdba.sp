@@ -20,8 +20,7 @@ echo "ivcm_ua = $&ivcm"
 let vz = v(z)
 let vw = v(w)
 let vp = v(p)
-let vsink = v(xc.mn)
-echo "rest levels in V: p $&vp, z $&vz, w $&vw, Z sink cascode source $&vsink"
+echo "rest levels in V: p $&vp, z $&vz, w $&vw"
 
 * three independent stimuli: at P, at N and at Z
 alter vin ac = 1

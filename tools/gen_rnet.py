@@ -11,8 +11,13 @@ RESISTORS = {
     'R3': ('w2', 'n1', 16),
     'R2': ('w1', 'p2', 8),
     'R2b': ('vin', 'r2bs', 6),
-    'R4a': ('w2', 'n2', 11),
-    'R4b': ('w2', 'r4bs', 17),
+    'R4a': ('w2', 'n2', 13),
+    'R4b': ('w2', 'r4bs', 19),
+}
+# lead capacitors across R4a and R4b cancel CDBA2's N and W lag in the damping loop (3.8 ns at tt)
+CAPS = {
+    'C4a': ('n2', 'w2', '11.9u'),
+    'C4b': ('r4bs', 'w2', '9.8u'),
 }
 PORTS = ['vin', 'w1', 'w2', 'p1', 'n1', 'p2', 'n2', 'r1s', 'r2bs', 'r4bs', 'vss']
 PER_ROW = 27
@@ -50,6 +55,15 @@ for position, (name, index) in enumerate(order()):
     for pin_y, net in ((y - 30, top), (y + 30, bottom)):
         label_count += 1
         lines.append(f'C {{lab_pin.sym}} {x} {pin_y} 0 1 {{name=l{label_count} lab={net}}}')
+
+for position, (name, (top, bottom, side)) in enumerate(CAPS.items()):
+    x = PITCH_X * position
+    y = -700
+    lines.append(f'C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} w={side} l={side} m=1 model=cap_cmim spiceprefix=X}}')
+    for pin_y, net in ((y - 30, top), (y + 30, bottom)):
+        label_count += 1
+        lines.append(f'C {{lab_pin.sym}} {x} {pin_y} 0 1 {{name=l{label_count} lab={net}}}')
+lines.append('T {bottom plates on w2, the driven side} 0 -780 0 0 0.2 0.2 {}')
 
 target = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else 'cells/hubiq_rnet.sch')
 target.write_text('\n'.join(lines) + '\n')
