@@ -2,7 +2,6 @@
 
 import math
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -108,4 +107,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    main()

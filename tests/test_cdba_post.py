@@ -1,0 +1,127 @@
+import numpy as np
+import pytest
+
+from hubiq import cdba_post
+from hubiq.measure import MeasureError
+
+FREQ = np.logspace(3, 7, 81)
+
+
+def transfer(gain, delay_s):
+    return gain * np.exp(-2j * np.pi * FREQ * delay_s)
+
+
+def write_runs(folder, beta_p, beta_n, rz, cz, alpha, zw, stimuli=None):
+    """Three runs whose terminal currents and voltages obey the CDBA relations exactly."""
+    y_z = 1 / rz + 2j * np.pi * FREQ * cz
+    rng = np.random.default_rng(7)
+    for index, run in enumerate(cdba_post.RUNS):
+        if stimuli is None:
+            ip, i_n, vz, iw, iwn = (rng.normal(size=5) + 1j * rng.normal(size=5)) * [1e-6, 1e-6, 1e-2, 1e-6, 1e-6]
+        else:
+            ip, i_n, vz, iw, iwn = stimuli[index]
+        iz = beta_p * ip - beta_n * i_n - y_z * vz
+        vw = alpha * vz - zw * (iw + iwn)
+        vp = 90.0 * ip * np.ones_like(FREQ)
+        vn = 120.0 * i_n * np.ones_like(FREQ)
+        columns = [vp, vn, vz * np.ones_like(FREQ), vw, ip * np.ones_like(FREQ), i_n * np.ones_like(FREQ),
+                   iz, iw * np.ones_like(FREQ), iwn * np.ones_like(FREQ)]
+        rows = []
+        for k, f in enumerate(FREQ):
+            rows.append(" ".join(f"{f:.9e} {c[k].real:.12e} {c[k].imag:.12e}" for c in columns))
+        (folder / f"cdba_{run}.txt").write_text("\n".join(rows) + "\n")
+
+
+def figures(folder):
+    freq, runs = cdba_post.read_runs(folder)
+    return cdba_post.figures(freq, runs)
+
+
+def test_known_answer(tmp_path):
+    write_runs(tmp_path, transfer(0.99, 3e-9), transfer(1.015, 1e-9), 1.2e6, 0.3e-12,
+               transfer(0.995, 2e-9), 80.0)
+    out, worst = figures(tmp_path)
+    assert out["beta_p"] == pytest.approx(0.99, abs=1e-4)
+    assert out["beta_n"] == pytest.approx(1.015, abs=1e-4)
+    assert out["alpha"] == pytest.approx(0.995, abs=1e-4)
+    assert out["beta_err_pct"] == pytest.approx(1.5, abs=0.01)
+    assert out["rz_mohm"] == pytest.approx(1.2, rel=1e-3)
+    assert out["cz_pf"] == pytest.approx(0.3, rel=1e-2)
+    assert out["zw_ohm"] == pytest.approx(80.0, rel=1e-3)
+    assert out["lag_p_deg"] == pytest.approx(1.08, abs=0.01)
+    assert out["lag_n_deg"] == pytest.approx(0.36, abs=0.01)
+    assert out["lag_w_deg"] == pytest.approx(0.72, abs=0.01)
+    assert worst == "lag_p_deg" and out["lag_max_deg"] == pytest.approx(1.08, abs=0.01)
+
+
+def test_worst_in_either_order(tmp_path):
+    write_runs(tmp_path, transfer(1.02, 0.5e-9), transfer(0.995, 1e-9), 1.2e6, 0.3e-12,
+               transfer(0.995, 4e-9), 80.0)
+    out, worst = figures(tmp_path)
+    assert out["beta_err_pct"] == pytest.approx(2.0, abs=0.01)
+    assert worst == "lag_w_deg" and out["lag_max_deg"] == pytest.approx(1.44, abs=0.01)
+
+
+def test_lead_counts_as_lag_magnitude(tmp_path):
+    write_runs(tmp_path, transfer(1.0, 0.5e-9), transfer(1.0, -5e-9), 1.2e6, 0.3e-12,
+               transfer(1.0, 1e-9), 80.0)
+    out, worst = figures(tmp_path)
+    assert out["lag_n_deg"] == pytest.approx(-1.8, abs=0.01)
+    assert worst == "lag_n_deg" and out["lag_max_deg"] == pytest.approx(1.8, abs=0.01)
+
+
+def test_swapped_sign_fails(tmp_path):
+    write_runs(tmp_path, transfer(0.99, 3e-9), transfer(-1.0, 1e-9), 1.2e6, 0.3e-12,
+               transfer(0.995, 2e-9), 80.0)
+    with pytest.raises(MeasureError, match="beta_n"):
+        figures(tmp_path)
+
+
+def test_negative_rz_fails(tmp_path):
+    write_runs(tmp_path, transfer(0.99, 3e-9), transfer(1.0, 1e-9), -1.2e6, 0.3e-12,
+               transfer(0.995, 2e-9), 80.0)
+    with pytest.raises(MeasureError, match="negative"):
+        figures(tmp_path)
+
+
+def test_dependent_stimuli_fail(tmp_path):
+    same = (1e-6, 2e-6, 1e-2, 1e-6, 0.0)
+    write_runs(tmp_path, transfer(0.99, 3e-9), transfer(1.0, 1e-9), 1.2e6, 0.3e-12,
+               transfer(0.995, 2e-9), 80.0, stimuli=[same, same, same])
+    with pytest.raises(MeasureError):
+        figures(tmp_path)
+
+
+def test_missing_run_fails(tmp_path):
+    write_runs(tmp_path, transfer(0.99, 3e-9), transfer(1.0, 1e-9), 1.2e6, 0.3e-12,
+               transfer(0.995, 2e-9), 80.0)
+    (tmp_path / "cdba_n.txt").unlink()
+    with pytest.raises(MeasureError):
+        figures(tmp_path)
+
+
+def test_garbled_run_fails(tmp_path):
+    write_runs(tmp_path, transfer(0.99, 3e-9), transfer(1.0, 1e-9), 1.2e6, 0.3e-12,
+               transfer(0.995, 2e-9), 80.0)
+    path = tmp_path / "cdba_z.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        figures(tmp_path)
+
+
+def test_other_sweep_fails(tmp_path):
+    write_runs(tmp_path, transfer(0.99, 3e-9), transfer(1.0, 1e-9), 1.2e6, 0.3e-12,
+               transfer(0.995, 2e-9), 80.0)
+    path = tmp_path / "cdba_p.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="sweep"):
+        figures(tmp_path)
+
+
+def test_main_needs_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        cdba_post.main()
