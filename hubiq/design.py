@@ -10,7 +10,7 @@ GATE_S = 1.000e-3
 # transistor benches scale the mean period over these crossings to the gate
 GATE_AFTER_S = 60e-6
 GATE_CROSSINGS = 20
-C_F = 7.27e-12
+C_F = 7.237e-12
 C_U = 0.2352e-12
 K_DESIGN = 1.039
 CODE_START = 11

@@ -135,19 +135,23 @@ def _band(freq, f0, name):
 
 def _pole_pair(freq, h, f_start, band_pass, name):
     f0 = f_start
-    used = None
+    seen = []
     for _ in range(FIT_ROUNDS):
         band = _band(freq, f0, name)
-        if used is not None and np.array_equal(band, used):
+        if seen and np.array_equal(band, seen[-1]):
             break
-        used = band
+        repeat = [k for k, used in enumerate(seen) if np.array_equal(band, used)]
+        if repeat:
+            # two bands that hand f0 back and forth across a sweep point: fit once over both
+            band = np.logical_or.reduce(seen[repeat[0]:])
+        seen.append(band)
         w_ref = 2 * math.pi * f0
         tau, coef, res = _fit_delay(2j * math.pi * freq[band], h[band], w_ref, band_pass, name)
         h0, w0, q, leak = _pair(coef, w_ref, band_pass, name)
         # a band edge on a sweep point can flip in and out at the last digit of f0
         settled = abs(w0 / w_ref - 1) < FIT_SETTLE
         f0 = w0 / (2 * math.pi)
-        if settled:
+        if settled or repeat:
             break
     else:
         raise MeasureError(f"{name}: the band has not settled after {FIT_ROUNDS} rounds")

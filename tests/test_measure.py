@@ -627,3 +627,22 @@ def test_osc_figures(tmp_path, capsys):
     assert got["k"] == pytest.approx(0.95 / 1.05, rel=1e-5)
     assert got["vpp_osc_v"] == pytest.approx(0.2, rel=1e-3)
     assert got["t_osc_us"] == pytest.approx(1.5 * math.log(5), abs=1.0)
+
+
+def test_band_that_flips_across_a_sweep_point():
+    # a pole pair with two far poles, 20 points a decade: at 1.0011 MHz the band edge
+    # sits on a sweep point and the two bands hand f0 back and forth
+    f = np.logspace(4, 7, 61)
+    s = 2j * np.pi * f
+    far = 2 * np.pi * 15e6
+
+    def response(f_true):
+        w0 = 2 * np.pi * f_true
+        return 0.97 / (1 + s / (w0 * 0.72) + (s / w0) ** 2) / (1 + s / far) / (1 + s / (3 * far))
+
+    flipped = measure.lowpass_pole_pair(f, response(1.0011e6))
+    below = measure.lowpass_pole_pair(f, response(1.0000e6))
+    above = measure.lowpass_pole_pair(f, response(1.0030e6))
+    assert below.f0 < flipped.f0 < above.f0
+    assert flipped.f0 == pytest.approx(0.9975e6, rel=2e-3)
+    assert flipped.q == pytest.approx(below.q, rel=1e-3)

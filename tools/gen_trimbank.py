@@ -4,7 +4,7 @@ import pathlib
 import sys
 
 UNIT_CAP = '12.5u'     # side of one unit cap_cmim (C_u)
-FIXED_CAP = '32.7u'    # side of each fixed cap_cmim
+FIXED_CAP = '34.2u'    # side of each fixed cap_cmim
 FIXED_COUNT = 4
 SWITCH_WIDTH = 0.5     # um of switch width per unit cap
 KEEPER_WIDTH = 0.5     # um of keeper width per unit cap
@@ -59,7 +59,7 @@ for index, net in enumerate(['top', 'vss', 'vdd'] + [f'b{k}' for k in range(BITS
 # fixed part
 for index in range(FIXED_COUNT):
     cap(f'CF{index}', 200 * index, -400, 'top', 'vss', FIXED_CAP)
-text(0, -340, 'C_f, Z-node parasitics make up the rest of 7.27 pF')
+text(0, -340, 'C_f, Z-node parasitics make up the rest of 7.24 pF')
 
 # binary bits
 for k in range(BITS):
