@@ -26,7 +26,7 @@ while code < 32
   alter vt2 dc = d2
   alter vt3 dc = d3
   alter vt4 dc = d4
-  ac dec 20 10k 10meg
+  ac dec 20 30k 5meg
   set file = codes_ac_{$&code}.txt
   wrdata $file v(vout)
   destroy

@@ -8,34 +8,33 @@ from pathlib import Path
 
 from hubiq import deck, measure, wrdata
 
-# shunt devices whose gate closes each local loop, with the gate net
-BREAKS = {"p": ("xm11", "xp"), "n": ("xm16", "xn"), "w": ("xm25", "g")}
+# shunt devices whose gate closes each local loop: gate net and channel nets. Extraction
+# renames devices and splits fingers, so they are found by their nets, not their names.
+BREAKS = {"p": ("xp", {"sp", "vss"}), "n": ("xn", {"sn", "vss"}), "w": ("g", {"w", "vss"})}
 CDBAS = ("xcdba1", "xcdba2")
 
 
 def probed(netlist):
     """The netlist with a Tian probe pair inserted at each break of hubiq_cdba."""
-    lines = netlist.splitlines()
     out = []
     inside = False
     found = set()
-    for line in lines:
+    for line in netlist.splitlines():
         words = line.split()
         key = words[0].lower() if words else ""
         if key == ".subckt":
             inside = words[1].lower() == "hubiq_cdba"
         elif key == ".ends":
             if inside:
-                for loop, (_, net) in BREAKS.items():
+                for loop, (net, _) in BREAKS.items():
                     out.append(f"vbrk_{loop} {net}_brk {net} 0")
                     out.append(f"ibrk_{loop} vss {net} 0")
             inside = False
-        elif inside:
-            for loop, (device, net) in BREAKS.items():
-                if key == device:
-                    # pins: drain gate source bulk
-                    if len(words) < 5 or words[2].lower() != net:
-                        raise deck.SimError(f"hubiq_cdba.{device}: gate is not on {net}")
+        elif inside and key.startswith("x") and len(words) >= 6 and words[5] == "sg13_lv_nmos":
+            # pins: drain gate source bulk
+            drain, gate, source = (w.lower() for w in words[1:4])
+            for loop, (net, channel) in BREAKS.items():
+                if gate == net and {drain, source} == channel:
                     words[2] = f"{net}_brk"
                     line = " ".join(words)
                     found.add(loop)
@@ -50,7 +49,7 @@ def control():
     steps = ["vin vin_src 0 dc 0.70", "vmode mode_src 0 0", "vten ten_src 0 0", ".control",
              "set num_threads=1"]
     for cdba in CDBAS:
-        for loop, (_, net) in BREAKS.items():
+        for loop, (net, _) in BREAKS.items():
             v = f"v.xdut.{cdba}.vbrk_{loop}"
             i = f"i.xdut.{cdba}.ibrk_{loop}"
             node = f"xdut.{cdba}.{net}"
