@@ -3,6 +3,50 @@
 Each entry is a failure seen while designing, its cause, and the fix. Figures come from
 schematic runs in ngspice with the kit's models.
 
+## hubiq_cdba
+
+- **The P transfer lagged 2.3 degrees at 1 MHz** through its PMOS mirror of 2 um devices, whose gate
+  capacitance and 1/gm set a pole near 25 MHz. The mirror is now 25 um by 1 um in five fingers
+  (1.0 degree at ss_cold).
+- **The W1 buffer's local loop had 49.8 degrees of margin at ff_hot.** Its load was light and the
+  nulling zero of the compensation sat too high. The follower now runs at 16 uA with a 20 um by
+  20 um Miller cap and a 36 um rppd in series (62 degrees on the schematic at every corner).
+- **The fold's sink and the W shunt's cascode went into triode at the corner extremes** (M23 at
+  ff_hot, the fold node at ss_cold). The shunt gate bias was raised by a narrower M25 and the fold
+  sink was lengthened to 4.5 um.
+- **CDBA2's N and W lag moved the pole-pair Q and f0 in the damping loop** (about 3.8 ns at tt).
+  Rather than push both under 0.5 degree, small lead caps across R4a and R4b cancel it (see
+  hubiq_rnet).
+- **The N loop of CDBA2 keeps 53.5 degrees at ff_hot on the extracted core**, against 59 to 67 for
+  the other five loops. The lead caps add about 0.35 pF at N2, where the input cell's loop closes.
+  The locked row (45 degrees) is met; the plan's 60 degrees is not, and is listed in the design
+  review.
+
+## Layout
+
+- **pSD.b between fingers.** PMOS fingers drawn apart left a slit in pSD. The finger gap is now
+  0.3 um, so the implants of neighbouring fingers merge.
+- **A [[cell]] with layout = "" leaves every row on that cell unmeasured.** The core configuration
+  takes hubiq_bias and hubiq_trimbank in as schematic includes instead.
+- **The rules bench was voided** because its command did not read $SIGNOFF_NETLIST. It now takes
+  the netlist as an argument beside the GDS, and says why no corner bears on it.
+- **Device probes in the cdba bench failed after extraction**, which renames devices. The bench
+  now reads terminal currents from 0 V sources in series with the cell's ports.
+- **The loop bench found no break device on the extracted core**, for the same reason, and because
+  extraction splits each device into its fingers. It now finds every finger of a shunt device by
+  its gate and channel nets.
+
+## Measurements
+
+- **Pole-pair fit of the band-pass read 2% high in f0 and 6% low in Q.** The finite Z-node
+  resistance adds a low-pass share of about R_A/Rz to the band-pass output. The fit now has a
+  leak term.
+- **The fit band fell outside the sweep** at code 31 when the sweeps started at 100 kHz. Every sweep
+  now starts at or below 30 kHz.
+- **The fit band did not settle at code 7 on the codes bench.** With 20 points a decade, the band
+  edge sat on a sweep point and two bands handed f0 back and forth. A band that comes back is now
+  merged with the one it alternates with, and the fit is made once over both.
+
 ## hubiq_bias
 
 - **Operating point in the zero-current state.** A start-up held only by a capacitor lets the DC
@@ -89,8 +133,15 @@ schematic runs in ngspice with the kit's models.
   (V_lin 69 mV) and takes away its gain. Open: the CDBA's standing currents must match better, or
   the limiter must take its reference from the output's own DC level.
 
-## Open
+- **Q rose to 0.72 and f0 to 1.078 MHz once the filter ran on the extracted core.** R4a and R4b
+  went to 13 and 19 units with lead caps, and the fixed bank caps to 34.2 um (f0 = 1.012 MHz and
+  Q = 0.718 at code 11, tt).
+- **The band-pass peak rose to +1.7 dB** when R4 grew with the Q fix, since the peak follows
+  R4/R2b. R2b went from 6 to 7 units (+0.51 dB at tt).
 
-- The kit's gauss-based resistor mismatch gave identical draws in a standalone loop, so the rnet's
-  ratio matching was estimated from one-sigma shifts of one unit in a scratch copy of the rppd
-  subcircuit (0.135% per unit, 3-sigma ratio errors 0.125 to 0.175%), not from a Monte Carlo run.
+## hubiq_rnet mismatch
+
+- **An earlier note here said the kit's resistor mismatch gave identical draws.** That was wrong: with
+  the kit's mismatch section, four rppd units read 1398.3, 1399.5, 1400.3 and 1400.4 Ohm with seed 1,
+  and other values with seed 2. The estimate built on that note is gone, and the rnet's ratio
+  matching is judged by the sign-off mismatch samples (lp_q_mc and the codes bench over samples).
