@@ -13,7 +13,7 @@ export KLAYOUT_PATH
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS      := build/gds/hubiq_cdba.gds
 
-.PHONY: all setup netlist lp test pytest signoff gds rules core layout_plot clean
+.PHONY: all setup netlist lp test pytest signoff gds rules core layout_plot crossings clean
 all: netlist
 
 setup:
@@ -51,6 +51,25 @@ core: netlist gds
 
 layout_plot: gds
 	$(KLAYOUT_PYTHON) tools/plot_layout.py $(GDS) doc/plots/hubiq_cdba_layout.png
+
+# crossing runs, outside CI: each block's shortest bench once at every corner of crossings/corners.toml
+CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml)
+CROSSING_BENCHES := cdba bias_start bank router osc lp
+CROSSING_LOGS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
+
+crossings: setup netlist gds
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	printf 'date = %s\ncommit = %s\n' "$$(date -u +%F)" "$$(git describe --always --dirty)" > build/crossings/run.txt
+	$(MAKE) -j $(JOBS) $(CROSSING_LOGS)
+	python3 tools/crossings.py build/crossings doc/crossings.md --benches "$(CROSSING_BENCHES)"
+
+# signoff sim exits 1 on a missed row, which the report shows, so its status is ignored here.
+# The cdba rows are in the core configuration.
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	-signoff sim crossings/$(if $(filter cdba,$(notdir $*)),hubiq_core,hubiq).toml $(notdir $*) \
+	  --corner $(patsubst %/,%,$(dir $*)) --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1
 
 # xschem drops the netlist on a first run where HOME has no .xschem folder
 build/spice/%.spice: cells/%.sch
