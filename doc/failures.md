@@ -65,7 +65,10 @@ schematic runs in ngspice with the kit's models.
 ## hubiq_trimbank
 
 - **A floating bottom plate sat at only 0.22 V with a 0.13 um keeper**, too close to forward bias at
-  the bottom of the Z swing. A keeper of L = 1 um holds it at 0.61 to 0.66 V at every corner.
+  the bottom of the Z swing. A keeper of L = 1 um holds it at 0.61 to 0.66 V at tt and ff_hot. At
+  ss_cold the keeper leaks only femtoamperes and the simulator's 1 TOhm node shunts hold an off plate
+  near 0.07 V (see the operating-point note under Whole filter). The crossing runs read the same
+  0.07 V, and the THD row, whose tone moves Z most, is met at ss_cold.
 - **Ron*C from the admittance difference went negative at ff_hot**, because the leakage of the off
   plates dominates the real part there. The bank bench now takes Ron*C from the plate voltage of the
   bit that is on.
