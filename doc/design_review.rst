@@ -94,6 +94,121 @@ figure in every sign-off run.
      - No filter bench runs with the extracted core, so C_f and C_u set on schematics can leave the
        trim span short after extraction.
      - high
-     - Not built yet: once the core is drawn every whole-filter bench takes its extracted netlist,
-       and C_f and C_u are set again from those runs.
-     - pending as ``core_extracted``
+     - ``signoff/hubiq.toml`` gives hubiq_cdba its layout with C extraction, so every whole-filter
+       bench runs on the extracted core. R4a, R4b, the fixed bank caps, C_f and K_DESIGN were set
+       again from extracted tt runs (``doc/design_values.md``).
+     - every row of ``signoff/hubiq.toml``; rows ``trim_span_fast`` and ``trim_span_slow``
+
+Review of the first filter
+--------------------------
+
+The first filter, on schematic leaf cells, was reviewed by reading every netlist, bench, script
+and the sign-off configuration, by running CI in a fresh clone, and by fitting a pole pair to each
+AC record of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - f0 and Q read at the -90 degree point are biased by the CDBAs' excess phase: at tt, code 11
+       the pole pair sat at 1.127 MHz with Q 0.614 while the -90 degree reading gave 1.003 MHz and
+       0.683, and lp_q_mc missed in five of ten samples by the pole pair.
+     - high
+     - f0 and Q are those of a least-squares fit of H0 exp(-s tau)/(1 + s/(w0 Q) + s^2/w0^2) from
+       f0/10 to 2 f0 (``hubiq/measure.py``). The lp, codes, trim, osc and bp benches use it, and lp
+       also prints f3db_hz, f90_hz and the step bench's overshoot agrees with the fitted Q.
+     - ``tests/test_measure.py`` (20 ns of delay, gain 0.95, exact second order, garbled input,
+       a band that flips across a sweep point); rows ``main_tt``, ``lp_q``, ``lp_q_mc``,
+       ``stability``
+   * - R2
+     - The CDBAs lagged about 8 degrees at 1 MHz between them, and the W1 loop had 49.8 degrees of
+       margin at ff_hot.
+     - medium
+     - Faster P mirror (25 um by 1 um), W buffer at 16 uA with a Miller cap and nulling rppd. Each
+       transfer now lags at most 1.35 degrees at every corner on the extracted core, and CDBA2's N
+       and W lag in the damping loop is cancelled by lead caps across R4a and R4b. Five local loops
+       keep 59 to 71 degrees; CDBA2's N loop keeps 53.5 degrees at ff_hot on the extracted core
+       (plan 60, locked row 45), because the lead caps load N2.
+     - the cdba bench and our row ``cdba_lag`` in ``signoff/hubiq_core.toml``; row ``cdba_loop``
+   * - R3
+     - The test-mode limiter compared vout with VCM, so an output offset stopped the oscillation
+       (tt sample 2), and its swing moved from 0.128 Vpp (ss_cold) to 0.323 Vpp (ff_hot).
+     - high
+     - TESTMODE_FIX
+     - rows ``osc_start``, ``osc_start_mc`` (ten samples at three corners), our rows
+       ``osc_amplitude_low`` and ``osc_amplitude_high`` (ten samples at three corners) and
+       ``osc_offset_start`` and ``osc_offset_amplitude`` (the osc_offset bench)
+   * - R4
+     - No figure showed the output DC offset, which spreads about 15 mV rms over the samples.
+     - medium
+     - The lp bench prints vout_offset_mv from the operating point.
+     - our stretch row ``vout_offset`` over the samples
+   * - R5
+     - The failures log said the kit's resistor mismatch gives identical draws, which is wrong.
+     - low
+     - The note is corrected in ``doc/failures.md`` and the estimate built on it is gone; the
+       rnet's ratio matching is judged by the sign-off mismatch samples.
+     - rows ``lp_q_mc`` and ``trimmed_f0_mc``
+   * - R6
+     - The tester count was a real number.
+     - low
+     - The count is the whole number of rising crossings through the signal's own mean in the
+       gate (``measure.gate_count``); the transistor benches scale a period to a whole count.
+     - ``tests/test_tester.py`` and ``tests/test_measure.py``
+   * - R7
+     - The README said that the cdba, bank and limiter benches print figures in every sign-off
+       run, but signoff runs only the benches that a row reads.
+     - low
+     - The cdba bench is read by the core's rows in ``signoff/hubiq_core.toml`` (supply, lag and
+       Rz). The README names the run behind each figure and says how the block figures are made.
+     - rows ``cdba_supply``, ``cdba_lag`` and ``cdba_rz``
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - A soft limit on the current that R4b feeds into P2 is centred on VCM, so 40 mV of output
+       offset takes Q_test to -16 and 60 mV stops the oscillation.
+     - high
+     - R4b stays a plain resistor, and a separate transconductor compares vout with its own
+       low-passed mean, with its limit from V/R on an rppd.
+     - the osc_offset bench with the output held 60 mV off VCM, at three corners
+   * - P2
+     - Lag inside the damping loop moves the pole-pair f0 but not f_osc, so K spreads with the
+       corner.
+     - high
+     - Lead caps across R4a and R4b cancel CDBA2's N and W lag; K_DESIGN is f_osc over the
+       pole-pair f0 on the extracted tt osc bench.
+     - our row ``k_spread`` at three corners; ``cdba_lag``
+   * - P3
+     - The pole-pair fit had no gain term, so a gain of 0.95 read as a Q error of 5.4%.
+     - medium
+     - The fit has its own gain H0.
+     - ``tests/test_measure.py`` (gain 0.95)
+   * - P4
+     - hubiq_ctrl's break-before-make could not reach S3 and S4, and the mode bench ran at tt only.
+     - medium
+     - Not built yet: hubiq_ctrl, its decode into s1 to s4 and the mode bench come with the
+       control logic.
+     - pending as ``hubiq_ctrl``
+   * - P5
+     - CI time was undercounted.
+     - medium
+     - The crossed-trim-bit fault is caught on the codes bench (trim_step), never on the trim bench,
+       and the trim bench runs each identical count deck once per run. CI_TIME
+     - the CI wall time in the last run's log

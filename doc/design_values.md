@@ -1,23 +1,25 @@
 # Design values
 
-The values below were set from schematic runs at the typical corner (tt, 1.20 V, 27 C) with
-`signoff sim signoff/hubiq.toml BENCH --corner tt`. They are typed into the schematics'
-generators and into `hubiq/design.py`, which the tester procedure reads.
+The values below were set from runs at the typical corner (tt, 1.20 V, 27 C) of the whole filter
+with the extracted hubiq_cdba, made with `signoff sim signoff/hubiq.toml BENCH --corner tt
+--samples 0`. They are typed into the schematics' generators and into `hubiq/design.py`, which the
+tester procedure reads.
 
 | value | set to | run that set it | what the run showed |
 |---|---|---|---|
-| R4a, R4b | 11 and 17 units of 1.399 kOhm (15.39 and 23.78 kOhm) | lp and osc at tt | Q = 0.683 at code 11, test-mode swing 0.208 Vpp |
-| fixed bank capacitance | four cap_cmim of 32.7 um x 32.7 um | lp at tt | f0 = 1.003 MHz at code 11 |
+| R4a, R4b | 13 and 19 units of 1.399 kOhm (18.19 and 26.58 kOhm) | lp at tt | Q = 0.718 at code 11 (pole pair) |
+| lead caps C4a, C4b | cap_cmim of 11.9 um and 9.8 um across R4a and R4b | cdba and lp at tt | cancel about 3.8 ns of CDBA2's N and W lag |
+| R2b | 7 units (9.79 kOhm) | bp at tt | band-pass peak +0.51 dB, centre 1.009 MHz |
+| fixed bank capacitance | four cap_cmim of 34.2 um x 34.2 um | codes at tt | f0 = 1.0122 and 0.9886 MHz at codes 11 and 12 |
 | C_u | one cap_cmim of 12.5 um x 12.5 um, 0.2352 pF | bank bench at tt | |
-| C_f (tester) | 7.27 pF | codes at tt | f0 = 1.3615, 1.0042 and 0.6799 MHz at codes 0, 11 and 31 give C_f/C_u = 30.9 |
-| K (tester) | 1.039 | osc at tt, no mismatch | f_osc = 1.0419 MHz against a low-pass f0 of 1.0028 MHz at code 11 |
+| C_f (tester) | 7.237 pF | codes at tt | 1/f0 is linear in the code within 0.04%, with C_f/C_u = 30.77; f0 = 1.373 and 0.684 MHz at codes 0 and 31 |
+| K (tester) | K_VALUE | osc at tt, no mismatch | K_RUN |
 
-The first cut of R4a and R4b (14 and 19 units) gave Q = 0.875 at tt, because the P path of each
-CDBA runs through two mirrors and lags about 5 degrees at 1 MHz. Lowering R4 to 12 and 16 units
-brought Q to 0.70, but the same phase lag then left too little positive damping in test mode and
-the oscillation grew to 0.48 Vpp. R4a and R4b were then spread to 11 and 17 units, which keeps R4
-and Q close and raises g_a - g_b for the test mode.
+Only the ratio C_f/C_u enters the tester's mapping, so C_f is 30.77 times the drawn C_u. f0 at a
+code follows 1/(C_f + code C_u) because both banks move together.
 
-K comes out above 1 because f0 is read where the low-pass phase crosses -90 degrees, which the
-same excess phase moves below the pole frequency. The design K will come from the model once it
-exists.
+The CDBA's excess phase no longer biases these figures: f0 and Q are those of the fitted pole
+pair (lp, codes and osc benches). The lead caps across R4a and R4b carry the N and W lag of CDBA2,
+which sits inside the damping loop, so Q and the pole-pair f0 no longer move with it. On the
+schematic core the same R4a and R4b gave f0 = 1.090 MHz and Q = 0.717; the extracted core's wire
+capacitance at Z lowered f0 to 1.078 MHz before the fixed caps were set.
