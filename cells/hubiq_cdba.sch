@@ -128,7 +128,7 @@ C {lab_pin.sym} 980 -200 0 0 {name=l68 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1020 -170 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 -200 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {5 uA sink} 1060 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -400 0 0 {name=C1 w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -400 0 0 {name=C1 w=13u l=13u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1300 -430 0 1 {name=l71 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1300 -370 0 1 {name=l72 sig_type=std_logic lab=p}
 T {Miller across the shunt} 1340 -420 0 0 0.2 0.2 {}
@@ -174,10 +174,10 @@ C {lab_pin.sym} 1780 -200 0 0 {name=l102 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1820 -170 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -200 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {5 uA sink} 1860 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -400 0 0 {name=C2 w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -400 0 0 {name=C2 w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2100 -430 0 1 {name=l105 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2100 -370 0 1 {name=l106 sig_type=std_logic lab=n}
-T {Miller across the shunt, 60 deg at ff_hot} 2140 -420 0 0 0.2 0.2 {}
+T {Miller across the shunt, 60 deg at ff_hot with the lead caps on N2} 2140 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M30 l=1.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l111 sig_type=std_logic lab=n}
 C {lab_pin.sym} 1780 200 0 0 {name=l112 sig_type=std_logic lab=vcn}
@@ -262,7 +262,7 @@ C {lab_pin.sym} 3580 200 0 0 {name=l168 sig_type=std_logic lab=g}
 C {lab_pin.sym} 3620 230 0 1 {name=l169 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 200 0 1 {name=l170 sig_type=std_logic lab=vss}
 T {W shunt, 25 uA, narrow so its gate keeps M23 saturated hot} 3660 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 -400 0 0 {name=C3 w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 -400 0 0 {name=C3 w=21u l=21u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 4200 -430 0 1 {name=l171 sig_type=std_logic lab=g}
 C {lab_pin.sym} 4200 -370 0 1 {name=l172 sig_type=std_logic lab=wc}
 T {Miller across the W shunt} 4240 -420 0 0 0.2 0.2 {}
