@@ -84,164 +84,281 @@ C {lab_pin.sym} 2220 -770 0 1 {name=l46 sig_type=std_logic lab=r4bs}
 C {lab_pin.sym} 2180 -800 0 0 {name=l47 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2220 -800 0 1 {name=l48 sig_type=std_logic lab=vcm}
 T {S4 carries R4b 23.8k, Ron 1% is 238 ohm, sized at 0.70 V ss_cold} 2120 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -400 0 0 {name=ME1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 -430 0 1 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -180 -370 0 1 {name=l50 sig_type=std_logic lab=e4}
-C {lab_pin.sym} -220 -400 0 0 {name=l51 sig_type=std_logic lab=g4}
-C {lab_pin.sym} -180 -400 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=ME1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -230 0 1 {name=l53 sig_type=std_logic lab=e4}
-C {lab_pin.sym} -180 -170 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -220 -200 0 0 {name=l55 sig_type=std_logic lab=g4}
-C {lab_pin.sym} -180 -200 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {e4 high enables the limiter} -110 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MB1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -430 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 -370 0 1 {name=l58 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 180 -400 0 0 {name=l59 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 220 -400 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {ib diode, 2 uA sunk by hubiq_bias} 290 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MB2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -430 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 -370 0 1 {name=l62 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 380 -400 0 0 {name=l63 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 420 -400 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MB3 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -430 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 -370 0 1 {name=l66 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 580 -400 0 0 {name=l67 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 620 -400 0 1 {name=l68 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MB4 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -430 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -370 0 1 {name=l70 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 780 -400 0 0 {name=l71 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 820 -400 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MB5 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -430 0 1 {name=l73 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 -370 0 1 {name=l74 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 980 -400 0 0 {name=l75 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1020 -400 0 1 {name=l76 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MM1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -130 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 -70 0 1 {name=l78 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 180 -100 0 0 {name=l79 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 220 -100 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {4/5 copy sets I_t} 290 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MM2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -130 0 1 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 -70 0 1 {name=l82 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 380 -100 0 0 {name=l83 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 420 -100 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MM3 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 1 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 -70 0 1 {name=l86 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 580 -100 0 0 {name=l87 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 620 -100 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MM4 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -130 0 1 {name=l89 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -70 0 1 {name=l90 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 780 -100 0 0 {name=l91 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 820 -100 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 170 0 1 {name=l93 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 220 230 0 1 {name=l94 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 180 200 0 0 {name=l95 sig_type=std_logic lab=g4}
-C {lab_pin.sym} 220 200 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {series enable} 290 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l97 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 620 230 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 200 0 0 {name=l99 sig_type=std_logic lab=g4}
-C {lab_pin.sym} 620 200 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {holds tail off} 690 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MT0 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 470 0 1 {name=l101 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 220 530 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 500 0 0 {name=l103 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 220 500 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {tail diode} 290 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MT1 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 470 0 1 {name=l105 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 620 530 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 500 0 0 {name=l107 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 620 500 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {tail I_t} 690 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M1 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 1 {name=l109 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1020 230 0 1 {name=l110 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 980 200 0 0 {name=l111 sig_type=std_logic lab=w2}
-C {lab_pin.sym} 1020 200 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {pair in weak inversion, V_lin near 2 n UT} 1090 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M2 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 1 {name=l113 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1420 230 0 1 {name=l114 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1380 200 0 0 {name=l115 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1420 200 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {both drains on diodes, so the pair sees equal V_DS} 1490 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=M3 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -130 0 1 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 -70 0 1 {name=l118 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 980 -100 0 0 {name=l119 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1020 -100 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {short mirrors keep the phase lag near 2 deg at 1 MHz} 1090 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=M4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -130 0 1 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 -70 0 1 {name=l122 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1380 -100 0 0 {name=l123 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1420 -100 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M5 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -130 0 1 {name=l125 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 -70 0 1 {name=l126 sig_type=std_logic lab=ol}
-C {lab_pin.sym} 1780 -100 0 0 {name=l127 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1820 -100 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {sources I1 into p2} 1890 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -100 0 0 {name=M6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -130 0 1 {name=l129 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2220 -70 0 1 {name=l130 sig_type=std_logic lab=d3c}
-C {lab_pin.sym} 2180 -100 0 0 {name=l131 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 2220 -100 0 1 {name=l132 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 170 0 1 {name=l133 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 2220 230 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2180 200 0 0 {name=l135 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 2220 200 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {cascoded, so short devices will do} 2290 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M8 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 170 0 1 {name=l137 sig_type=std_logic lab=y8}
-C {lab_pin.sym} 1820 230 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1780 200 0 0 {name=l139 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 1820 200 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {sinks I2 from p2} 1890 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=MC7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 170 0 1 {name=l141 sig_type=std_logic lab=d3c}
-C {lab_pin.sym} 2620 230 0 1 {name=l142 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 2580 200 0 0 {name=l143 sig_type=std_logic lab=d3c}
-C {lab_pin.sym} 2620 200 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {cascodes hold M8 at the V_DS of M7} 2690 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=MC8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 470 0 1 {name=l145 sig_type=std_logic lab=ol}
-C {lab_pin.sym} 2220 530 0 1 {name=l146 sig_type=std_logic lab=y8}
-C {lab_pin.sym} 2180 500 0 0 {name=l147 sig_type=std_logic lab=d3c}
-C {lab_pin.sym} 2220 500 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MSL l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 470 0 1 {name=l149 sig_type=std_logic lab=ol}
-C {lab_pin.sym} 1820 530 0 1 {name=l150 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1780 500 0 0 {name=l151 sig_type=std_logic lab=g4}
-C {lab_pin.sym} 1820 500 0 1 {name=l152 sig_type=std_logic lab=vcm}
-T {output switch, stops leakage into p2 when off} 1890 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=MPOFF1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -430 0 1 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2620 -370 0 1 {name=l154 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2580 -400 0 0 {name=l155 sig_type=std_logic lab=e4}
-C {lab_pin.sym} 2620 -400 0 1 {name=l156 sig_type=std_logic lab=vdd}
-T {mirrors off when disabled} 2690 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -100 0 0 {name=MPOFF2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -130 0 1 {name=l157 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2620 -70 0 1 {name=l158 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 2580 -100 0 0 {name=l159 sig_type=std_logic lab=e4}
-C {lab_pin.sym} 2620 -100 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {Test-mode limiter into p2, normalised to w0 C = 62.8 uS at 1 MHz and 10 pF
-Gm = 24 uS (0.38), I_t = 1.65 uA, V_lin = I_t / Gm = 68 mV at tt
-Test-mode damping: g_a - g_b = 0.37 plus Z-node loss, less about 0.15 of loop excess phase, leaves 0.24; 0.24 - 0.38 = -0.14, so Q is near -7
-I_out = I_t tanh((V(w2) - V(vcm)) / V_lin), the pair in weak inversion makes V_lin about 2 n UT
-I_t is 4/5 of ib, and the MM to MB unit ratio is the knob for Q} -600 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -100 0 0 {name=MB1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 -130 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -580 -70 0 1 {name=l202 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -620 -100 0 0 {name=l203 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -580 -100 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {ib diode, 2 uA sunk by hubiq_bias} -510 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -100 0 0 {name=MB2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -130 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 -70 0 1 {name=l206 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -120 -100 0 0 {name=l207 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -80 -100 0 1 {name=l208 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MB3 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -130 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 -70 0 1 {name=l210 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 380 -100 0 0 {name=l211 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 420 -100 0 1 {name=l212 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MB4 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -130 0 1 {name=l213 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 -70 0 1 {name=l214 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 880 -100 0 0 {name=l215 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 920 -100 0 1 {name=l216 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=MB5 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -130 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 -70 0 1 {name=l218 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1380 -100 0 0 {name=l219 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1420 -100 0 1 {name=l220 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -100 0 0 {name=MA5 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -130 0 1 {name=l221 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 -70 0 1 {name=l222 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 1880 -100 0 0 {name=l223 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1920 -100 0 1 {name=l224 sig_type=std_logic lab=vdd}
+T {a fifth of ib into the amplifier tail} 1990 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=MA6 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 1 {name=l225 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 2420 -70 0 1 {name=l226 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2380 -100 0 0 {name=l227 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 2420 -100 0 1 {name=l228 sig_type=std_logic lab=vss}
+T {tail diode} 2490 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -100 0 0 {name=MA7 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 -130 0 1 {name=l229 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 2920 -70 0 1 {name=l230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 -100 0 0 {name=l231 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 2920 -100 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {amplifier tail, 0.4 uA} 2990 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 300 0 0 {name=MA1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 270 0 1 {name=l233 sig_type=std_logic lab=da}
+C {lab_pin.sym} -580 330 0 1 {name=l234 sig_type=std_logic lab=ta}
+C {lab_pin.sym} -620 300 0 0 {name=l235 sig_type=std_logic lab=vr}
+C {lab_pin.sym} -580 300 0 1 {name=l236 sig_type=std_logic lab=vss}
+T {vr against vcm; vcm drives only a gate} -510 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 300 0 0 {name=MA2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 270 0 1 {name=l237 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -80 330 0 1 {name=l238 sig_type=std_logic lab=ta}
+C {lab_pin.sym} -120 300 0 0 {name=l239 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -80 300 0 1 {name=l240 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MA3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l241 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 330 0 1 {name=l242 sig_type=std_logic lab=da}
+C {lab_pin.sym} 380 300 0 0 {name=l243 sig_type=std_logic lab=da}
+C {lab_pin.sym} 420 300 0 1 {name=l244 sig_type=std_logic lab=vdd}
+T {mirror load, short for the loop phase} 490 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MA4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=l245 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 330 0 1 {name=l246 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 880 300 0 0 {name=l247 sig_type=std_logic lab=da}
+C {lab_pin.sym} 920 300 0 1 {name=l248 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=CM w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1400 270 0 1 {name=l249 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1400 330 0 1 {name=l250 sig_type=std_logic lab=vr}
+T {Miller 0.49 pF across MX splits the pg and vr poles} 1490 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 300 0 0 {name=MX l=2u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 270 0 1 {name=l251 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 330 0 1 {name=l252 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1880 300 0 0 {name=l253 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1920 300 0 1 {name=l254 sig_type=std_logic lab=vdd}
+T {carries vcm/RT = 10 uA, 20 fingers of 0.5 uA for the copies} 1990 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=RT1 w=1u l=195u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 2400 270 0 1 {name=l255 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 2400 330 0 1 {name=l256 sig_type=std_logic lab=vb}
+T {RT = RT1 + RT2 = 70 kOhm, so the reference is V/R on an rppd} 2490 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2900 300 0 0 {name=RT2 w=1u l=77u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 2900 270 0 1 {name=l257 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2900 330 0 1 {name=l258 sig_type=std_logic lab=vss}
+T {tap at vb = 0.20 V, the pair gates; ss_cold keeps 0.15 V on the tails} 2990 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 700 0 0 {name=MV l=2u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 670 0 1 {name=l259 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -580 730 0 1 {name=l260 sig_type=std_logic lab=vc}
+C {lab_pin.sym} -620 700 0 0 {name=l261 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -580 700 0 1 {name=l262 sig_type=std_logic lab=vdd}
+T {one unit of 2.5 uA for the cascode bias} -510 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 700 0 0 {name=MV1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 670 0 1 {name=l263 sig_type=std_logic lab=vc}
+C {lab_pin.sym} -80 730 0 1 {name=l264 sig_type=std_logic lab=vm}
+C {lab_pin.sym} -120 700 0 0 {name=l265 sig_type=std_logic lab=vc}
+C {lab_pin.sym} -80 700 0 1 {name=l266 sig_type=std_logic lab=vss}
+T {two diodes put vc near 2 V_GS} -10 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MV2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 670 0 1 {name=l267 sig_type=std_logic lab=vm}
+C {lab_pin.sym} 420 730 0 1 {name=l268 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 700 0 0 {name=l269 sig_type=std_logic lab=vm}
+C {lab_pin.sym} 420 700 0 1 {name=l270 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 0 0 {name=MT1 l=2u w=40u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 670 0 1 {name=l271 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 730 0 1 {name=l272 sig_type=std_logic lab=tl1}
+C {lab_pin.sym} 880 700 0 0 {name=l273 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 920 700 0 1 {name=l274 sig_type=std_logic lab=vdd}
+T {tail, 20 uA = 40 fingers of 0.5 uA} 990 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MT2 l=2u w=40u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 670 0 1 {name=l275 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 730 0 1 {name=l276 sig_type=std_logic lab=tl2}
+C {lab_pin.sym} 1380 700 0 0 {name=l277 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1420 700 0 1 {name=l278 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 700 0 0 {name=MTS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 670 0 1 {name=l279 sig_type=std_logic lab=tl1}
+C {lab_pin.sym} 1920 730 0 1 {name=l280 sig_type=std_logic lab=src1}
+C {lab_pin.sym} 1880 700 0 0 {name=l281 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 1920 700 0 1 {name=l282 sig_type=std_logic lab=vdd}
+T {series enable} 1990 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 700 0 0 {name=MTS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 670 0 1 {name=l283 sig_type=std_logic lab=tl2}
+C {lab_pin.sym} 2420 730 0 1 {name=l284 sig_type=std_logic lab=src2}
+C {lab_pin.sym} 2380 700 0 0 {name=l285 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 2420 700 0 1 {name=l286 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 2900 700 0 0 {name=RS w=1u l=94u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 2900 670 0 1 {name=l287 sig_type=std_logic lab=src1}
+C {lab_pin.sym} 2900 730 0 1 {name=l288 sig_type=std_logic lab=src2}
+T {Rs 24 kOhm; with the pair 2/gm it gives R_tot near 30 kOhm} 2990 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -600 1100 0 0 {name=CC w=63u l=63u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -600 1070 0 1 {name=l289 sig_type=std_logic lab=gin}
+C {lab_pin.sym} -600 1130 0 1 {name=l290 sig_type=std_logic lab=w2}
+T {CC 6.0 pF with RB 2.0 MOhm: gin follows vout less its own 13 kHz mean} -510 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 1100 0 0 {name=RB w=0.5u l=3930u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} -100 1070 0 1 {name=l291 sig_type=std_logic lab=gin}
+C {lab_pin.sym} -100 1130 0 1 {name=l292 sig_type=std_logic lab=vb}
+T {RB to vb, no DC path from vout} -10 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1100 0 0 {name=M1A l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1070 0 1 {name=l293 sig_type=std_logic lab=src1}
+C {lab_pin.sym} 420 1130 0 1 {name=l294 sig_type=std_logic lab=na}
+C {lab_pin.sym} 380 1100 0 0 {name=l295 sig_type=std_logic lab=gin}
+C {lab_pin.sym} 420 1100 0 1 {name=l296 sig_type=std_logic lab=src1}
+T {quarter of the pair, 10 uA at W/L 32, near weak inversion} 490 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1100 0 0 {name=M1B l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1070 0 1 {name=l297 sig_type=std_logic lab=src1}
+C {lab_pin.sym} 920 1130 0 1 {name=l298 sig_type=std_logic lab=nl1}
+C {lab_pin.sym} 880 1100 0 0 {name=l299 sig_type=std_logic lab=gin}
+C {lab_pin.sym} 920 1100 0 1 {name=l300 sig_type=std_logic lab=src1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 0 0 {name=M2A l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1070 0 1 {name=l301 sig_type=std_logic lab=src2}
+C {lab_pin.sym} 1420 1130 0 1 {name=l302 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1380 1100 0 0 {name=l303 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1420 1100 0 1 {name=l304 sig_type=std_logic lab=src2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1100 0 0 {name=M2B l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 1070 0 1 {name=l305 sig_type=std_logic lab=src2}
+C {lab_pin.sym} 1920 1130 0 1 {name=l306 sig_type=std_logic lab=nl2}
+C {lab_pin.sym} 1880 1100 0 0 {name=l307 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1920 1100 0 1 {name=l308 sig_type=std_logic lab=src2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1100 0 0 {name=MNA l=1u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1070 0 1 {name=l309 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2420 1130 0 1 {name=l310 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2380 1100 0 0 {name=l311 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2420 1100 0 1 {name=l312 sig_type=std_logic lab=vss}
+T {diode for the M1A quarter} 2490 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1100 0 0 {name=MKA l=1u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 1070 0 1 {name=l313 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2920 1130 0 1 {name=l314 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 1100 0 0 {name=l315 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2920 1100 0 1 {name=l316 sig_type=std_logic lab=vss}
+T {takes M1A from M2A at nb, so nb holds no tail current} 2990 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 1500 0 0 {name=MCI l=2u w=4.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 1470 0 1 {name=l317 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -580 1530 0 1 {name=l318 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -620 1500 0 0 {name=l319 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -580 1500 0 1 {name=l320 sig_type=std_logic lab=vdd}
+T {I_c = 2.25 uA, the lower clip} -510 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1500 0 0 {name=MCB l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 1470 0 1 {name=l321 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -80 1530 0 1 {name=l322 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -120 1500 0 0 {name=l323 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -80 1500 0 1 {name=l324 sig_type=std_logic lab=vss}
+T {nb diode cuts off below zero} -10 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MKB l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 1 {name=l325 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 420 1530 0 1 {name=l326 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 1500 0 0 {name=l327 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 420 1500 0 1 {name=l328 sig_type=std_logic lab=vss}
+T {copy of nb into nc} 490 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MC2 l=2u w=9.0u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1470 0 1 {name=l329 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1530 0 1 {name=l330 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 880 1500 0 0 {name=l331 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 920 1500 0 1 {name=l332 sig_type=std_logic lab=vdd}
+T {2 I_c, the upper clip} 990 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=MCC l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1470 0 1 {name=l333 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1420 1530 0 1 {name=l334 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 1500 0 0 {name=l335 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1420 1500 0 1 {name=l336 sig_type=std_logic lab=vss}
+T {nc diode carries 2 I_c - nb, cut off at zero} 1490 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1500 0 0 {name=ML1 l=1u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 1470 0 1 {name=l337 sig_type=std_logic lab=nl1}
+C {lab_pin.sym} 1920 1530 0 1 {name=l338 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 1500 0 0 {name=l339 sig_type=std_logic lab=nl1}
+C {lab_pin.sym} 1920 1500 0 1 {name=l340 sig_type=std_logic lab=vss}
+T {linear diode, both quarters of M1} 1990 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=ML2 l=1u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1470 0 1 {name=l341 sig_type=std_logic lab=nl2}
+C {lab_pin.sym} 2420 1530 0 1 {name=l342 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2380 1500 0 0 {name=l343 sig_type=std_logic lab=nl2}
+C {lab_pin.sym} 2420 1500 0 1 {name=l344 sig_type=std_logic lab=vss}
+T {linear diode for M2B} 2490 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1500 0 0 {name=MOC l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 1470 0 1 {name=l345 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 2920 1530 0 1 {name=l346 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 1500 0 0 {name=l347 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 2920 1500 0 1 {name=l348 sig_type=std_logic lab=vss}
+T {clip part into p2, 2 x nc} 2990 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 1900 0 0 {name=MOL l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 1870 0 1 {name=l349 sig_type=std_logic lab=kp}
+C {lab_pin.sym} -580 1930 0 1 {name=l350 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -620 1900 0 0 {name=l351 sig_type=std_logic lab=nl2}
+C {lab_pin.sym} -580 1900 0 1 {name=l352 sig_type=std_logic lab=vss}
+T {fold-back, 0.8 x the M2B quarter} -510 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1900 0 0 {name=MO1 l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 1870 0 1 {name=l353 sig_type=std_logic lab=kn}
+C {lab_pin.sym} -80 1930 0 1 {name=l354 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -120 1900 0 0 {name=l355 sig_type=std_logic lab=nl1}
+C {lab_pin.sym} -80 1900 0 1 {name=l356 sig_type=std_logic lab=vss}
+T {fold-back, 0.4 x M1 into n2, so it subtracts in CDBA2} -10 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1900 0 0 {name=MKP l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1870 0 1 {name=l357 sig_type=std_logic lab=op}
+C {lab_pin.sym} 420 1930 0 1 {name=l358 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 380 1900 0 0 {name=l359 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 420 1900 0 1 {name=l360 sig_type=std_logic lab=vss}
+T {cascode; lv NMOS in weak inversion moves 20% per 0.4 V of V_DS} 490 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MKN l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1870 0 1 {name=l361 sig_type=std_logic lab=on}
+C {lab_pin.sym} 920 1930 0 1 {name=l362 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 880 1900 0 0 {name=l363 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 920 1900 0 1 {name=l364 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1900 0 0 {name=MDP l=2u w=25u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1870 0 1 {name=l365 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 1930 0 1 {name=l366 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1380 1900 0 0 {name=l367 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1420 1900 0 1 {name=l368 sig_type=std_logic lab=vdd}
+T {DC of the p2 sinks, 12.5 uA} 1490 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1900 0 0 {name=MDN l=2u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 1870 0 1 {name=l369 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 1930 0 1 {name=l370 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1880 1900 0 0 {name=l371 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1920 1900 0 1 {name=l372 sig_type=std_logic lab=vdd}
+T {DC of the n2 sinks, 8 uA} 1990 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1900 0 0 {name=MDSP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1870 0 1 {name=l373 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 2420 1930 0 1 {name=l374 sig_type=std_logic lab=op}
+C {lab_pin.sym} 2380 1900 0 0 {name=l375 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 2420 1900 0 1 {name=l376 sig_type=std_logic lab=vdd}
+T {series enable} 2490 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1900 0 0 {name=MDSN l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 1870 0 1 {name=l377 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2920 1930 0 1 {name=l378 sig_type=std_logic lab=on}
+C {lab_pin.sym} 2880 1900 0 0 {name=l379 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 2920 1900 0 1 {name=l380 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 2300 0 0 {name=MSL l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 2270 0 1 {name=l381 sig_type=std_logic lab=op}
+C {lab_pin.sym} -580 2330 0 1 {name=l382 sig_type=std_logic lab=p2}
+C {lab_pin.sym} -620 2300 0 0 {name=l383 sig_type=std_logic lab=g4}
+C {lab_pin.sym} -580 2300 0 1 {name=l384 sig_type=std_logic lab=vcm}
+T {output switch, well at vcm, stops leakage into p2} -510 2280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 2300 0 0 {name=MSN l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 2270 0 1 {name=l385 sig_type=std_logic lab=on}
+C {lab_pin.sym} -80 2330 0 1 {name=l386 sig_type=std_logic lab=n2}
+C {lab_pin.sym} -120 2300 0 0 {name=l387 sig_type=std_logic lab=g4}
+C {lab_pin.sym} -80 2300 0 1 {name=l388 sig_type=std_logic lab=vcm}
+T {output switch into n2} -10 2280 0 0 0.2 0.2 {}
+T {Test-mode transconductor from vout into p2 and n2, normalised to w0 C (63 uS at tt)
+Small signal: clip part 0.77, fold-back -0.40, net 0.37 at tt against the test-mode damping of 0.19
+Clip at nc: I_c = 2.25 uA, so the gain falls once vout moves about 90 mV from its mean
+Settled swing 0.28 Vpp at tt and ss_cold, 0.21 Vpp at ff_hot, where the damping is 0.20} -600 -300 0 0 0.3 0.3 {}
