@@ -1,20 +1,33 @@
-* Hubiq test mode with the output held 60 mV above VCM: start from the enable edge, then f0
+* Hubiq test mode with the output held 60 mV above and then 60 mV below VCM
 .include $ROOT/spice/hubiq.spice
 .param code=11
 .include $ROOT/benches/fixture.spice
-vin vin_src 0 dc 0.70 ac 1
+vin vin_src 0 dc 0.70
 vmode mode_src 0 0
 vten ten_src 0 pwl(0 0 5u 0 5.001u {vdd})
 
-* 2.7 uA into Z1 from the supply, which the loop returns through R3 (22.4 kOhm) as 60 mV at vout
-xroff vdd xdut.z1 vss rppd w=0.5u l=593u m=1 b=0
+* a replica of R3 from vhold into N1 draws (vhold - VCM)/R3, which the loop returns through
+* R3, so vout - VCM = VCM - vhold
+vhold hold 0 0.64
+xrhold hold xdut.n1 vss rppd w=5u l=427.2u m=1 b=0
+
+* the operating point at ss_cold fails gmin and source stepping with the output held high
+* unless it starts there
+.nodeset v(vout)=0.76 v(xdut.n1)=0.70
 
 .control
 set num_threads=1
+op
+let offset = v(vout) - v(vcm)
+echo "hubiq_value offset_high $&offset"
 tran 5n 90u 0 10n
-wrdata osc_tran.txt v(vout)
-alter vten pwl = [ 0 0 1 0 ]
-ac dec 40 10k 10meg
-wrdata osc_ac.txt v(vout)
+wrdata osc_high.txt v(vout)
+destroy all
+alter vhold dc = 0.76
+op
+let offset = v(vout) - v(vcm)
+echo "hubiq_value offset_low $&offset"
+tran 5n 90u 0 10n
+wrdata osc_low.txt v(vout)
 .endc
 .end

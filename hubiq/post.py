@@ -8,6 +8,7 @@ from pathlib import Path
 from hubiq import deck, design, measure, wrdata
 
 Q_TARGET = 1 / math.sqrt(2)
+T_ENABLE = 5e-6
 
 
 def run_dir():
@@ -83,11 +84,9 @@ def step(d):
 
 def osc(d):
     t, (v,) = wrdata.read(d / "osc_tran.txt", 1)
-    t_en = 5e-6
-    show("t_osc_us", 1e6 * measure.start_time(t, v, t_en, 0.1, 1.5e-6))
+    show("t_osc_us", 1e6 * measure.start_time(t, v, T_ENABLE, 0.1, 1.5e-6))
     f_osc = 1 / measure.period_after(t, v, design.GATE_AFTER_S, design.GATE_CROSSINGS)
-    tail = t >= t[-1] - 10e-6
-    show("vpp_osc_v", float(v[tail].max() - v[tail].min()))
+    show("vpp_osc_v", settled_swing(t, v))
     f, (h,) = wrdata.read(d / "osc_ac.txt", 1, is_complex=True)
     f0 = measure.lowpass_pole_pair(f, h).f0
     k, err = measure.k_error_pct(f_osc, f0, design.K_DESIGN)
@@ -95,6 +94,26 @@ def osc(d):
     show("f0_hz", f0)
     show("k", k)
     show("k_err_pct", abs(err))
+
+
+def settled_swing(t, v):
+    tail = t >= t[-1] - 10e-6
+    return float(v[tail].max() - v[tail].min())
+
+
+def osc_offset(d):
+    held = deck.values(d / "run.log", ["offset_high", "offset_low"])
+    starts, swings = {}, {}
+    for side in ("high", "low"):
+        t, (v,) = wrdata.read(d / f"osc_{side}.txt", 1)
+        starts[side] = 1e6 * measure.start_time(t, v, T_ENABLE, 0.1, 1.5e-6)
+        swings[side] = settled_swing(t, v)
+        show(f"offset_{side}_mv", 1e3 * held[f"offset_{side}"])
+        show(f"t_osc_{side}_us", starts[side])
+        show(f"vpp_{side}_v", swings[side])
+    show("t_osc_us", measure.worst(starts)[1])
+    show("vpp_max_v", measure.worst(swings)[1])
+    show("vpp_min_v", -measure.worst({k: -x for k, x in swings.items()})[1])
 
 
 def router(d):
@@ -115,7 +134,8 @@ def router(d):
     print(f"# largest share at {worst_switch}")
 
 
-BENCHES = {"lp": lp, "bp": bp, "codes": codes, "thd": thd, "step": step, "osc": osc, "router": router}
+BENCHES = {"lp": lp, "bp": bp, "codes": codes, "thd": thd, "step": step, "osc": osc, "osc_offset": osc_offset,
+           "router": router}
 
 
 def main(argv):

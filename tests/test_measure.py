@@ -629,6 +629,38 @@ def test_osc_figures(tmp_path, capsys):
     assert got["t_osc_us"] == pytest.approx(1.5 * math.log(5), abs=1.0)
 
 
+def write_start(path, level, growth_s, settled_vpp, f_osc=0.95e6):
+    t = np.arange(0, 90e-6, 5e-9)
+    amp = np.where(t < 5e-6, 0.0, np.minimum(0.01 * np.exp((t - 5e-6) / growth_s), settled_vpp / 2))
+    v = level + amp * np.sin(2 * math.pi * f_osc * t)
+    path.write_text("".join(f"{a:.10e} {b:.10e}\n" for a, b in zip(t, v)))
+
+
+@pytest.mark.parametrize("high, low", [((1.5e-6, 0.22), (3.0e-6, 0.28)), ((3.0e-6, 0.28), (1.5e-6, 0.22))])
+def test_osc_offset_worst_of_both_sides(tmp_path, capsys, high, low):
+    write_start(tmp_path / "osc_high.txt", 0.76, *high)
+    write_start(tmp_path / "osc_low.txt", 0.64, *low)
+    (tmp_path / "run.log").write_text("hubiq_value offset_high 0.0601\nhubiq_value offset_low -0.0598\n")
+    post.osc_offset(tmp_path)
+    got = figures(capsys.readouterr().out)
+    assert got["offset_high_mv"] == pytest.approx(60.1) and got["offset_low_mv"] == pytest.approx(-59.8)
+    assert got["vpp_min_v"] == pytest.approx(0.22, rel=1e-3)
+    assert got["vpp_max_v"] == pytest.approx(0.28, rel=1e-3)
+    assert got["t_osc_us"] == pytest.approx(3.0 * math.log(5), abs=0.5)
+    assert got["t_osc_us"] == pytest.approx(max(got["t_osc_high_us"], got["t_osc_low_us"]))
+
+
+def test_osc_offset_missing_side_fails(tmp_path):
+    write_start(tmp_path / "osc_high.txt", 0.76, 1.5e-6, 0.22)
+    (tmp_path / "run.log").write_text("hubiq_value offset_high 0.06\nhubiq_value offset_low -0.06\n")
+    with pytest.raises(MeasureError):
+        post.osc_offset(tmp_path)
+    write_start(tmp_path / "osc_low.txt", 0.64, 1.5e-6, 0.22)
+    (tmp_path / "run.log").write_text("hubiq_value offset_high 0.06\n")
+    with pytest.raises(deck.SimError, match="offset_low"):
+        post.osc_offset(tmp_path)
+
+
 def test_band_that_flips_across_a_sweep_point():
     # a pole pair with two far poles, 20 points a decade: at 1.0011 MHz the band edge
     # sits on a sweep point and the two bands hand f0 back and forth
