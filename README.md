@@ -26,59 +26,88 @@ with a Q near -8 and settles at 0.2 to 0.3 Vpp.
 
 ## Results
 
-Figures from the last full sign-off run, `signoff run signoff/hubiq.toml` (verdict SIGNOFF OPEN),
-on schematic leaf cells at the corners tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and
-ff_hot (ff, 1.32 V, 105 C), with ten fixed-seed mismatch samples at tt where a row asks for them.
-No figure yet comes from an extracted layout or from the model. Each figure is the worst over the
-corners and points that its row runs.
+Figures from the last full sign-off runs, `signoff run signoff/hubiq.toml` (verdict SIGNOFF OPEN)
+and `signoff run signoff/hubiq_core.toml` (SIGNOFF PASS), at commit RUN_COMMIT. The corners are tt
+(1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 105 C, fast
+passives), with ten fixed-seed mismatch samples where a row asks for them. Every whole-filter
+figure comes from the extracted layout of hubiq_cdba (Magic, wire capacitance) with the bias,
+banks, resistors and router as schematics; signoff labels such a run "schematic" because not
+every cell is drawn. The core's own rows come from the extracted hubiq_cdba alone. No figure
+comes from the model yet. Each figure is the worst over the corners, points and samples that its
+row runs.
 
 | row | worst figure (where) | limit | status |
 |---|---|---|---|
-| main_tt | 1.0033 MHz (tt) | 0.95 to 1.05 MHz | met |
-| main_corners | 35.3 dB (ff_hot) | at least 30 dB | met |
-| trimmed_f0 | 2.38% (ff_hot, 105 C, 1.08 V) | at most 5% | met |
-| trimmed_f0_mc | 1.10% in 9 samples; sample 2 does not oscillate | at most 5% | pending |
-| lp_q | 8.08% (ff_hot) | at most 15% | met |
-| lp_q_mc | 9.57% (tt, sample 10) | at most 15% | met |
-| trim_span_fast | 1.3595 MHz at code 0 (tt) | at least 1.30 MHz | met |
-| trim_span_slow | 0.6795 MHz at code 31 (tt) | at most 0.70 MHz | met |
-| thd | -51.0 dBc (ss_cold) | at most -40 dBc | met |
-| osc_start | 10.6 us (ss_cold) | at most 40 us | met |
-| osc_start_mc | 4.5 us in 9 samples; sample 2 does not oscillate | at most 40 us | pending |
-| bulk_current | 0.193% (ss_cold at 105 C) | at most 2% | met |
-| supply_current | 362 uA, VCM current included (tt) | at most 500 uA | met |
-| router_ron | 0.858% (ss_cold) | at most 1% | met |
-| stability | 1.20% overshoot (ss_cold) | at most 10% | met |
-| cdba_loop | 49.8 deg (ff_hot) | at least 45 deg | met |
+| main_tt | 1.0146 MHz (tt) | 0.95 to 1.05 MHz | met |
+| main_corners | 36.5 dB (ff_hot) | at least 30 dB | met |
+| trimmed_f0 | 3.07% (tt, 105 C, 1.08 V) | at most 5% | met |
+| trimmed_f0_mc | 1.40% (tt, sample 5) | at most 5% | met |
+| lp_q | 4.44% (ss_cold) | at most 15% | met |
+| lp_q_mc | 5.25% (tt, sample 3) | at most 15% | met |
+| trim_span_fast | 1.3777 MHz at code 0 (tt) | at least 1.30 MHz | met |
+| trim_span_slow | 0.6855 MHz at code 31 (tt) | at most 0.70 MHz | met |
+| thd | -52.1 dBc (ss_cold) | at most -40 dBc | met |
+| osc_start | 3.7 us (ss_cold) | at most 40 us | met |
+| osc_start_mc | 8.1 us (ss_cold, sample 1) | at most 40 us | met |
+| bulk_current | 0.167% (ss_cold at 105 C) | at most 2% | met |
+| supply_current | 390 uA, VCM current included (tt) | at most 500 uA | met |
+| router_ron | 0.81% (ss_cold) | at most 1% | met |
+| stability | 4.83% overshoot (ss_cold) | at most 10% | met |
+| cdba_loop | 60.5 deg (ff_hot) | at least 45 deg | met |
 | bias_startup | 1.49 us (ss_cold) | at most 20 us | met |
 | model_yield, model_match | no model yet | | pending |
 | ctrl_bench, ctrl_setup, ctrl_hold, ctrl_route | no control logic yet | | pending |
-| noise (stretch) | 249 uV (ff_hot) | at most 300 uV | met, gates nothing |
-| dc_gain (stretch) | 0.068 dB (ff_hot) | at most 0.5 dB | met, gates nothing |
+| noise (stretch) | 276 uV (ff_hot) | at most 300 uV | met, gates nothing |
+| dc_gain (stretch) | 0.057 dB (ss_cold) | at most 0.5 dB | met, gates nothing |
 
 Rows of the project's own:
 
 | row | worst figure (where) | limit | status |
 |---|---|---|---|
-| k_spread | 0.67% (ff_hot) | at most 1% | met |
-| osc_amplitude_low | 0.128 Vpp (ss_cold) | at least 0.20 Vpp | pending |
-| osc_amplitude_high | 0.323 Vpp (ff_hot) | at most 0.30 Vpp | pending |
+| k_spread | 0.46% (ss_cold) | at most 1% | met |
+| osc_amplitude_low | OSC_LOW | at least 0.20 Vpp | OSC_LOW_STATUS |
+| osc_amplitude_high | OSC_HIGH | at most 0.30 Vpp | OSC_HIGH_STATUS |
+| osc_offset_start | 0.71 us (ss_cold) | at most 40 us | met |
+| osc_offset_amplitude | 0.203 Vpp (ff_hot, output 60 mV below VCM) | at least 0.20 Vpp | met |
+| osc_offset_amplitude_high | 0.292 Vpp (ss_cold, output 60 mV above VCM) | at most 0.30 Vpp | met |
 | vcm_current | 9.49 uA (ff_hot) | at most 10 uA | met |
-| bp_centre | 1.039 MHz (tt) | 0.90 to 1.10 MHz | met |
-| bp_peak | +0.69 dB (ss_cold) | -1 to +1 dB | met |
-| thd_sink_headroom | 0.229 V (ss_cold) | at least 0.15 V | met |
+| bp_centre | 1.011 MHz (tt) | 0.90 to 1.10 MHz | met |
+| bp_peak | +0.65 dB (ss_cold) | -1 to +1 dB | met |
+| thd_sink_headroom | 0.241 V (ss_cold) | at least 0.15 V | met |
+| trim_step | 3.27% (ss_cold) | at most 4% | met |
+| vout_offset (stretch) | +21.0 mV (tt, sample 6) | -20 to +20 mV | missed, gates nothing |
 
-The block benches cdba, bank and limiter print their figures in the same run and gate nothing.
-Not run yet: the crossing runs (slow and cold, fast and hot at 1.08 V, passives against
-transistors), mismatch at the corners other than tt, and any extracted netlist.
+The drawn core, `signoff run signoff/hubiq_core.toml`: zero DRC errors in the kit's deck, an LVS
+match, and these rows on the extracted hubiq_cdba alone.
 
-`signoff/pending` gives the reason for every pending row, and lists the parts not built yet: the
-drawn core and its extracted runs, the model, the control logic, the planted faults and the
-datasheet.
+| row | worst figure (where) | limit | status |
+|---|---|---|---|
+| cdba_supply | 168.5 uA (tt) | at most 170 uA | met |
+| cdba_lag | 1.35 deg, P transfer (ss_cold) | at most 2 deg | met |
+| cdba_rz | 1.09 MOhm (ff_hot) | at least 1 MOhm | met |
+| lub_worst | 5.8 um | at most 20 um | met |
+| wide_metal_spacing | 0 violations | 0 | met |
+
+The cdba bench prints the rest of the core's terminal figures in the same run. At tt: beta_P
+0.994, beta_N 0.984, alpha 0.996, Rz 1.45 MOhm, Cz 0.27 pF, Zw 70 Ohm, Zin 103 Ohm at P and
+172 Ohm at N at 1 MHz. At ss_cold Zw is 111 Ohm and Zin at N 218 Ohm, above the 100 and 150 Ohm
+that the plan budgets; the resistors R3 and R4 were set with them, and the fitted Q holds.
+
+Both planted faults are caught: fault_circuit (trim bits 3 and 4 crossed into the C1 bank) by
+trim_step on the codes bench, and fault_layout (the input followers' n-well merged with the W
+follower's) by LVS. `signoff/pending` gives the reason for every open row and lists the parts
+not built yet: the model, the control logic, their two faults and the datasheet.
+
+The crossing runs (`make crossings`, outside CI) are kept in `doc/crossings.md`, with every result.
 
 ![Low-pass response at tt](doc/plots/lp_tt.png)
 
 The plot is written by `make lp` (tools/plot_lp.py) from the low-pass bench at tt.
+
+![Layout of hubiq_cdba](doc/plots/hubiq_cdba_layout.png)
+
+The layout plot is written by `make layout_plot` (tools/plot_layout.py) from the GDS that
+`layout/hubiq_cdba.py` draws.
 
 ## Use
 
@@ -115,8 +144,10 @@ under 10 mV. A 50 kOhm divider is not enough: in a trial run at tt VCM fell to 0
 |---|---|
 | cells/ | xschem leaf schematics; hubiq_rnet and hubiq_trimbank are typed out by tools/gen_rnet.py and tools/gen_trimbank.py |
 | spice/hubiq.spice | hand-written top level with the mode decode in kit standard cells |
-| benches/ | ngspice decks and the common fixture (sources through 1 kOhm, VCM network, ADC load) |
-| hubiq/ | measurements, the tester procedure and the command benches (trim, bulk, loop) |
-| signoff/ | sign-off configuration, the locked limits copy, and the pending list |
-| tests/ | pytest for every measurement and the tester procedure; inputs in tests/cases |
-| doc/ | design review table, design values, design failures, plots |
+| layout/hubiq_cdba.py | KLayout script that draws hubiq_cdba from its schematic netlist with the kit's PCells |
+| benches/ | ngspice decks and the common fixtures (sources through 1 kOhm, VCM network, ADC load) |
+| hubiq/ | measurements, the tester procedure, the command benches (trim, bulk, loop) and the layout rule script |
+| signoff/ | sign-off configurations (the filter, and the drawn core), the locked limits copy, and the pending list |
+| crossings/ | corners of the crossing runs, outside sign-off |
+| tests/ | pytest for every measurement, the tester procedure and the rule script; inputs and fault patches in tests/cases |
+| doc/ | design review table, design values, design failures, crossing runs, plots |
