@@ -130,11 +130,12 @@ AC record of that run.
      - The CDBAs lagged about 8 degrees at 1 MHz between them, and the W1 loop had 49.8 degrees of
        margin at ff_hot.
      - medium
-     - Faster P mirror (25 um by 1 um), W buffer at 16 uA with a Miller cap and nulling rppd. Each
-       transfer now lags at most 1.35 degrees at every corner on the extracted core, and CDBA2's N
-       and W lag in the damping loop is cancelled by lead caps across R4a and R4b. Five local loops
-       keep 59 to 71 degrees; CDBA2's N loop keeps 53.5 degrees at ff_hot on the extracted core
-       (plan 60, locked row 45), because the lead caps load N2.
+     - Faster P mirror (25 um by 1 um), W buffer at 16 uA with a Miller cap and nulling rppd, and
+       larger Miller caps on the P and N input cells. Each transfer now lags at most 1.35 degrees
+       at every corner on the extracted core, and CDBA2's N and W lag in the damping loop is
+       cancelled by lead caps across R4a and R4b. Every local loop keeps at least 60.5 degrees at
+       every corner on the extracted core (the least is CDBA2's N loop at ff_hot, which the lead
+       caps load).
      - the cdba bench and our row ``cdba_lag`` in ``signoff/hubiq_core.toml``; row ``cdba_loop``
    * - R3
      - The test-mode limiter compared vout with VCM, so an output offset stopped the oscillation

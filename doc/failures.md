@@ -17,10 +17,11 @@ schematic runs in ngspice with the kit's models.
 - **CDBA2's N and W lag moved the pole-pair Q and f0 in the damping loop** (about 3.8 ns at tt).
   Rather than push both under 0.5 degree, small lead caps across R4a and R4b cancel it (see
   hubiq_rnet).
-- **The N loop of CDBA2 keeps 53.5 degrees at ff_hot on the extracted core**, against 59 to 67 for
+- **The N loop of CDBA2 kept 53.5 degrees at ff_hot on the extracted core**, against 59 to 67 for
   the other five loops. The lead caps add about 0.35 pF at N2, where the input cell's loop closes.
-  The locked row (45 degrees) is met; the plan's 60 degrees is not, and is listed in the design
-  review.
+  The Miller caps went from 12, 14 and 20 um to 13, 18 and 21 um on the P, N and W loops, which
+  gives at least 60.5 degrees everywhere. The price is a higher input impedance at N (218 Ohm at
+  1 MHz at ss_cold) and Zw of 111 Ohm at ss_cold.
 
 ## Layout
 
