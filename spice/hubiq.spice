@@ -22,7 +22,8 @@ xdec2 s2 test_en mode vdd vss sg13g2_nor2b_1
 xdec3 s3 test_en vdd vss sg13g2_inv_1
 xdec4 s4 test_en vdd vss sg13g2_buf_1
 
-* estimated wire loads, which LVS never sees
+* estimated loads of the wires between blocks, which LVS never sees; the wiring inside
+* hubiq_cdba comes with its extracted netlist
 cw_p1 p1 vss 30f
 cw_n1 n1 vss 30f
 cw_p2 p2 vss 40f
