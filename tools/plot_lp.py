@@ -25,7 +25,7 @@ def main(data, out):
     ax_mag.set_ylabel("gain (dB)")
     ax_mag.set_ylim(-80, 10)
     ax_mag.grid(True, which="both", lw=0.3)
-    ax_mag.set_title(f"Hubiq low-pass, code 11, tt, schematic\npole pair f0 = {pair.f0 / 1e6:.3f} MHz (dashed), "
+    ax_mag.set_title(f"Hubiq low-pass, code 11, tt, extracted hubiq_cdba\npole pair f0 = {pair.f0 / 1e6:.3f} MHz (dashed), "
                      f"Q = {pair.q:.3f}, delay {1e9 * pair.tau:.1f} ns; -90 deg at {f90 / 1e6:.3f} MHz (dotted)",
                      fontsize=8)
     ax_ph.semilogx(f, np.degrees(np.unwrap(np.angle(h))))
