@@ -162,12 +162,12 @@ C {lab_pin.sym} 1920 300 0 1 {name=l254 sig_type=std_logic lab=vdd}
 T {carries vcm/RT = 10 uA, 20 fingers of 0.5 uA for the copies} 1990 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=RT1 w=1u l=195u m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 2400 270 0 1 {name=l255 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 2400 330 0 1 {name=l256 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2400 330 0 1 {name=l256 sig_type=std_logic lab=vt}
 T {RT = RT1 + RT2 = 70 kOhm, so the reference is V/R on an rppd} 2490 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2900 300 0 0 {name=RT2 w=1u l=77u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 2900 270 0 1 {name=l257 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2900 270 0 1 {name=l257 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 2900 330 0 1 {name=l258 sig_type=std_logic lab=vss}
-T {tap at vb = 0.20 V, the pair gates; ss_cold keeps 0.15 V on the tails} 2990 280 0 0 0.2 0.2 {}
+T {second piece of RT} 2990 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 700 0 0 {name=MV l=2u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 670 0 1 {name=l259 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 730 0 1 {name=l260 sig_type=std_logic lab=vc}
@@ -207,10 +207,10 @@ C {lab_pin.sym} 2420 670 0 1 {name=l283 sig_type=std_logic lab=tl2}
 C {lab_pin.sym} 2420 730 0 1 {name=l284 sig_type=std_logic lab=src2}
 C {lab_pin.sym} 2380 700 0 0 {name=l285 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2420 700 0 1 {name=l286 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 2900 700 0 0 {name=RS w=1u l=94u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 2900 700 0 0 {name=RS w=1u l=124u m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 2900 670 0 1 {name=l287 sig_type=std_logic lab=src1}
 C {lab_pin.sym} 2900 730 0 1 {name=l288 sig_type=std_logic lab=src2}
-T {Rs 24 kOhm; with the pair 2/gm it gives R_tot near 30 kOhm} 2990 680 0 0 0.2 0.2 {}
+T {Rs 31.7 kOhm sets the net gm near 0.39 w0 C, Q_test near -5} 2990 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -600 1100 0 0 {name=CC w=63u l=63u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -600 1070 0 1 {name=l289 sig_type=std_logic lab=gin}
 C {lab_pin.sym} -600 1130 0 1 {name=l290 sig_type=std_logic lab=w2}
@@ -219,18 +219,18 @@ C {sg13g2_pr/rppd.sym} -100 1100 0 0 {name=RB w=0.5u l=3930u m=1 b=0 model=rppd 
 C {lab_pin.sym} -100 1070 0 1 {name=l291 sig_type=std_logic lab=gin}
 C {lab_pin.sym} -100 1130 0 1 {name=l292 sig_type=std_logic lab=vb}
 T {RB to vb, no DC path from vout} -10 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1100 0 0 {name=M1A l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1100 0 0 {name=M1A l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1070 0 1 {name=l293 sig_type=std_logic lab=src1}
 C {lab_pin.sym} 420 1130 0 1 {name=l294 sig_type=std_logic lab=na}
 C {lab_pin.sym} 380 1100 0 0 {name=l295 sig_type=std_logic lab=gin}
 C {lab_pin.sym} 420 1100 0 1 {name=l296 sig_type=std_logic lab=src1}
-T {quarter of the pair, 10 uA at W/L 32, near weak inversion} 490 1080 0 0 0.2 0.2 {}
+T {M1A and M2A take 15 uA of each side into the clip path, M1B and M2B the other 5 uA} 490 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1100 0 0 {name=M1B l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1070 0 1 {name=l297 sig_type=std_logic lab=src1}
 C {lab_pin.sym} 920 1130 0 1 {name=l298 sig_type=std_logic lab=nl1}
 C {lab_pin.sym} 880 1100 0 0 {name=l299 sig_type=std_logic lab=gin}
 C {lab_pin.sym} 920 1100 0 1 {name=l300 sig_type=std_logic lab=src1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 0 0 {name=M2A l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 0 0 {name=M2A l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1070 0 1 {name=l301 sig_type=std_logic lab=src2}
 C {lab_pin.sym} 1420 1130 0 1 {name=l302 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1380 1100 0 0 {name=l303 sig_type=std_logic lab=vb}
@@ -240,55 +240,55 @@ C {lab_pin.sym} 1920 1070 0 1 {name=l305 sig_type=std_logic lab=src2}
 C {lab_pin.sym} 1920 1130 0 1 {name=l306 sig_type=std_logic lab=nl2}
 C {lab_pin.sym} 1880 1100 0 0 {name=l307 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1920 1100 0 1 {name=l308 sig_type=std_logic lab=src2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1100 0 0 {name=MNA l=1u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1070 0 1 {name=l309 sig_type=std_logic lab=na}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1100 0 0 {name=MNA l=1u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1070 0 1 {name=l309 sig_type=std_logic lab=kaa}
 C {lab_pin.sym} 2420 1130 0 1 {name=l310 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 1100 0 0 {name=l311 sig_type=std_logic lab=na}
 C {lab_pin.sym} 2420 1100 0 1 {name=l312 sig_type=std_logic lab=vss}
-T {diode for the M1A quarter} 2490 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1100 0 0 {name=MKA l=1u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 1070 0 1 {name=l313 sig_type=std_logic lab=nb}
+T {diode for M1A, through MNAC so its V_DS matches MKA} 2490 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1100 0 0 {name=MKA l=1u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 1070 0 1 {name=l313 sig_type=std_logic lab=ka}
 C {lab_pin.sym} 2920 1130 0 1 {name=l314 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2880 1100 0 0 {name=l315 sig_type=std_logic lab=na}
 C {lab_pin.sym} 2920 1100 0 1 {name=l316 sig_type=std_logic lab=vss}
 T {takes M1A from M2A at nb, so nb holds no tail current} 2990 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 1500 0 0 {name=MCI l=2u w=4.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 1500 0 0 {name=MCI l=2u w=5.9u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 1470 0 1 {name=l317 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 1530 0 1 {name=l318 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -620 1500 0 0 {name=l319 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -580 1500 0 1 {name=l320 sig_type=std_logic lab=vdd}
-T {I_c = 2.25 uA, the lower clip} -510 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1500 0 0 {name=MCB l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {I_c = 2.95 uA, the lower clip} -510 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1500 0 0 {name=MCB l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 1470 0 1 {name=l321 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -80 1530 0 1 {name=l322 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -120 1500 0 0 {name=l323 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -80 1500 0 1 {name=l324 sig_type=std_logic lab=vss}
 T {nb diode cuts off below zero} -10 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MKB l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MKB l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 1 {name=l325 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 420 1530 0 1 {name=l326 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 1500 0 0 {name=l327 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 1500 0 1 {name=l328 sig_type=std_logic lab=vss}
 T {copy of nb into nc} 490 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MC2 l=2u w=9.0u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MC2 l=2u w=11.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=l329 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1530 0 1 {name=l330 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 880 1500 0 0 {name=l331 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 920 1500 0 1 {name=l332 sig_type=std_logic lab=vdd}
 T {2 I_c, the upper clip} 990 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=MCC l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=MCC l=1u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1470 0 1 {name=l333 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1420 1530 0 1 {name=l334 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 1500 0 0 {name=l335 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1420 1500 0 1 {name=l336 sig_type=std_logic lab=vss}
 T {nc diode carries 2 I_c - nb, cut off at zero} 1490 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1500 0 0 {name=ML1 l=1u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1500 0 0 {name=ML1 l=1u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 1470 0 1 {name=l337 sig_type=std_logic lab=nl1}
 C {lab_pin.sym} 1920 1530 0 1 {name=l338 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1880 1500 0 0 {name=l339 sig_type=std_logic lab=nl1}
 C {lab_pin.sym} 1920 1500 0 1 {name=l340 sig_type=std_logic lab=vss}
-T {linear diode, both quarters of M1} 1990 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=ML2 l=1u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {linear diode for M1B} 1990 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=ML2 l=1u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1470 0 1 {name=l341 sig_type=std_logic lab=nl2}
 C {lab_pin.sym} 2420 1530 0 1 {name=l342 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 1500 0 0 {name=l343 sig_type=std_logic lab=nl2}
@@ -299,19 +299,19 @@ C {lab_pin.sym} 2920 1470 0 1 {name=l345 sig_type=std_logic lab=kp}
 C {lab_pin.sym} 2920 1530 0 1 {name=l346 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2880 1500 0 0 {name=l347 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 2920 1500 0 1 {name=l348 sig_type=std_logic lab=vss}
-T {clip part into p2, 2 x nc} 2990 1480 0 0 0.2 0.2 {}
+T {clip part into p2, 4/3 x nc} 2990 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 1900 0 0 {name=MOL l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 1870 0 1 {name=l349 sig_type=std_logic lab=kp}
 C {lab_pin.sym} -580 1930 0 1 {name=l350 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -620 1900 0 0 {name=l351 sig_type=std_logic lab=nl2}
 C {lab_pin.sym} -580 1900 0 1 {name=l352 sig_type=std_logic lab=vss}
-T {fold-back, 0.8 x the M2B quarter} -510 1880 0 0 0.2 0.2 {}
+T {fold-back, 1.6 x M2B} -510 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 1900 0 0 {name=MO1 l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 1870 0 1 {name=l353 sig_type=std_logic lab=kn}
 C {lab_pin.sym} -80 1930 0 1 {name=l354 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -120 1900 0 0 {name=l355 sig_type=std_logic lab=nl1}
 C {lab_pin.sym} -80 1900 0 1 {name=l356 sig_type=std_logic lab=vss}
-T {fold-back, 0.4 x M1 into n2, so it subtracts in CDBA2} -10 1880 0 0 0.2 0.2 {}
+T {fold-back, 1.6 x M1B into n2, so it subtracts in CDBA2} -10 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1900 0 0 {name=MKP l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1870 0 1 {name=l357 sig_type=std_logic lab=op}
 C {lab_pin.sym} 420 1930 0 1 {name=l358 sig_type=std_logic lab=kp}
@@ -323,12 +323,12 @@ C {lab_pin.sym} 920 1870 0 1 {name=l361 sig_type=std_logic lab=on}
 C {lab_pin.sym} 920 1930 0 1 {name=l362 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 880 1900 0 0 {name=l363 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 920 1900 0 1 {name=l364 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1900 0 0 {name=MDP l=2u w=25u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1900 0 0 {name=MDP l=2u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1870 0 1 {name=l365 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 1930 0 1 {name=l366 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1380 1900 0 0 {name=l367 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1420 1900 0 1 {name=l368 sig_type=std_logic lab=vdd}
-T {DC of the p2 sinks, 12.5 uA} 1490 1880 0 0 0.2 0.2 {}
+T {DC of the p2 sinks, 12 uA} 1490 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1900 0 0 {name=MDN l=2u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 1870 0 1 {name=l369 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 1930 0 1 {name=l370 sig_type=std_logic lab=dn}
@@ -358,7 +358,49 @@ C {lab_pin.sym} -80 2330 0 1 {name=l386 sig_type=std_logic lab=n2}
 C {lab_pin.sym} -120 2300 0 0 {name=l387 sig_type=std_logic lab=g4}
 C {lab_pin.sym} -80 2300 0 1 {name=l388 sig_type=std_logic lab=vcm}
 T {output switch into n2} -10 2280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 2700 0 0 {name=MKAC l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 2670 0 1 {name=l389 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -580 2730 0 1 {name=l390 sig_type=std_logic lab=ka}
+C {lab_pin.sym} -620 2700 0 0 {name=l391 sig_type=std_logic lab=vk}
+C {lab_pin.sym} -580 2700 0 1 {name=l392 sig_type=std_logic lab=vss}
+T {cascode, MKA would lose a quarter of its signal to its g_ds as nb swings} -510 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 2700 0 0 {name=MVKP l=2u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 2670 0 1 {name=l393 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 2730 0 1 {name=l394 sig_type=std_logic lab=vk}
+C {lab_pin.sym} -120 2700 0 0 {name=l395 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -80 2700 0 1 {name=l396 sig_type=std_logic lab=vdd}
+T {2.5 uA through RK and MVK} -10 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2700 0 0 {name=MVK l=0.5u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2670 0 1 {name=l397 sig_type=std_logic lab=vkd}
+C {lab_pin.sym} 420 2730 0 1 {name=l398 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 2700 0 0 {name=l399 sig_type=std_logic lab=vkd}
+C {lab_pin.sym} 420 2700 0 1 {name=l400 sig_type=std_logic lab=vss}
+T {diode at the cascode's current density} 490 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 2700 0 0 {name=RK w=0.5u l=120u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 900 2670 0 1 {name=l900 sig_type=std_logic lab=vk}
+C {lab_pin.sym} 900 2730 0 1 {name=l901 sig_type=std_logic lab=vkd}
+T {RK 61 kOhm at 2.5 uA puts MKA and MNA at V_DS near 0.14 V at every corner} 990 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2700 0 0 {name=MNAC l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2670 0 1 {name=l902 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1420 2730 0 1 {name=l903 sig_type=std_logic lab=kaa}
+C {lab_pin.sym} 1380 2700 0 0 {name=l904 sig_type=std_logic lab=vk}
+C {lab_pin.sym} 1420 2700 0 1 {name=l905 sig_type=std_logic lab=vss}
+T {input side of the cascode, so MNA sees the V_DS of MKA} 1490 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2700 0 0 {name=MVB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 2670 0 1 {name=l910 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 2730 0 1 {name=l911 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1880 2700 0 0 {name=l912 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1920 2700 0 1 {name=l913 sig_type=std_logic lab=vss}
+T {vb = vr - V_GS rises at ff_hot, where the pair's V_SG falls, and keeps M2A saturated} 1990 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 2700 0 0 {name=RVB w=0.5u l=200u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 2400 2670 0 1 {name=l914 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2400 2730 0 1 {name=l915 sig_type=std_logic lab=vss}
+T {follower load} 2490 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 2700 0 0 {name=CVB w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2900 2670 0 1 {name=l916 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2900 2730 0 1 {name=l917 sig_type=std_logic lab=vss}
+T {holds vb against the pair's gate charge} 2990 2680 0 0 0.2 0.2 {}
 T {Test-mode transconductor from vout into p2 and n2, normalised to w0 C (63 uS at tt)
-Small signal: clip part 0.77, fold-back -0.40, net 0.37 at tt against the test-mode damping of 0.19
-Clip at nc: I_c = 2.25 uA, so the gain falls once vout moves about 90 mV from its mean
-Settled swing 0.28 Vpp at tt and ss_cold, 0.21 Vpp at ff_hot, where the damping is 0.20} -600 -300 0 0 0.3 0.3 {}
+Small signal: clip part 0.73, fold-back -0.34, net 0.39 at tt against the test-mode damping of 0.19
+Clip at nb and nc: I_c = 2.95 uA; MKA and MNA are cascoded so the clip path keeps its gain as nb swings
+Settled swing 0.28 Vpp at tt, 0.26 at ss_cold and 0.23 at ff_hot} -600 -300 0 0 0.3 0.3 {}
