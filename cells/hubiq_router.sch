@@ -51,7 +51,7 @@ C {lab_pin.sym} 820 -830 0 1 {name=l21 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 820 -770 0 1 {name=l22 sig_type=std_logic lab=r2bs}
 C {lab_pin.sym} 780 -800 0 0 {name=l23 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 820 -800 0 1 {name=l24 sig_type=std_logic lab=vcm}
-T {S2 carries R2b 8.4k, Ron 1% is 84 ohm, sized at 0.70 V ss_cold} 720 -700 0 0 0.2 0.2 {}
+T {S2 carries R2b 9.8k, Ron 1% is 98 ohm, sized at 0.70 V ss_cold} 720 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -900 0 0 {name=MD3P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -930 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -870 0 1 {name=l26 sig_type=std_logic lab=g3}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 1520 -830 0 1 {name=l33 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1520 -770 0 1 {name=l34 sig_type=std_logic lab=r4bs}
 C {lab_pin.sym} 1480 -800 0 0 {name=l35 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 1520 -800 0 1 {name=l36 sig_type=std_logic lab=vcm}
-T {S3 carries R4b 23.8k, Ron 1% is 238 ohm, sized at 0.70 V ss_cold} 1420 -700 0 0 0.2 0.2 {}
+T {S3 carries R4b 26.6k, Ron 1% is 266 ohm, sized at 0.70 V ss_cold} 1420 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -900 0 0 {name=MD4P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -930 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 -870 0 1 {name=l38 sig_type=std_logic lab=g4}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 2220 -830 0 1 {name=l45 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2220 -770 0 1 {name=l46 sig_type=std_logic lab=r4bs}
 C {lab_pin.sym} 2180 -800 0 0 {name=l47 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2220 -800 0 1 {name=l48 sig_type=std_logic lab=vcm}
-T {S4 carries R4b 23.8k, Ron 1% is 238 ohm, sized at 0.70 V ss_cold} 2120 -700 0 0 0.2 0.2 {}
+T {S4 carries R4b 26.6k, Ron 1% is 266 ohm, sized at 0.70 V ss_cold} 2120 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -100 0 0 {name=MB1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 -130 0 1 {name=l201 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 -70 0 1 {name=l202 sig_type=std_logic lab=ib}
