@@ -141,7 +141,12 @@ AC record of that run.
      - The test-mode limiter compared vout with VCM, so an output offset stopped the oscillation
        (tt sample 2), and its swing moved from 0.128 Vpp (ss_cold) to 0.323 Vpp (ff_hot).
      - high
-     - TESTMODE_FIX
+     - The test-mode transconductor compares vout with its own mean (6 pF cap_cmim and 2 MOhm
+       rppd, about 13 kHz), takes every current from VCM across a 70 kOhm rppd, degenerates its
+       pair with an rppd, and limits with a cascoded two-sided current clip and a fold-back. With
+       the output held 60 mV above or below VCM it still settles within 0.20 to 0.30 Vpp at every
+       corner. Over 30 mismatch runs one (ff_hot, sample 4) settles at 0.197 Vpp; that row stays
+       pending with three recorded attempts (``doc/attempts/osc_amplitude.md``).
      - rows ``osc_start``, ``osc_start_mc`` (ten samples at three corners), our rows
        ``osc_amplitude_low`` and ``osc_amplitude_high`` (ten samples at three corners) and
        ``osc_offset_start`` and ``osc_offset_amplitude`` (the osc_offset bench)

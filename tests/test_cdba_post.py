@@ -92,32 +92,26 @@ def test_dependent_stimuli_fail(tmp_path):
         figures(tmp_path)
 
 
+def nominal(folder):
+    write_runs(folder, transfer(0.99, 3e-9), transfer(1.0, 1e-9), 1.2e6, 0.3e-12, transfer(0.995, 2e-9), 80.0)
+
+
 def test_missing_run_fails(tmp_path):
-    write_runs(tmp_path, transfer(0.99, 3e-9), transfer(1.0, 1e-9), 1.2e6, 0.3e-12,
-               transfer(0.995, 2e-9), 80.0)
+    nominal(tmp_path)
     (tmp_path / "cdba_n.txt").unlink()
     with pytest.raises(MeasureError):
         figures(tmp_path)
 
 
-def test_garbled_run_fails(tmp_path):
-    write_runs(tmp_path, transfer(0.99, 3e-9), transfer(1.0, 1e-9), 1.2e6, 0.3e-12,
-               transfer(0.995, 2e-9), 80.0)
-    path = tmp_path / "cdba_z.txt"
-    lines = path.read_text().splitlines()
-    lines[5] = lines[5].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasureError):
-        figures(tmp_path)
-
-
-def test_other_sweep_fails(tmp_path):
-    write_runs(tmp_path, transfer(0.99, 3e-9), transfer(1.0, 1e-9), 1.2e6, 0.3e-12,
-               transfer(0.995, 2e-9), 80.0)
-    path = tmp_path / "cdba_p.txt"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(MeasureError, match="sweep"):
+@pytest.mark.parametrize("run, damage, match", [
+    ("z", lambda lines: lines[:5] + [lines[5].replace("e", "x", 1)] + lines[6:], "not numbers"),
+    ("p", lambda lines: lines[:-1], "sweep"),
+])
+def test_damaged_run_fails(tmp_path, run, damage, match):
+    nominal(tmp_path)
+    path = tmp_path / f"cdba_{run}.txt"
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
+    with pytest.raises(MeasureError, match=match):
         figures(tmp_path)
 
 

@@ -14,15 +14,22 @@ frequency and writes one 5-bit code to both banks.
  vout ---R3-----> N1  |        |  vin --R2b--[S2]--> P2   |        |
                       '---Z1---'  vout --R4a---------> N2 '---Z2---'
                           |       vout --R4b--[S3 to N2 | S4 to P2]     |
-                    C1 bank (trim)                 limiter: vout -> P2 (test only)
+                    C1 bank (trim)   transconductor: vout less its mean -> P2, N2 (test only)
                                                                     C2 bank (trim)
- hubiq_bias (constant-gm beta multiplier) -> ib1, ib2 (CDBAs), ib3 (limiter)
+ hubiq_bias (constant-gm beta multiplier) -> ib1, ib2 (CDBAs), ib3 (router reference)
 ```
 
 The low-pass response is w0 = 1/(C sqrt(R_A R_B)) and Q = sqrt(R_B/R_A), with R_A = R1 = R3 and
 R_B = R2 = R2b = R4a || R4b. The mode pins select low-pass (mode 0) or band-pass (mode 1), and
-test_en moves R4b from N2 to P2 and enables a soft-limited transconductor, so the loop oscillates
-with a Q near -8 and settles at 0.2 to 0.3 Vpp.
+test_en moves R4b from N2 to P2 and enables a transconductor from vout into CDBA2's inputs, so
+the loop oscillates and settles at 0.2 to 0.3 Vpp. The transconductor sees vout through a 6 pF
+capacitor and a 2 MOhm resistor, so an output offset of tens of millivolts does not reach it. Its
+currents are copies of VCM across an rppd resistor, so its gain follows the filter's resistors,
+and a two-sided current clip sets the amplitude. The tester counts the oscillation, which runs at
+K = 0.951 times the low-pass f0, and writes the code (see hubiq/tester.py).
+
+CDBA2's N transfer and W buffer sit inside the damping loop, where their lag would move Q and f0.
+Small lead capacitors across R4a and R4b (in hubiq_rnet) cancel it.
 
 ## Results
 
@@ -119,6 +126,9 @@ means every failing item is listed in `signoff/pending`.
 make lp      # set up, then run the low-pass bench at typical and plot it to doc/plots/lp_tt.png
 make test    # unit tests, then the whole sign-off run, printing signoff/pending
 ```
+
+`make crossings` runs each block's shortest bench at the crossing corners and writes
+`doc/crossings.md`; it is not part of CI.
 
 ## Ports
 

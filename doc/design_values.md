@@ -13,7 +13,7 @@ tester procedure reads.
 | fixed bank capacitance | four cap_cmim of 34.2 um x 34.2 um | codes at tt | f0 = 1.0122 and 0.9886 MHz at codes 11 and 12 |
 | C_u | one cap_cmim of 12.5 um x 12.5 um, 0.2352 pF | bank bench at tt | |
 | C_f (tester) | 7.237 pF | codes at tt | 1/f0 is linear in the code within 0.04%, with C_f/C_u = 30.77; f0 = 1.373 and 0.684 MHz at codes 0 and 31 |
-| K (tester) | K_VALUE | osc at tt, no mismatch | K_RUN |
+| K (tester) | 0.9510 | osc at tt, no mismatch, extracted core | f_osc = 0.965 MHz against a pole-pair f0 of 1.0147 MHz at code 11; 0.9480 at ss_cold and 0.9504 at ff_hot |
 
 Only the ratio C_f/C_u enters the tester's mapping, so C_f is 30.77 times the drawn C_u. f0 at a
 code follows 1/(C_f + code C_u) because both banks move together.

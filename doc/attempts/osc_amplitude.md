@@ -26,3 +26,33 @@ swing is 0.281 (tt), 0.282 (ss_cold) and 0.207 Vpp (ff_hot); with the output hel
 below VCM it stays within 0.203 to 0.292 Vpp at every corner. Over the samples it spreads about
 20%: 0.223 to 0.329 Vpp at tt, 0.223 to 0.340 at ss_cold and 0.134 to 0.256 at ff_hot, so 4 of 30
 runs fall below 0.20 Vpp and 7 rise above 0.30 Vpp.
+
+## Attempt 3: cascoded clip path, pair gate bias from a follower, and trims of the clip current
+
+The clip path's mirror had its drain on the swinging clip node and lost 26% of its signal to its
+output conductance at tt and 32% at ff_hot. It is now cascoded (with a matching cascode on its
+diode), the pair's gate bias comes from an NMOS follower off the V/R reference so that the pair
+stays saturated at ff_hot, each side sends 15 of its 20 uA into the clip path, and I_c is 2.95 uA.
+Run: `signoff sim signoff/hubiq.toml osc` at each corner, no mismatch and ten samples, on the
+extracted core (the design at commit 87d9eb3). Without mismatch 0.280 (tt), 0.260 (ss_cold) and
+0.229 Vpp (ff_hot). Samples: 0.255 to 0.297 Vpp at tt, 0.232 to 0.279 at ss_cold and 0.197 to
+0.247 at ff_hot, so one run of 30 (ff_hot sample 4) falls below 0.20 Vpp and none rises above
+0.30.
+
+Trims of the same circuit, without mismatch (tt, ss_cold, ff_hot, in Vpp):
+
+| change | tt | ss_cold | ff_hot | ff_hot / tt |
+|---|---|---|---|---|
+| none | 0.280 | 0.260 | 0.229 | 0.82 |
+| I_c 8% up, clip output ratio down to keep its DC | 0.271 | 0.248 | 0.214 | 0.79 |
+| I_c 8% down, clip output ratio up | 0.288 | 0.271 | 0.241 | 0.84 |
+| the same with the output ratio 3.5% lower | 0.276 | 0.258 | 0.228 | 0.83 |
+| the same with the clip diodes and output copy four times wider | 0.314 | 0.294 | 0.214 | 0.68 |
+| I_c 8% down, clip diode and output copy twice wider | 0.297 | 0.279 | 0.229 | 0.77 |
+
+The samples spread about +6% at tt and -14% at ff_hot about their nominal swing, so the rows need
+ff_hot at about 0.88 of tt. No trim reached more than 0.84: the knee of the weak-inversion clip
+diodes softens as n U_T grows with temperature, and wider diodes, which would match better, soften
+it further. The first circuit without trims stays, as it is the only one whose samples have been
+run. A clip level that follows absolute temperature, or a clip made of devices in strong inversion,
+is the next step.
