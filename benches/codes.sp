@@ -7,6 +7,10 @@ vmode mode_src 0 0
 vten ten_src 0 0
 .csparam vsupply={vdd}
 
+* every code needs its own operating point, on which gmin stepping always fails here before
+* source stepping converges; skipping it makes each point six times faster
+.option gminsteps=0
+
 .control
 set num_threads=1
 let code = 0
