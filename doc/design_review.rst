@@ -216,5 +216,8 @@ Review of the revised plan
      - CI time was undercounted.
      - medium
      - The crossed-trim-bit fault is caught on the codes bench (trim_step), never on the trim bench,
-       and the trim bench runs each identical count deck once per run. CI_TIME
+       and the trim bench runs each identical count deck once per run. The codes bench skips gmin
+       stepping, which always failed before source stepping converged. One extracted run of
+       each kind was timed before the mismatch set was settled (lp 23 s, osc 90 s, a trim point
+       3.5 minutes). The last .ci/run in a fresh clone took 26.7 minutes on 8 cores.
      - the CI wall time in the last run's log

@@ -34,7 +34,7 @@ Small lead capacitors across R4a and R4b (in hubiq_rnet) cancel it.
 ## Results
 
 Figures from the last full sign-off runs, `signoff run signoff/hubiq.toml` (verdict SIGNOFF OPEN)
-and `signoff run signoff/hubiq_core.toml` (SIGNOFF PASS), at commit RUN_COMMIT. The corners are tt
+and `signoff run signoff/hubiq_core.toml` (SIGNOFF PASS), at commit 8605469 (a fresh clone run by .ci/run, 26.7 minutes on 8 cores). The corners are tt
 (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 105 C, fast
 passives), with ten fixed-seed mismatch samples where a row asks for them. Every whole-filter
 figure comes from the extracted layout of hubiq_cdba (Magic, wire capacitance) with the bias,
@@ -45,7 +45,7 @@ row runs.
 
 | row | worst figure (where) | limit | status |
 |---|---|---|---|
-| main_tt | 1.0146 MHz (tt) | 0.95 to 1.05 MHz | met |
+| main_tt | 1.0147 MHz (tt) | 0.95 to 1.05 MHz | met |
 | main_corners | 36.5 dB (ff_hot) | at least 30 dB | met |
 | trimmed_f0 | 3.07% (tt, 105 C, 1.08 V) | at most 5% | met |
 | trimmed_f0_mc | 1.40% (tt, sample 5) | at most 5% | met |
@@ -54,13 +54,13 @@ row runs.
 | trim_span_fast | 1.3777 MHz at code 0 (tt) | at least 1.30 MHz | met |
 | trim_span_slow | 0.6855 MHz at code 31 (tt) | at most 0.70 MHz | met |
 | thd | -52.1 dBc (ss_cold) | at most -40 dBc | met |
-| osc_start | 3.7 us (ss_cold) | at most 40 us | met |
-| osc_start_mc | 8.1 us (ss_cold, sample 1) | at most 40 us | met |
-| bulk_current | 0.167% (ss_cold at 105 C) | at most 2% | met |
-| supply_current | 390 uA, VCM current included (tt) | at most 500 uA | met |
+| osc_start | 5.5 us (ff_hot) | at most 40 us | met |
+| osc_start_mc | 9.4 us (ff_hot, sample 5) | at most 40 us | met |
+| bulk_current | 0.164% (ss_cold at 105 C) | at most 2% | met |
+| supply_current | 398 uA, VCM current included (tt) | at most 500 uA | met |
 | router_ron | 0.81% (ss_cold) | at most 1% | met |
 | stability | 4.83% overshoot (ss_cold) | at most 10% | met |
-| cdba_loop | 60.5 deg (ff_hot) | at least 45 deg | met |
+| cdba_loop | 60.45 deg (ff_hot) | at least 45 deg | met |
 | bias_startup | 1.49 us (ss_cold) | at most 20 us | met |
 | model_yield, model_match | no model yet | | pending |
 | ctrl_bench, ctrl_setup, ctrl_hold, ctrl_route | no control logic yet | | pending |
@@ -71,12 +71,12 @@ Rows of the project's own:
 
 | row | worst figure (where) | limit | status |
 |---|---|---|---|
-| k_spread | 0.46% (ss_cold) | at most 1% | met |
-| osc_amplitude_low | OSC_LOW | at least 0.20 Vpp | OSC_LOW_STATUS |
-| osc_amplitude_high | OSC_HIGH | at most 0.30 Vpp | OSC_HIGH_STATUS |
-| osc_offset_start | 0.71 us (ss_cold) | at most 40 us | met |
-| osc_offset_amplitude | 0.203 Vpp (ff_hot, output 60 mV below VCM) | at least 0.20 Vpp | met |
-| osc_offset_amplitude_high | 0.292 Vpp (ss_cold, output 60 mV above VCM) | at most 0.30 Vpp | met |
+| k_spread | 0.31% (ss_cold) | at most 1% | met |
+| osc_amplitude_low | 0.197 Vpp (ff_hot, sample 4; 1 of 30 runs below) | at least 0.20 Vpp | pending, three attempts in doc/attempts/osc_amplitude.md |
+| osc_amplitude_high | 0.297 Vpp (tt, sample 8) | at most 0.30 Vpp | met |
+| osc_offset_start | 0.74 us (ss_cold) | at most 40 us | met |
+| osc_offset_amplitude | 0.225 Vpp (ff_hot, output 60 mV below VCM) | at least 0.20 Vpp | met |
+| osc_offset_amplitude_high | 0.284 Vpp (tt) | at most 0.30 Vpp | met |
 | vcm_current | 9.49 uA (ff_hot) | at most 10 uA | met |
 | bp_centre | 1.011 MHz (tt) | 0.90 to 1.10 MHz | met |
 | bp_peak | +0.65 dB (ss_cold) | -1 to +1 dB | met |
