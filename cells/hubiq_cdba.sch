@@ -177,7 +177,7 @@ T {5 uA sink} 1860 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 -400 0 0 {name=C2 w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2100 -430 0 1 {name=l105 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2100 -370 0 1 {name=l106 sig_type=std_logic lab=n}
-T {Miller across the shunt, 60 deg at ff_hot with the lead caps on N2} 2140 -420 0 0 0.2 0.2 {}
+T {Miller across the shunt, 60 deg at ff_hot with the phase-advance caps on N2} 2140 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M30 l=1.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l111 sig_type=std_logic lab=n}
 C {lab_pin.sym} 1780 200 0 0 {name=l112 sig_type=std_logic lab=vcn}

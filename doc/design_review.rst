@@ -133,8 +133,8 @@ AC record of that run.
      - Faster P mirror (25 um by 1 um), W buffer at 16 uA with a Miller cap and nulling rppd, and
        larger Miller caps on the P and N input cells. Each transfer now lags at most 1.35 degrees
        at every corner on the extracted core, and CDBA2's N and W lag in the damping loop is
-       cancelled by lead caps across R4a and R4b. Every local loop keeps at least 60.5 degrees at
-       every corner on the extracted core (the least is CDBA2's N loop at ff_hot, which the lead
+       cancelled by phase-advance caps across R4a and R4b. Every local loop keeps at least 60.5 degrees at
+       every corner on the extracted core (the least is CDBA2's N loop at ff_hot, which the phase-advance
        caps load).
      - the cdba bench and our row ``cdba_lag`` in ``signoff/hubiq_core.toml``; row ``cdba_loop``
    * - R3
@@ -198,7 +198,7 @@ Review of the revised plan
      - Lag inside the damping loop moves the pole-pair f0 but not f_osc, so K spreads with the
        corner.
      - high
-     - Lead caps across R4a and R4b cancel CDBA2's N and W lag; K_DESIGN is f_osc over the
+     - Phase-advance caps across R4a and R4b cancel CDBA2's N and W lag; K_DESIGN is f_osc over the
        pole-pair f0 on the extracted tt osc bench.
      - our row ``k_spread`` at three corners; ``cdba_lag``
    * - P3

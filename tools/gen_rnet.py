@@ -14,7 +14,7 @@ RESISTORS = {
     'R4a': ('w2', 'n2', 13),
     'R4b': ('w2', 'r4bs', 19),
 }
-# lead capacitors across R4a and R4b cancel CDBA2's N and W lag in the damping loop (3.8 ns at tt)
+# phase-advance capacitors across R4a and R4b cancel CDBA2's N and W lag in the damping loop (3.8 ns at tt)
 CAPS = {
     'C4a': ('n2', 'w2', '11.9u'),
     'C4b': ('r4bs', 'w2', '9.8u'),

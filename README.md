@@ -29,7 +29,7 @@ and a two-sided current clip sets the amplitude. The tester counts the oscillati
 K = 0.951 times the low-pass f0, and writes the code (see hubiq/tester.py).
 
 CDBA2's N transfer and W buffer sit inside the damping loop, where their lag would move Q and f0.
-Small lead capacitors across R4a and R4b (in hubiq_rnet) cancel it.
+Small phase-advance capacitors across R4a and R4b (in hubiq_rnet) cancel it.
 
 ## Results
 

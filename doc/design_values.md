@@ -8,7 +8,7 @@ tester procedure reads.
 | value | set to | run that set it | what the run showed |
 |---|---|---|---|
 | R4a, R4b | 13 and 19 units of 1.399 kOhm (18.19 and 26.58 kOhm) | lp at tt | Q = 0.718 at code 11 (pole pair) |
-| lead caps C4a, C4b | cap_cmim of 11.9 um and 9.8 um across R4a and R4b | cdba and lp at tt | cancel about 3.8 ns of CDBA2's N and W lag |
+| phase-advance caps C4a, C4b | cap_cmim of 11.9 um and 9.8 um across R4a and R4b | cdba and lp at tt | cancel about 3.8 ns of CDBA2's N and W lag |
 | R2b | 7 units (9.79 kOhm) | bp at tt | band-pass peak +0.51 dB, centre 1.009 MHz |
 | fixed bank capacitance | four cap_cmim of 34.2 um x 34.2 um | codes at tt | f0 = 1.0122 and 0.9886 MHz at codes 11 and 12 |
 | C_u | one cap_cmim of 12.5 um x 12.5 um, 0.2352 pF | bank bench at tt | |
@@ -19,7 +19,7 @@ Only the ratio C_f/C_u enters the tester's mapping, so C_f is 30.77 times the dr
 code follows 1/(C_f + code C_u) because both banks move together.
 
 The CDBA's excess phase no longer biases these figures: f0 and Q are those of the fitted pole
-pair (lp, codes and osc benches). The lead caps across R4a and R4b carry the N and W lag of CDBA2,
+pair (lp, codes and osc benches). The phase-advance caps across R4a and R4b carry the N and W lag of CDBA2,
 which sits inside the damping loop, so Q and the pole-pair f0 no longer move with it. On the
 schematic core the same R4a and R4b gave f0 = 1.090 MHz and Q = 0.717; the extracted core's wire
 capacitance at Z lowered f0 to 1.078 MHz before the fixed caps were set.

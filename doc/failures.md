@@ -15,10 +15,10 @@ schematic runs in ngspice with the kit's models.
   ff_hot, the fold node at ss_cold). The shunt gate bias was raised by a narrower M25 and the fold
   sink was lengthened to 4.5 um.
 - **CDBA2's N and W lag moved the pole-pair Q and f0 in the damping loop** (about 3.8 ns at tt).
-  Rather than push both under 0.5 degree, small lead caps across R4a and R4b cancel it (see
+  Rather than push both under 0.5 degree, small phase-advance caps across R4a and R4b cancel it (see
   hubiq_rnet).
 - **The N loop of CDBA2 kept 53.5 degrees at ff_hot on the extracted core**, against 59 to 67 for
-  the other five loops. The lead caps add about 0.35 pF at N2, where the input cell's loop closes.
+  the other five loops. The phase-advance caps add about 0.35 pF at N2, where the input cell's loop closes.
   The Miller caps went from 12, 14 and 20 um to 13, 18 and 21 um on the P, N and W loops, which
   gives at least 60.5 degrees everywhere. The price is a higher input impedance at N (218 Ohm at
   1 MHz at ss_cold) and Zw of 111 Ohm at ss_cold.
@@ -170,7 +170,7 @@ schematic runs in ngspice with the kit's models.
   stepping both failed). A .nodeset at the held levels starts it there.
 
 - **Q rose to 0.72 and f0 to 1.078 MHz once the filter ran on the extracted core.** R4a and R4b
-  went to 13 and 19 units with lead caps, and the fixed bank caps to 34.2 um (f0 = 1.012 MHz and
+  went to 13 and 19 units with phase-advance caps, and the fixed bank caps to 34.2 um (f0 = 1.012 MHz and
   Q = 0.718 at code 11, tt).
 - **The band-pass peak rose to +1.7 dB** when R4 grew with the Q fix, since the peak follows
   R4/R2b. R2b went from 6 to 7 units (+0.51 dB at tt).
