@@ -69,10 +69,15 @@ def test_range_of_values():
     assert unprinted == 3
 
 
-def test_document(tmp_path):
+@pytest.fixture
+def document(tmp_path):
     status, output = report(tmp_path, runs_folder(tmp_path, ALL_LOGS))
     assert status == 0
-    text = output.read_text()
+    return output.read_text()
+
+
+def test_document(document):
+    text = document
     assert "runs of 2026-01-02 at commit 1a2b3c4" in text
     assert "| ss_cold_typ | osc | k_spread | 8.32074 % | at most 1 | missed on the schematic |" in text
     assert "| osc | k_err_pct | 8.3207 % | k_spread | at most 1 | missed on the schematic |" in text
@@ -86,10 +91,8 @@ def test_document(tmp_path):
     assert text.count("| osc | vpp_osc_v | 0.22836 V |") == 2
 
 
-def test_runs_without_value_are_listed(tmp_path):
-    status, output = report(tmp_path, runs_folder(tmp_path, ALL_LOGS))
-    assert status == 0
-    text = output.read_text()
+def test_runs_without_value_are_listed(document):
+    text = document
     assert "| ff_hot_wcs | router | | no value | | run failed: another run is using" in text
     assert "| osc | t_osc_us | none | osc_start | at most 40 | not measured: 1 of 1 runs gave no value" in text
     assert "| ff_hot_wcs | osc | osc_amplitude_low | 0.012 V | at least 0.2 | missed on the schematic |" in text
