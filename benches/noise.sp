@@ -1,10 +1,8 @@
 * Hubiq output noise 10 kHz to 1 MHz, low-pass mode (.noise on transistors)
 .include $ROOT/spice/hubiq.spice
-.param code=11
+.param code=11 mode=0 t_test=1
 .include $ROOT/benches/fixture.spice
 vin vin_src 0 dc 0.70 ac 1
-vmode mode_src 0 0
-vten ten_src 0 0
 
 .control
 set num_threads=1

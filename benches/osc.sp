@@ -1,16 +1,13 @@
 * Hubiq test mode: oscillation start from the enable edge, then f0 at the same code
 .include $ROOT/spice/hubiq.spice
-.param code=11
+.param code=11 mode=0 t_test=5u
 .include $ROOT/benches/fixture.spice
 vin vin_src 0 dc 0.70 ac 1
-vmode mode_src 0 0
-vten ten_src 0 pwl(0 0 5u 0 5.001u {vdd})
 
 .control
 set num_threads=1
 tran 5n 90u 0 10n
 wrdata osc_tran.txt v(vout)
-alter vten pwl = [ 0 0 1 0 ]
 ac dec 40 10k 10meg
 wrdata osc_ac.txt v(vout)
 .endc

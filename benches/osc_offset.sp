@@ -1,10 +1,8 @@
 * Hubiq test mode with the output held 60 mV above and then 60 mV below VCM
 .include $ROOT/spice/hubiq.spice
-.param code=11
+.param code=11 mode=0 t_test=5u
 .include $ROOT/benches/fixture.spice
 vin vin_src 0 dc 0.70
-vmode mode_src 0 0
-vten ten_src 0 pwl(0 0 5u 0 5.001u {vdd})
 
 * a replica of R3 from vhold into N1 draws (vhold - VCM)/R3, which the loop returns through
 * R3, so vout - VCM = VCM - vhold

@@ -1,11 +1,8 @@
 * Hubiq router switch resistance, in the filter at its own operating point
 .include $ROOT/spice/hubiq.spice
-.param code=11
+.param code=11 mode=0 t_test=1
 .include $ROOT/benches/fixture.spice
 vin vin_src 0 dc 0.71
-vmode mode_src 0 0
-vten ten_src 0 0
-.csparam vsupply={vdd}
 
 .control
 set num_threads=1
@@ -25,7 +22,8 @@ let r4b_end = r4b[length(r4b)-1]
 echo "hubiq_value r4b $&r4b_end"
 
 * band-pass: S2 carries R2b
-alter vmode dc = $&vsupply
+alterparam mode=1
+reset
 tran 10n 20u
 let ron2 = 1/@n.xdut.xrouter.xms2.nsg13_lv_pmos[gds]
 let r2b = (v(vin) - v(xdut.r2bs)) / abs(@n.xdut.xrouter.xms2.nsg13_lv_pmos[ids])
@@ -34,8 +32,9 @@ let r2b_end = r2b[length(r2b)-1]
 echo "hubiq_value r2b $&r2b_end"
 
 * test: S4 carries R4b to P2
-alter vmode dc = 0
-alter vten dc = $&vsupply
+alterparam mode=0
+alterparam t_test=10n
+reset
 tran 10n 20u
 let ron4 = 1/@n.xdut.xrouter.xms4.nsg13_lv_pmos[gds]
 echo "hubiq_value ron_s4 $&ron4"

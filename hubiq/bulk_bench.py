@@ -25,7 +25,7 @@ def main():
         vectors[f"vs{k}"] = node(source)
         vectors[f"vg{k}"] = node(gate)
     body = "\n".join([
-        "vin vin_src 0 dc 0.70", "vmode mode_src 0 0", "vten ten_src 0 0",
+        "vin vin_src 0 dc 0.70",
         ".control", "set num_threads=1", "op",
         *[f"let {k} = {v}" for k, v in vectors.items()],
         *[f'echo "hubiq_value {k} $&{k}"' for k in vectors],

@@ -36,24 +36,21 @@ def header(temp=None, vdd=None):
 
 
 def top_level():
-    """The hand-written top level, with the kit's standard cells included from the kit."""
-    pdk = env("PDK_ROOT")
-    cells = Path(pdk) / STDCELLS
-    if not cells.is_file():
-        raise SimError(f"no standard-cell netlist at {cells}")
-    text = (ROOT / "spice" / "hubiq.spice").read_text()
-    return text.replace(".include sg13g2_stdcell.spice", f".include {cells}")
+    """The hand-written top level."""
+    return (ROOT / "spice" / "hubiq.spice").read_text()
 
 
 def fixture():
     return (ROOT / "benches" / "fixture.spice").read_text()
 
 
-def build(title, body, code, temp=None, vdd=None, netlist=None):
-    """A whole deck; netlist stands in for signoff's cell netlist where a bench alters a copy."""
+def build(title, body, code, temp=None, vdd=None, netlist=None, t_test=1):
+    """A whole deck in low-pass mode; test mode is entered at t_test seconds (1 s: never).
+
+    netlist stands in for signoff's cell netlist where a bench alters a copy."""
     if netlist is None:
         netlist = Path(env("SIGNOFF_NETLIST")).read_text()
-    return "\n".join([f"* {title}", header(temp, vdd), netlist, top_level(), f".param code={code}",
+    return "\n".join([f"* {title}", header(temp, vdd), netlist, top_level(), f".param code={code} mode=0 t_test={t_test}",
                       fixture(), body, ".end", ""])
 
 

@@ -46,7 +46,7 @@ def probed(netlist):
 
 
 def control():
-    steps = ["vin vin_src 0 dc 0.70", "vmode mode_src 0 0", "vten ten_src 0 0", ".control",
+    steps = ["vin vin_src 0 dc 0.70", ".control",
              "set num_threads=1"]
     for cdba in CDBAS:
         for loop, (net, _) in BREAKS.items():

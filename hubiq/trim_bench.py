@@ -12,8 +12,6 @@ T_ENABLE = 5e-6
 T_STOP = 95e-6
 
 OSC_BODY = f"""vin vin_src 0 dc 0.70
-vmode mode_src 0 0
-vten ten_src 0 pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 1e-9} {{vdd}})
 .control
 set num_threads=1
 tran 5n {T_STOP} 0 10n
@@ -21,8 +19,6 @@ wrdata osc.txt v(vout)
 .endc"""
 
 AC_BODY = """vin vin_src 0 dc 0.70 ac 1
-vmode mode_src 0 0
-vten ten_src 0 0
 .control
 set num_threads=1
 ac dec 40 10k 10meg
@@ -51,7 +47,8 @@ def count_at(code):
     # a recount at the same code is the same simulation
     if code in COUNTS:
         return COUNTS[code]
-    text = deck.build(f"trim count at code {code}", OSC_BODY, code, TRIM_TEMP, TRIM_VDD)
+    text = deck.build(f"trim count at code {code}", OSC_BODY, code, TRIM_TEMP, TRIM_VDD,
+                      t_test=T_ENABLE)
 
     # The count runs at 27 C and 1.20 V whatever the point, so every point of one corner and
     # sample builds the same deck. Its count is kept under the deck's digest and the first point

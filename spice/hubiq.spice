@@ -1,7 +1,7 @@
-* Hubiq top level (hand-written): two DTMOS CDBAs, bias, trim banks, resistor network, router, mode decode
-.include sg13g2_stdcell.spice
+* Hubiq top level (hand-written): two DTMOS CDBAs, bias, trim banks, resistor network, router
+* s1 to s4 and trim come from hubiq_ctrl's output flops
 
-.subckt hubiq vdd vss vcm vin vout trim4 trim3 trim2 trim1 trim0 mode test_en
+.subckt hubiq vdd vss vcm vin vout s1 s2 s3 s4 trim4 trim3 trim2 trim1 trim0
 
 * bias
 xbias vdd vss ib1 ib2 ib3 hubiq_bias
@@ -15,12 +15,6 @@ xbank2 z2 vss vdd trim0 trim1 trim2 trim3 trim4 hubiq_trimbank
 * resistors and switches
 xrnet vin w1 vout p1 n1 p2 n2 r1s r2bs r4bs vss hubiq_rnet
 xrouter vdd vss vcm ib3 s1 s2 s3 s4 r1s r2bs r4bs vout p1 p2 n2 hubiq_router
-
-* mode decode: s1 low-pass, s2 band-pass, s3 R4b to N2, s4 test
-xdec1 s1 mode test_en vdd vss sg13g2_nor2_1
-xdec2 s2 test_en mode vdd vss sg13g2_nor2b_1
-xdec3 s3 test_en vdd vss sg13g2_inv_1
-xdec4 s4 test_en vdd vss sg13g2_buf_1
 
 * estimated loads of the wires between blocks, which LVS never sees; the wiring inside
 * hubiq_cdba comes with its extracted netlist

@@ -20,8 +20,8 @@ frequency and writes one 5-bit code to both banks.
 ```
 
 The low-pass response is w0 = 1/(C sqrt(R_A R_B)) and Q = sqrt(R_B/R_A), with R_A = R1 = R3 and
-R_B = R2 = R2b = R4a || R4b. The mode pins select low-pass (mode 0) or band-pass (mode 1), and
-test_en moves R4b from N2 to P2 and enables a transconductor from vout into CDBA2's inputs, so
+R_B = R2 = R2b = R4a || R4b. The switch enables s1 to s4 select low-pass (s1, s3) or band-pass
+(s2, s3), and test mode (s4 alone) moves R4b from N2 to P2 and enables a transconductor from vout into CDBA2's inputs, so
 the loop oscillates and settles at 0.2 to 0.3 Vpp. The transconductor sees vout through a 6 pF
 capacitor and a 2 MOhm resistor, so an output offset of tens of millivolts does not reach it. Its
 currents are copies of VCM across an rppd resistor, so its gain follows the filter's resistors,
@@ -138,9 +138,15 @@ make test    # unit tests, then the whole sign-off run, printing signoff/pending
 | vcm | input | 0.70 V reference; it supplies the replica followers' current (see below) |
 | vin | input | signal, 0.70 V common mode; the input resistors assume a 1 kOhm source |
 | vout | output | W2, drives the ADC's 2 pF and the feedback resistors |
+| s1 | logic in | R1 to P1 (low-pass input) |
+| s2 | logic in | R2b to P2 (band-pass input) |
+| s3 | logic in | R4b to N2 (normal damping) |
+| s4 | logic in | R4b to P2 and the transconductor on (test mode) |
 | trim4..trim0 | logic in | trim code, both banks |
-| mode | logic in | 0 low-pass, 1 band-pass |
-| test_en | logic in | 1 oscillation test mode |
+
+The analog top expects these from flops on the chip clock. S3 and S4 must never be on together;
+the benches drive them as flops would, through 1 kOhm with 1 ns edges, and open S1 to S3 one
+clock (100 ns) before S4 closes on test-mode entry.
 
 VCM supplies the replica followers of both CDBAs, so it must source current: 5.6 uA at tt and
 up to 9.5 uA at ff_hot (the row vcm_current holds it to 10 uA). Drive it from a reference with at
@@ -153,7 +159,7 @@ under 10 mV. A 50 kOhm divider is not enough: in a trial run at tt VCM fell to 0
 | path | contents |
 |---|---|
 | cells/ | xschem leaf schematics; hubiq_rnet and hubiq_trimbank are typed out by tools/gen_rnet.py and tools/gen_trimbank.py |
-| spice/hubiq.spice | hand-written top level with the mode decode in kit standard cells |
+| spice/hubiq.spice | hand-written top level; its switch enables and code come from flops |
 | layout/hubiq_cdba.py | KLayout script that draws hubiq_cdba from its schematic netlist with the kit's PCells |
 | benches/ | ngspice decks and the common fixtures (sources through 1 kOhm, VCM network, ADC load) |
 | hubiq/ | measurements, the tester procedure, the command benches (trim, bulk, loop) and the layout rule script |
