@@ -1,6 +1,7 @@
 * Hubiq low-pass response at all 32 trim codes
 .include $ROOT/spice/hubiq.spice
 .param code=11 mode=0 t_test=1
+.include $ROOT/benches/pins.spice
 .include $ROOT/benches/fixture.spice
 vin vin_src 0 dc 0.70 ac 1
 .csparam vsupply={vdd}

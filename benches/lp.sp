@@ -1,6 +1,7 @@
 * Hubiq low-pass response and output offset at the nominal code
 .include $ROOT/spice/hubiq.spice
 .param code=11 mode=0 t_test=1
+.include $ROOT/benches/pins.spice
 .include $ROOT/benches/fixture.spice
 vin vin_src 0 dc 0.70 ac 1
 

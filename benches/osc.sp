@@ -1,6 +1,7 @@
 * Hubiq test mode: oscillation start from the enable edge, then f0 at the same code
 .include $ROOT/spice/hubiq.spice
 .param code=11 mode=0 t_test=5u
+.include $ROOT/benches/pins.spice
 .include $ROOT/benches/fixture.spice
 vin vin_src 0 dc 0.70 ac 1
 

@@ -1,6 +1,7 @@
 * Hubiq test mode with the output held 60 mV above and then 60 mV below VCM
 .include $ROOT/spice/hubiq.spice
 .param code=11 mode=0 t_test=5u
+.include $ROOT/benches/pins.spice
 .include $ROOT/benches/fixture.spice
 vin vin_src 0 dc 0.70
 

@@ -1,6 +1,7 @@
 * Hubiq router switch resistance, in the filter at its own operating point
 .include $ROOT/spice/hubiq.spice
 .param code=11 mode=0 t_test=1
+.include $ROOT/benches/pins.spice
 .include $ROOT/benches/fixture.spice
 vin vin_src 0 dc 0.71
 

@@ -1,6 +1,7 @@
 * Hubiq THD at 100 kHz, 200 mVpp at the low-pass output
 .include $ROOT/spice/hubiq.spice
 .param code=11 mode=0 t_test=1
+.include $ROOT/benches/pins.spice
 .include $ROOT/benches/fixture.spice
 vin vin_src 0 dc 0.70 sin(0.70 0.1 100k 0 0 0)
 

@@ -40,8 +40,9 @@ def top_level():
     return (ROOT / "spice" / "hubiq.spice").read_text()
 
 
-def fixture():
-    return (ROOT / "benches" / "fixture.spice").read_text()
+def fixture(name="fixture.spice"):
+    """The bench pins and, after them, the named fixture with the filter."""
+    return "\n".join((ROOT / "benches" / f).read_text() for f in ("pins.spice", name))
 
 
 def build(title, body, code, temp=None, vdd=None, netlist=None, t_test=1):

@@ -471,3 +471,54 @@ def k_error_pct(f_osc, f0, k_design):
             raise MeasureError(f"k_error_pct: {name} must be a positive number")
     k = f_osc / f0
     return k, 100 * (k / k_design - 1)
+
+
+def edge_time(time, value, level, after, rising=True):
+    """First time after a given time at which value passes level in the given direction."""
+    time, value = _check_series(time, value, "edge_time")
+    if not time[0] <= after < time[-1]:
+        raise MeasureError(f"edge_time: {after} s lies outside the record")
+    v = value.astype(float) - level
+    if not rising:
+        v = -v
+    k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0) & (time[1:] > after))[0]
+    if k.size == 0:
+        raise MeasureError(f"edge_time: no {'rising' if rising else 'falling'} edge through {level} after {after} s")
+    k = k[0]
+    return float(time[k] - v[k] * (time[k + 1] - time[k]) / (v[k + 1] - v[k]))
+
+
+def break_before_make(time, s3, s4, level, entry, leave):
+    """Gaps in seconds between S3 and S4 at test-mode entry (S3 off until S4 on) and exit (S4 off
+    until S3 on), each from the first edge after the pin change. A negative gap is an overlap."""
+    entry_gap = edge_time(time, s4, level, entry, True) - edge_time(time, s3, level, entry, False)
+    exit_gap = edge_time(time, s3, level, leave, True) - edge_time(time, s4, level, leave, False)
+    return entry_gap, exit_gap
+
+
+class Decay(NamedTuple):
+    f0: float
+    q: float
+
+
+def decay_pole_pair(time, value, start, stop, step):
+    """Natural frequency and Q of a free second-order decay towards a constant, by linear
+    prediction on a uniform grid: x[n] = a1 x[n-1] + a2 x[n-2] + c, poles from z^2 = a1 z + a2."""
+    time, value = _check_series(time, value, "decay_pole_pair")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("decay_pole_pair: the window is not inside the record")
+    grid = np.arange(start, stop, step)
+    if grid.size < 8:
+        raise MeasureError("decay_pole_pair: fewer than 8 points in the window")
+    x = np.interp(grid, time, value.astype(float))
+    a = np.column_stack([x[1:-1], x[:-2], np.ones(grid.size - 2)])
+    (a1, a2, _), *_ = np.linalg.lstsq(a, x[2:], rcond=None)
+    poles = np.roots([1.0, -a1, -a2]).astype(complex)
+    if np.any(poles == 0):
+        raise MeasureError("decay_pole_pair: a pole at the origin")
+    s = np.log(poles) / step
+    if np.any(s.real >= 0):
+        raise MeasureError("decay_pole_pair: the record does not decay")
+    w0 = math.sqrt(abs(s[0] * s[1]))
+    damping = -float((s[0] + s[1]).real)
+    return Decay(w0 / (2 * math.pi), w0 / damping)

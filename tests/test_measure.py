@@ -678,3 +678,101 @@ def test_band_that_flips_across_a_sweep_point():
     assert below.f0 < flipped.f0 < above.f0
     assert flipped.f0 == pytest.approx(0.9975e6, rel=2e-3)
     assert flipped.q == pytest.approx(below.q, rel=1e-3)
+
+
+# test-mode entry and exit
+
+def ramp_edges(time, edges, vdd=1.2, rise=1e-9):
+    """A logic waveform from (time, level) edges with linear ramps."""
+    t, v = [time[0]], [edges[0][1] * vdd]
+    for at, level in edges[1:]:
+        t += [at, at + rise]
+        v += [v[-1], level * vdd]
+    t.append(time[-1])
+    v.append(v[-1])
+    return np.interp(time, t, v)
+
+
+TIME = np.linspace(0, 2e-6, 20001)
+
+
+def test_break_before_make_gaps():
+    s3 = ramp_edges(TIME, [(0, 1), (0.3e-6, 0), (1.5e-6, 1)])
+    s4 = ramp_edges(TIME, [(0, 0), (0.4e-6, 1), (1.3e-6, 0)])
+    entry, leave = measure.break_before_make(TIME, s3, s4, 0.6, 0.2e-6, 1.2e-6)
+    assert entry == pytest.approx(100e-9, abs=1e-10)
+    assert leave == pytest.approx(200e-9, abs=1e-10)
+
+
+def test_break_before_make_overlap_is_negative():
+    # S4 closes a clock before S3 opens
+    s3 = ramp_edges(TIME, [(0, 1), (0.4e-6, 0), (1.5e-6, 1)])
+    s4 = ramp_edges(TIME, [(0, 0), (0.3e-6, 1), (1.6e-6, 0)])
+    entry, leave = measure.break_before_make(TIME, s3, s4, 0.6, 0.2e-6, 1.2e-6)
+    assert entry == pytest.approx(-100e-9, abs=1e-10)
+    assert leave == pytest.approx(-100e-9, abs=1e-10)
+
+
+def test_break_before_make_keeps_entry_and_exit_apart():
+    s3 = ramp_edges(TIME, [(0, 1), (0.3e-6, 0), (1.4e-6, 1)])
+    s4 = ramp_edges(TIME, [(0, 0), (0.5e-6, 1), (1.3e-6, 0)])
+    assert measure.break_before_make(TIME, s3, s4, 0.6, 0.2e-6, 1.2e-6) == pytest.approx((200e-9, 100e-9), abs=1e-10)
+
+
+def test_break_before_make_missing_edge():
+    s3 = ramp_edges(TIME, [(0, 1), (0.3e-6, 0)])
+    s4 = ramp_edges(TIME, [(0, 0), (0.4e-6, 1), (1.3e-6, 0)])
+    with pytest.raises(MeasureError, match="no rising edge"):
+        measure.break_before_make(TIME, s3, s4, 0.6, 0.2e-6, 1.2e-6)
+
+
+def test_edge_time_direction():
+    s = ramp_edges(TIME, [(0, 0), (0.5e-6, 1), (1.0e-6, 0)])
+    assert measure.edge_time(TIME, s, 0.6, 0, True) == pytest.approx(0.5e-6 + 0.5e-9, abs=1e-11)
+    assert measure.edge_time(TIME, s, 0.6, 0, False) == pytest.approx(1.0e-6 + 0.5e-9, abs=1e-11)
+    with pytest.raises(MeasureError):
+        measure.edge_time(TIME, s, 0.6, 3e-6, True)
+
+
+def damped(time, f0, q, amplitude=0.1, level=0.7, phase=0.4):
+    w0 = 2 * math.pi * f0
+    sigma = w0 / (2 * q)
+    wd = w0 * math.sqrt(1 - 1 / (4 * q * q))
+    return level + amplitude * np.exp(-sigma * time) * np.cos(wd * time + phase)
+
+
+@pytest.mark.parametrize("f0,q", [(1.0e6, 0.707), (1.2e6, 0.6), (0.8e6, 1.5), (1.0e6, 1.414)])
+def test_decay_pole_pair_known(f0, q):
+    t = np.linspace(0, 3e-6, 3001)
+    d = measure.decay_pole_pair(t, damped(t, f0, q), 0.1e-6, 2e-6, 10e-9)
+    assert d.f0 == pytest.approx(f0, rel=1e-6)
+    assert d.q == pytest.approx(q, rel=1e-6)
+
+
+def test_decay_pole_pair_overdamped():
+    t = np.linspace(0, 3e-6, 3001)
+    w0 = 2 * math.pi * 1e6
+    p = np.roots([1, w0 / 0.4, w0 * w0]).real
+    v = 0.7 + 0.05 * np.exp(p[0] * t) + 0.03 * np.exp(p[1] * t)
+    d = measure.decay_pole_pair(t, v, 0.1e-6, 2e-6, 10e-9)
+    assert d.q == pytest.approx(0.4, rel=1e-6)
+
+
+def test_decay_pole_pair_growing_fails():
+    t = np.linspace(0, 3e-6, 3001)
+    w0 = 2 * math.pi * 1e6
+    v = 0.7 + 1e-3 * np.exp(w0 / 16 * t) * np.cos(w0 * t)
+    with pytest.raises(MeasureError, match="does not decay"):
+        measure.decay_pole_pair(t, v, 0.1e-6, 2e-6, 10e-9)
+
+
+def test_decay_pole_pair_bad_window():
+    t = np.linspace(0, 3e-6, 3001)
+    v = damped(t, 1e6, 0.707)
+    with pytest.raises(MeasureError):
+        measure.decay_pole_pair(t, v, 2e-6, 4e-6, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.decay_pole_pair(t, v, 1e-6, 1.05e-6, 10e-9)
+    v[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.decay_pole_pair(t, v, 0.1e-6, 2e-6, 10e-9)
