@@ -13,7 +13,7 @@ export KLAYOUT_PATH
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS      := build/gds/hubiq_cdba.gds
 
-.PHONY: all setup netlist lp test pytest signoff gds rules core layout_plot crossings clean
+.PHONY: all setup netlist lp test pytest signoff gds rules core layout_plot crossings ctrl ctrl_check clean
 all: netlist
 
 setup:
@@ -51,6 +51,20 @@ core: netlist gds
 
 layout_plot: gds
 	$(KLAYOUT_PYTHON) tools/plot_layout.py $(GDS) doc/plots/hubiq_cdba_layout.png
+
+# control logic: the flow into build/flow, then its gate-level netlist in kit cells
+CTRL_SPICE := build/ctrl/hubiq_ctrl.spice
+
+ctrl: $(CTRL_SPICE)
+
+$(CTRL_SPICE): rtl/hubiq_ctrl.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl \
+               flow/sta.tcl hubiq/ctrl_flow.py tools/ctrl_spice.py
+	python3 -m hubiq.ctrl_flow --work build/flow
+	python3 tools/ctrl_spice.py --netlist build/flow/results/ihp-sg13g2/hubiq_ctrl/base/6_final.v --out $@
+
+# the gate-level netlist alone in ngspice at tt: reset values, test-mode entry and exit
+ctrl_check: $(CTRL_SPICE)
+	python3 tools/ctrl_gate_check.py --netlist $(CTRL_SPICE)
 
 # crossing runs, outside CI: each block's shortest bench once at every corner of crossings/corners.toml
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml)
