@@ -27,7 +27,7 @@ lp: setup netlist
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist gds
+signoff: netlist gds ctrl
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run -j $(JOBS) signoff/hubiq.toml

@@ -501,24 +501,33 @@ class Decay(NamedTuple):
     q: float
 
 
-def decay_pole_pair(time, value, start, stop, step):
-    """Natural frequency and Q of a free second-order decay towards a constant, by linear
-    prediction on a uniform grid: x[n] = a1 x[n-1] + a2 x[n-2] + c, poles from z^2 = a1 z + a2."""
+def decay_pole_pair(time, value, start, stop, step, order=4):
+    """Natural frequency and Q of the slowest complex pole pair in a free decay towards a constant.
+
+    Linear prediction on a uniform grid, x[n] = a1 x[n-1] + ... + a_order x[n-order] + c, has the
+    record's modes as the roots of z^order = a1 z^(order-1) + ... + a_order. An order above two
+    lets a slow settling tail or a fast switch transient take poles of their own instead of pulling
+    the pair.
+    """
     time, value = _check_series(time, value, "decay_pole_pair")
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError("decay_pole_pair: the window is not inside the record")
     grid = np.arange(start, stop, step)
-    if grid.size < 8:
-        raise MeasureError("decay_pole_pair: fewer than 8 points in the window")
+    if grid.size < 4 * order:
+        raise MeasureError(f"decay_pole_pair: fewer than {4 * order} points in the window")
     x = np.interp(grid, time, value.astype(float))
-    a = np.column_stack([x[1:-1], x[:-2], np.ones(grid.size - 2)])
-    (a1, a2, _), *_ = np.linalg.lstsq(a, x[2:], rcond=None)
-    poles = np.roots([1.0, -a1, -a2]).astype(complex)
-    if np.any(poles == 0):
+    lagged = [x[order - k:x.size - k] for k in range(1, order + 1)]
+    a = np.column_stack(lagged + [np.ones(x.size - order)])
+    coef, *_ = np.linalg.lstsq(a, x[order:], rcond=None)
+    poles = np.roots(np.concatenate([[1.0], -coef[:order]])).astype(complex)
+    if np.any(np.abs(poles) == 0):
         raise MeasureError("decay_pole_pair: a pole at the origin")
     s = np.log(poles) / step
-    if np.any(s.real >= 0):
+    pairs = s[(s.imag > 0) & (np.abs(s.imag) < math.pi / step * 0.9)]
+    if pairs.size == 0:
+        raise MeasureError("decay_pole_pair: no complex pole pair in the record")
+    pair = pairs[np.argmin(np.abs(pairs))]
+    if pair.real >= 0:
         raise MeasureError("decay_pole_pair: the record does not decay")
-    w0 = math.sqrt(abs(s[0] * s[1]))
-    damping = -float((s[0] + s[1]).real)
-    return Decay(w0 / (2 * math.pi), w0 / damping)
+    w0 = abs(pair)
+    return Decay(w0 / (2 * math.pi), w0 / (-2 * pair.real))

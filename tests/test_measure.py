@@ -749,13 +749,29 @@ def test_decay_pole_pair_known(f0, q):
     assert d.q == pytest.approx(q, rel=1e-6)
 
 
-def test_decay_pole_pair_overdamped():
+def test_decay_pole_pair_overdamped_has_no_pair():
     t = np.linspace(0, 3e-6, 3001)
     w0 = 2 * math.pi * 1e6
     p = np.roots([1, w0 / 0.4, w0 * w0]).real
     v = 0.7 + 0.05 * np.exp(p[0] * t) + 0.03 * np.exp(p[1] * t)
-    d = measure.decay_pole_pair(t, v, 0.1e-6, 2e-6, 10e-9)
-    assert d.q == pytest.approx(0.4, rel=1e-6)
+    with pytest.raises(MeasureError, match="no complex pole pair"):
+        measure.decay_pole_pair(t, v, 0.1e-6, 2e-6, 10e-9, order=2)
+
+
+@pytest.mark.parametrize("f0,q", [(1.0e6, 0.707), (1.1e6, 0.65), (0.9e6, 0.8)])
+def test_decay_pole_pair_beside_other_modes(f0, q):
+    # a slow tail and a fast transient of the kind a switch leaves beside the pole pair
+    t = np.linspace(0, 3e-6, 6001)
+    v = damped(t, f0, q) + 2e-3 * np.exp(-t / 3e-6) + 0.02 * np.exp(-t / 30e-9)
+    d = measure.decay_pole_pair(t, v, 0.05e-6, 1.6e-6, 5e-9)
+    assert d.f0 == pytest.approx(f0, rel=1e-4)
+    assert d.q == pytest.approx(q, rel=1e-4)
+    # a pair alone cannot hold the other modes
+    try:
+        two = measure.decay_pole_pair(t, v, 0.05e-6, 1.6e-6, 5e-9, order=2)
+    except MeasureError:
+        return
+    assert abs(two.f0 / f0 - 1) > 1e-3 or abs(two.q / q - 1) > 1e-3
 
 
 def test_decay_pole_pair_growing_fails():
