@@ -1,0 +1,406 @@
+"""Model bench: block benches at the corner, the model's trim over 200 samples, and the transistors' trim."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from hubiq import cdba_post, deck, design, measure, model, rawfile, tester, trim_bench, wrdata
+
+SAMPLES = 200
+SEED = 1
+NOISE_CODE = 11
+ONE_MHZ = 2 * math.pi * 1e6
+
+# Sheet spreads, one sigma, from the kit's statistical model libraries (SG13G2 ngspice models,
+# resistor and capacitor statistics: "one-sigma deviations, a third of the min-max span"):
+# rppd sheet resistance 3.3%, MIM area capacitance 3.3%. The slow and fast corners sit at the
+# ends of that span (res and cap wcs and bcs, plus and minus 10%).
+RSH_SIGMA = 0.033
+CAP_SIGMA = 0.033
+KIT_SPAN = 3.0
+CORNER_POSITION = {"typ": 0.0, "wcs": KIT_SPAN, "bcs": -KIT_SPAN}
+
+# Local matching. MIM: the kit's capacitor mismatch model (cap_cmim, 1% times 1/sqrt(area in um^2)).
+# rppd: 0.11% per 5 um x 26.7 um unit, sampled from the kit's resistor mismatch model (40 seeds,
+# two units in parallel read 0.081%); the model's own parameter is not given per area in a form
+# we could check.
+MIM_SIGMA_UM = 0.01
+R_UNIT_SIGMA = 0.0011
+
+# CDBA figures, relative one sigma over the ten sign-off mismatch samples of the cdba bench at tt
+CDBA_SIGMA = {
+    "beta_p": 0.0170, "beta_n": 0.0115, "alpha": 0.00011, "rz": 0.027, "cz": 0.004,
+    "zp_r": 0.023, "zn_r": 0.020, "zw_r": 0.052, "tau_p": 0.024, "tau_n": 0.014, "tau_w": 0.016,
+}
+
+NOISE_OUTPUTS = ("p", "n", "z", "w")
+# the cell under test and its bias in the cdba fixture
+NOISE_OWN = (".xc.", ".xbias.")
+
+
+class BenchError(RuntimeError):
+    """A block bench whose results cannot be read."""
+
+
+def spice_number(text):
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def block_deck(title, body, temp, vdd):
+    netlist = Path(deck.env("SIGNOFF_NETLIST")).read_text()
+    return "\n".join([f"* {title}", deck.header(temp, vdd), netlist, body, ".end", ""])
+
+
+def bench_text(name):
+    """A bench deck's lines, the cdba fixture spliced in and its .end dropped."""
+    text = (deck.ROOT / "benches" / name).read_text()
+    fixture = (deck.ROOT / "benches" / "cdba_fixture.spice").read_text()
+    text = text.replace(".include $ROOT/benches/cdba_fixture.spice", fixture)
+    if "$ROOT" in text:
+        raise BenchError(f"{name} includes a file the model bench does not splice")
+    lines = [line for line in text.splitlines() if line.strip().lower() != ".end"]
+    return "\n".join(lines[1:])
+
+
+def point_tag(temp, vdd):
+    return f"{temp:g}C_{vdd:g}V".replace("-", "m").replace(".", "p")
+
+
+def echoed(log, pattern, name):
+    found = re.findall(pattern, Path(log).read_text(errors="replace"), flags=re.M)
+    if len(found) != 1:
+        raise BenchError(f"{log}: {len(found)} lines for {name}, expected one")
+    return found[0]
+
+
+# block benches
+def cdba(temp, vdd):
+    """CDBA terminal model from the cdba bench (three AC runs), and its sweep and terminals."""
+    folder = deck.run(f"cdba_{point_tag(temp, vdd)}",
+                      block_deck("CDBA terminals", bench_text("cdba.sp"), temp, vdd),
+                      [f"cdba_{run}.txt" for run in cdba_post.RUNS])
+    freq, runs = cdba_post.read_runs(folder)
+    t = cdba_post.solve_terminals([runs[r] for r in cdba_post.RUNS])
+
+    def low(x):
+        return cdba_post.at(freq, x, 1e4)
+
+    def high(x):
+        return cdba_post.at(freq, x, 1e6)
+
+    def delay(x):
+        return math.radians(cdba_post.lag_deg(high(x))) / ONE_MHZ
+
+    zp = high(runs["p"]["vp"] / runs["p"]["ip"])
+    zn = high(runs["n"]["vn"] / runs["n"]["in"])
+    zw = high(t["z_w"])
+    y_z = low(t["y_z"])
+    if not y_z.real > 0:
+        raise BenchError("cdba: the Z node has a negative output conductance")
+    return model.Cdba(beta_p=low(t["beta_p"]).real, beta_n=low(t["beta_n"]).real, alpha=low(t["alpha"]).real,
+                      tau_p=delay(t["beta_p"]), tau_n=delay(t["beta_n"]), tau_w=delay(t["alpha"]),
+                      rz=1 / y_z.real, cz=high(t["y_z"]).imag / ONE_MHZ,
+                      zp_r=zp.real, zp_l=zp.imag / ONE_MHZ, zn_r=zn.real, zn_l=zn.imag / ONE_MHZ,
+                      zw_r=zw.real, zw_l=zw.imag / ONE_MHZ)
+
+
+def bank(temp, vdd):
+    text = (deck.ROOT / "benches" / "bank.sp").read_text()
+    body = "\n".join(line for line in text.splitlines()[1:] if line.strip().lower() != ".end")
+    folder = deck.run(f"bank_{point_tag(temp, vdd)}", block_deck("trim bank", body, temp, vdd), [])
+    log = folder / f"bank_{point_tag(temp, vdd)}.log"
+    number = r"([-+0-9.eE]+)"
+    c0 = float(echoed(log, rf"^c0_pf = {number}\s*$", "c0_pf")) * 1e-12
+    rp0 = float(echoed(log, rf"^rp0_mohm = {number}\s*$", "rp0_mohm")) * 1e6
+    per_unit = [float(echoed(log, rf"^code {2 ** k}: c per unit {number} pF\s*$", f"bit {k}")) * 1e-12
+                for k in range(5)]
+    taus = echoed(log, r"^ron_c per bit: (.*) ns\s*$", "ron_c per bit").split()
+    if len(taus) != 5:
+        raise BenchError(f"{log}: ron_c per bit holds {len(taus)} values")
+    return model.Bank(c0=c0, c_bits=tuple(c * 2 ** k for k, c in enumerate(per_unit)),
+                      tau_bits=tuple(float(x) * 1e-9 for x in taus), g0=1 / rp0)
+
+
+def rnet(temp, vdd, netlist):
+    folder = deck.run(f"rnet_{point_tag(temp, vdd)}",
+                      block_deck("resistor network", (deck.ROOT / "benches" / "model_rnet.sp").read_text(),
+                                 temp, vdd),
+                      [f"rnet_{name}.txt" for name in model.RESISTOR_NODES])
+    out = {}
+    for name in model.RESISTOR_NODES:
+        f, (driven, far) = wrdata.read(folder / f"rnet_{name}.txt", 2, is_complex=True)
+        if not (math.isclose(f[0], 1e4) and math.isclose(f[-1], 1e6)):
+            raise BenchError(f"rnet: {name} was not swept from 10 kHz to 1 MHz")
+        y_self, y_through = -driven[-1], far[-1]
+        r = 1 / far[0].real
+        c_sub = 2 * (y_self.imag - y_through.imag) / ONE_MHZ
+        c_par = (y_through.imag + ONE_MHZ * c_sub / 6) / ONE_MHZ
+        # a resistor with nothing across it reads a few aF either way
+        if c_par < 0 and c_par > -1e-15:
+            c_par = 0.0
+        units = len(re.findall(rf"(?im)^x{name}_\d+\s.*\brppd\b", netlist))
+        if units == 0:
+            raise BenchError(f"rnet: no units of {name} in the netlist")
+        out[name] = model.Resistor(r=r, c_sub=c_sub, c_par=c_par, units=units)
+    return out
+
+
+def router(temp, vdd):
+    folder = deck.run(f"router_{point_tag(temp, vdd)}",
+                      block_deck("router switches and transconductor",
+                                 (deck.ROOT / "benches" / "model_router.sp").read_text(), temp, vdd),
+                      ["router_s1.txt", "router_s3.txt", "router_s4.txt", "router_w2_lowpass.txt",
+                       "router_w2_test.txt"])
+    ron = {}
+    for switch in ("s1", "s3", "s4"):
+        _, (i,) = wrdata.read(folder / f"router_{switch}.txt", 1, is_complex=True)
+        if not i[0].real > 0:
+            raise BenchError(f"router: switch {switch} carries no current")
+        ron[switch] = 1 / i[0].real
+    f, (i_lowpass,) = wrdata.read(folder / "router_w2_lowpass.txt", 1, is_complex=True)
+    f2, (i_p, i_n, i_test) = wrdata.read(folder / "router_w2_test.txt", 3, is_complex=True)
+    if f.shape != f2.shape or not np.allclose(f, f2):
+        raise BenchError("router: the two modes have different sweeps")
+    return model.Router(ron=ron, freq=f, y_p=i_p, y_n=i_n, y_in_lowpass=-i_lowpass, y_in_test=-i_test)
+
+
+def noise(temp, vdd, part, resistors, bank_model, source_r):
+    """The CDBA's own noise (cell and bias) from .noise runs of the cdba fixture at P, N, Z and W.
+
+    Per device, the voltage at P or N drives a current through its termination, which the model
+    places at that terminal; what it leaves at Z is the Z current; what W holds beyond alpha times
+    Z is the W voltage."""
+    text = bench_text("cdba.sp").split(".control")[0]
+    text, n = re.subn(r"(?m)^vin vin_src 0 dc 0\.70 ac 0$", "vin vin_src 0 dc 0.70 ac 1", text)
+    if n != 1:
+        raise BenchError("noise: the cdba fixture's input source has changed")
+    steps = [".control", "set num_threads=1", "set filetype=ascii"]
+    for k, node in enumerate(NOISE_OUTPUTS):
+        steps += [f"noise v({node}) vin dec 10 {model.NOISE_START:g} {model.NOISE_STOP:g} 1",
+                  f"setplot noise{2 * k + 1}", f"write noise_{node}.raw"]
+    steps.append(".endc")
+    folder = deck.run(f"noise_{point_tag(temp, vdd)}", block_deck("CDBA noise", text + "\n".join(steps), temp, vdd),
+                      [f"noise_{node}.raw" for node in NOISE_OUTPUTS])
+
+    spectra = {}
+    freq = None
+    for node in NOISE_OUTPUTS:
+        names, data = rawfile.read(folder / f"noise_{node}.raw")
+        if names[0] != "frequency" or "onoise_spectrum" not in names:
+            raise BenchError(f"noise: {node} run holds no output spectrum")
+        if freq is not None and not np.allclose(data[:, 0], freq):
+            raise BenchError("noise: the runs have different sweeps")
+        freq = data[:, 0]
+        spectra[node] = device_spectra(names, data)
+        total = data[:, names.index("onoise_spectrum")] ** 2
+        if not np.allclose(sum(spectra[node].values()), total, rtol=1e-3):
+            raise BenchError(f"noise: the devices at {node} do not add up to the total")
+
+    # Z's own admittance in the fixture: its bank, and the loop through W, R3 and N
+    s = model.angular(freq)
+    z_ext_p = resistors["r1"].r + source_r
+    z_ext_n = resistors["r3"].r
+    loop = part.gain_w(s) * part.gain_n(s) / (part.zw(s) + z_ext_n + part.zn(s))
+    y_z = np.abs(bank_model.admittance(11, s) + part.yz(s) + loop) ** 2
+    psd = {name: np.zeros_like(freq) for name in ("i_p", "i_n", "i_z", "v_w")}
+    own = [d for d in spectra["z"] if any(tag in d for tag in NOISE_OWN)]
+    if not own:
+        raise BenchError("noise: no device of the cell under test")
+    for d in own:
+        i_p = spectra["p"][d] / z_ext_p ** 2
+        i_n = spectra["n"][d] / z_ext_n ** 2
+        psd["i_p"] += i_p
+        psd["i_n"] += i_n
+        psd["i_z"] += np.maximum(0, spectra["z"][d] * y_z - part.beta_p ** 2 * i_p - part.beta_n ** 2 * i_n)
+        psd["v_w"] += np.maximum(0, spectra["w"][d] - part.alpha ** 2 * spectra["z"][d])
+    return model.NoiseSources(freq=freq, **psd)
+
+
+def device_spectra(names, data):
+    """Each device's output noise density squared; the parts of a device (name_part) are left out."""
+    columns = {}
+    for k, name in enumerate(names):
+        if name.startswith("onoise_") and name != "onoise_spectrum":
+            columns.setdefault(name[len("onoise_"):], k)
+    devices = [d for d in columns if not any(d.startswith(other + "_") for other in columns if other != d)]
+    return {d: data[:, columns[d]] ** 2 for d in devices}
+
+
+def wire_loads():
+    """Estimated wire loads of the top level on the model's nodes."""
+    loads = {}
+    for line in deck.top_level().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("cw_"):
+            node = "vout" if words[1] == "vout" else words[1]
+            if node in model.INDEX:
+                loads[node] = spice_number(words[3])
+    if set(loads) != {"p1", "n1", "p2", "n2", "z1", "z2", "w1", "vout"}:
+        raise BenchError(f"wire loads found on {sorted(loads)} only")
+    return loads
+
+
+def fixture_value(name):
+    for line in deck.fixture().splitlines():
+        words = line.split()
+        if words and words[0] == name:
+            return spice_number(words[-1])
+    raise BenchError(f"no {name} in the bench fixture")
+
+
+def bank_areas(netlist):
+    """Area of the fixed capacitors and of each bit's capacitors in hubiq_trimbank, um^2."""
+    def area(pattern):
+        sizes = re.findall(rf"(?im)^{pattern}\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", netlist)
+        if not sizes:
+            raise BenchError(f"no capacitors {pattern} in hubiq_trimbank")
+        return sum(float(w) * float(l) for w, l in sizes)
+    return area(r"xcf\d+"), tuple(area(rf"xc{k}_\d+") for k in range(5))
+
+
+def corner_positions():
+    header = deck.header()
+    res = re.findall(r"cornerRES\.lib\s+res_(\w+)", header)
+    cap = re.findall(r"cornerCAP\.lib\s+cap_(\w+)", header)
+    if len(res) != 1 or len(cap) != 1 or res[0] not in CORNER_POSITION or cap[0] not in CORNER_POSITION:
+        raise BenchError(f"header: passives corner not found (res {res}, cap {cap})")
+    return CORNER_POSITION[res[0]], CORNER_POSITION[cap[0]]
+
+
+class Point:
+    """The model at one temperature and supply, from block benches at that point."""
+
+    def __init__(self, temp, vdd, netlist):
+        self.temp, self.vdd = temp, vdd
+        part = cdba(temp, vdd)
+        self.bank = bank(temp, vdd)
+        self.resistors = rnet(temp, vdd, netlist)
+        self.filter = model.Filter(cdba1=part, cdba2=part, resistors=self.resistors, bank1=self.bank,
+                                   bank2=self.bank, router=router(temp, vdd), wires=wire_loads(),
+                                   source_r=fixture_value("rin"), load_c=fixture_value("cadc"), temp=temp)
+
+    def noise_uv(self):
+        part = self.filter.cdba1
+        sources = noise(self.temp, self.vdd, part, self.resistors, self.bank, self.filter.source_r)
+        freq, psd, _ = model.output_noise(self.filter, NOISE_CODE, (sources, sources))
+        return 1e6 * model.integrate(freq, psd)
+
+
+def model_count(filt):
+    f11 = model.pole_pair(filt, design.CODE_START).f0
+    c11 = filt.bank2.capacitance(design.CODE_START)
+
+    def count_at(code):
+        guess = f11 * c11 / filt.bank2.capacitance(code)
+        return model.count_at(filt, code, guess)
+    return count_at
+
+
+def model_trim(filt):
+    """The tester procedure on the model, and the trimmed pole-pair f0 at the point of filt."""
+    result = tester.trim(model_count(filt))
+    return result, model.pole_pair(filt, result.code).f0
+
+
+# transistors
+def transistor_trim(temp, vdd):
+    counts = {}
+
+    def count_at(code):
+        if code not in counts:
+            text = deck.build(f"trim count at code {code}", trim_bench.OSC_BODY, code, trim_bench.TRIM_TEMP,
+                              trim_bench.TRIM_VDD, t_test=trim_bench.T_ENABLE)
+            counts[code] = trim_bench.simulate_count(code, text)
+        return counts[code]
+
+    result = tester.trim(count_at)
+    text = deck.build(f"trimmed f0 at code {result.code}", trim_bench.AC_BODY, result.code, temp, vdd)
+    folder = deck.run("f0_tr", text, ["ac.txt"])
+    f, (h,) = wrdata.read(folder / "ac.txt", 1, is_complex=True)
+    return result, measure.lowpass_pole_pair(f, h).f0
+
+
+def transistor_noise_uv(temp, vdd):
+    body = "\n".join(["vin vin_src 0 dc 0.70 ac 1", ".control", "set num_threads=1",
+                      f"noise v(vout) vin dec 20 {model.NOISE_START:g} {model.NOISE_STOP:g}", "setplot noise2",
+                      "let vn_uv = 1e6 * onoise_total", 'echo "hubiq_value vn_uv $&vn_uv"', ".endc"])
+    folder = deck.run("noise_tr", deck.build("output noise on transistors", body, NOISE_CODE, temp, vdd), [])
+    return deck.values(folder / "noise_tr.log", ["vn_uv"])["vn_uv"]
+
+
+def model_yield(filt, spread, areas):
+    rng = np.random.default_rng(SEED)
+    landed = 0
+    refused = 0
+    for _ in range(SAMPLES):
+        part = model.sample(filt, rng, spread, areas)
+        try:
+            _, f0 = model_trim(part)
+        except (tester.TrimError, model.ModelError):
+            refused += 1
+            continue
+        if abs(f0 / design.F_TARGET_HZ - 1) <= design.PASS_PCT / 100:
+            landed += 1
+    return 100 * landed / SAMPLES, refused
+
+
+def show(name, value):
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+def main():
+    temp = float(deck.env("SIGNOFF_TEMP"))
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    netlist = Path(deck.env("SIGNOFF_NETLIST")).read_text()
+    rsh_position, cap_position = corner_positions()
+    spread = model.Spread(rsh_sigma=RSH_SIGMA, rsh_position=rsh_position, cap_sigma=CAP_SIGMA,
+                          cap_position=cap_position, span=KIT_SPAN, r_unit_sigma=R_UNIT_SIGMA,
+                          mim_sigma_um=MIM_SIGMA_UM, cdba=CDBA_SIGMA)
+
+    # the model at the trim point and at the corner's own point (one and the same at tt)
+    trim_point = Point(trim_bench.TRIM_TEMP, trim_bench.TRIM_VDD, netlist)
+    same = math.isclose(temp, trim_bench.TRIM_TEMP) and math.isclose(vdd, trim_bench.TRIM_VDD)
+    corner_point = trim_point if same else Point(temp, vdd, netlist)
+
+    nominal = trim_point.filter
+    pair = model.pole_pair(nominal, design.CODE_START)
+    osc = model.oscillation(nominal, design.CODE_START, pair.f0)
+    result, _ = model_trim(nominal)
+    yield_pct, refused = model_yield(nominal, spread, bank_areas(netlist))
+
+    result_tr, f0_tr = transistor_trim(temp, vdd)
+    f0_model = model.pole_pair(corner_point.filter, result_tr.code).f0
+
+    show("yield_pct", yield_pct)
+    show("match_pct", 100 * abs(f0_model / f0_tr - 1))
+    show("code_diff", abs(result.code - result_tr.code))
+    show("k_model", osc.f_osc / pair.f0)
+    show("k_design", design.K_DESIGN)
+    show("noise_model_uv", corner_point.noise_uv())
+    show("noise_tr_uv", transistor_noise_uv(temp, vdd))
+    show("code_tr", result_tr.code)
+    show("code_model", result.code)
+    show("f0_tr_hz", f0_tr)
+    show("f0_model_hz", f0_model)
+    show("f0_model_code11_hz", pair.f0)
+    show("q_model_code11", pair.q)
+    show("f_osc_model_code11_hz", osc.f_osc)
+    show("gm_share_model", osc.gm_scale)
+    show("count_tr", result_tr.count_start)
+    show("count_model", result.count_start)
+    print(f"# {refused} of {SAMPLES} samples could not be trimmed")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, model.ModelError, tester.TrimError, measure.MeasureError, deck.SimError) as e:
+        raise SystemExit(f"model: {e}")
