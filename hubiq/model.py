@@ -22,8 +22,8 @@ NOISE_PER_DECADE = 50
 
 # search for the frequency where the test-mode loop phase closes, as a share of the start guess
 OSC_SPAN = (0.6, 1.5)
-OSC_STEPS = 181
-OSC_TOLERANCE = 1e-9
+OSC_STEPS = 1801
+OSC_TOLERANCE = 1e-7
 
 NODES = ("vin", "r1s", "p1", "n1", "z1", "w1", "p2", "n2", "r2bs", "r4bs", "z2", "vout")
 INDEX = {name: k for k, name in enumerate(NODES)}
@@ -173,6 +173,60 @@ def ideal_bank(c_f, c_u):
     return Bank(c0=c_f, c_bits=tuple(c_u * 2 ** k for k in range(5)), tau_bits=(0.0,) * 5)
 
 
+HARMONICS = (2, 3)
+
+
+@dataclass(frozen=True)
+class Limiter:
+    """The transconductor against the amplitude of a tone at vout (its describing function): the
+    currents it drives into P2 and N2 per volt of the tone, and their harmonics over their
+    fundamentals (columns for HARMONICS), all at one frequency."""
+    amplitude: np.ndarray
+    y_p: np.ndarray
+    y_n: np.ndarray
+    harm_p: np.ndarray
+    harm_n: np.ndarray
+
+    def __post_init__(self):
+        a = np.asarray(self.amplitude, dtype=float)
+        if a.ndim != 1 or a.size < 2 or not a[0] > 0 or np.any(np.diff(a) <= 0):
+            raise ModelError("the limiter's amplitudes must rise from a positive value")
+        for name in ("y_p", "y_n"):
+            y = np.asarray(getattr(self, name))
+            if y.shape != a.shape or not np.all(np.isfinite(y)):
+                raise ModelError(f"limiter {name} does not match its amplitudes")
+        if abs(self.y_p[0]) == 0 and abs(self.y_n[0]) == 0:
+            raise ModelError("the limiter has no small-signal gain")
+        for name in ("harm_p", "harm_n"):
+            h = np.asarray(getattr(self, name))
+            if h.shape != (a.size, len(HARMONICS)) or not np.all(np.isfinite(h)):
+                raise ModelError(f"limiter {name} does not match its amplitudes")
+
+    def share(self, a):
+        """Gain at amplitude a over the small-signal gain, into P2 and N2, and the harmonics."""
+        amp = np.asarray(self.amplitude, dtype=float)
+        if not amp[0] <= a <= amp[-1]:
+            raise ModelError(f"amplitude {a:.4g} V lies outside the limiter's {amp[0]:.4g} to {amp[-1]:.4g} V")
+
+        def interp(x):
+            return np.interp(a, amp, np.real(x)) + 1j * np.interp(a, amp, np.imag(x))
+
+        ratio_p = interp(self.y_p) / self.y_p[0] if abs(self.y_p[0]) > 0 else 0
+        ratio_n = interp(self.y_n) / self.y_n[0] if abs(self.y_n[0]) > 0 else 0
+        harm_p = [interp(np.asarray(self.harm_p)[:, k]) for k in range(len(HARMONICS))]
+        harm_n = [interp(np.asarray(self.harm_n)[:, k]) for k in range(len(HARMONICS))]
+        return ratio_p, ratio_n, harm_p, harm_n
+
+
+def linear_limiter(amplitude):
+    """A transconductor whose gain falls in a straight line from its small-signal value at a
+    thousandth of amplitude to a hundredth of it at amplitude, without harmonics."""
+    a = np.array([amplitude * 1e-3, amplitude])
+    gain = np.array([1, 0.01], dtype=complex)
+    return Limiter(amplitude=a, y_p=gain, y_n=gain, harm_p=np.zeros((2, len(HARMONICS)), complex),
+                   harm_n=np.zeros((2, len(HARMONICS)), complex))
+
+
 @dataclass(frozen=True)
 class Router:
     """Switch resistances, and the test-mode transconductor as measured admittances against
@@ -184,6 +238,7 @@ class Router:
     y_n: np.ndarray = field(default_factory=lambda: np.zeros(2, complex))
     y_in_lowpass: np.ndarray = field(default_factory=lambda: np.zeros(2, complex))
     y_in_test: np.ndarray = field(default_factory=lambda: np.zeros(2, complex))
+    limiter: Limiter = field(default_factory=lambda: linear_limiter(0.3))
 
     def __post_init__(self):
         for switch in ("s1", "s3", "s4"):
@@ -357,45 +412,88 @@ def pole_pair(filt, code, freq=None):
         raise ModelError(f"pole pair at code {code}: {e}") from e
 
 
-def test_loop(filt, freq, code):
-    """Gain around the transconductor's loop: vout per unit vout that the transconductor's own
-    currents into P2 and N2 make, with the rest of the filter in test mode."""
+def test_transfers(filt, freq, code):
+    """vout per unit current into P2 and into N2, with the rest of the filter in test mode."""
     freq = np.atleast_1d(np.asarray(freq, dtype=float))
     y = network(filt, freq, "test", code)
-    rhs = np.zeros(y.shape[:2], dtype=complex)
-    rhs[:, INDEX["p2"]] = filt.router.at("y_p", freq)
-    rhs[:, INDEX["n2"]] = filt.router.at("y_n", freq)
-    return _solve(y, rhs)[:, INDEX["vout"]]
+    rhs = np.zeros(y.shape[:2] + (2,), dtype=complex)
+    rhs[:, INDEX["p2"], 0] = 1
+    rhs[:, INDEX["n2"], 1] = 1
+    try:
+        out = np.linalg.solve(y, rhs)
+    except np.linalg.LinAlgError as e:
+        raise ModelError("the network is singular") from e
+    return out[:, INDEX["vout"], 0], out[:, INDEX["vout"], 1]
 
 
 @dataclass(frozen=True)
 class Oscillation:
     f_osc: float
-    gm_scale: float
+    amplitude: float
+    f_linear: float
+    shift: float
+
+
+def _closing(freq, loop):
+    """Frequency where the loop's phase falls through zero with gain, and the gain there."""
+    found = np.nonzero((loop.imag[:-1] > 0) & (loop.imag[1:] <= 0) & (loop.real[:-1] > 0))[0]
+    if found.size != 1:
+        raise ModelError(f"{found.size} frequencies close the test-mode loop between {freq[0]:.4g} and "
+                         f"{freq[-1]:.4g} Hz, expected one")
+    k = found[0]
+    x = loop.imag[k] / (loop.imag[k] - loop.imag[k + 1])
+    return freq[k] + x * (freq[k + 1] - freq[k]), loop.real[k] + x * (loop.real[k + 1] - loop.real[k])
 
 
 def oscillation(filt, code, f_guess):
-    """f_osc, where the phase of the transconductor's loop closes, and the share of its
-    small-signal gain at which the amplitude settles (the loop gain is then one)."""
+    """Test-mode oscillation: the amplitude at vout where the transconductor's loop gain falls to
+    one, the frequency where its phase closes there, and that frequency moved by the harmonics.
+
+    The transconductor's gains into P2 and N2 are its small-signal admittances against frequency
+    times its own describing function at the amplitude. Its harmonic currents make harmonics at
+    vout, and the reactive power they hold pulls the fundamental down by half the sum of
+    (n^2 - 1) (V_n/V_1)^2 (Groszkowski)."""
     grid = f_guess * np.linspace(*OSC_SPAN, OSC_STEPS)
-    loop = test_loop(filt, grid, code)
-    found = np.nonzero((loop.imag[:-1] > 0) & (loop.imag[1:] <= 0) & (loop.real[:-1] > 0))[0]
-    if found.size != 1:
-        raise ModelError(f"test mode at code {code}: {found.size} frequencies close the loop phase "
-                         f"between {grid[0]:.4g} and {grid[-1]:.4g} Hz, expected one")
-    lo, hi = grid[found[0]], grid[found[0] + 1]
-    while hi - lo > OSC_TOLERANCE * lo:
+    to_p, to_n = test_transfers(filt, grid, code)
+    y_p, y_n = filt.router.at("y_p", grid), filt.router.at("y_n", grid)
+    limiter = filt.router.limiter
+
+    def close(a):
+        ratio_p, ratio_n, _, _ = limiter.share(a)
+        return _closing(grid, to_p * y_p * ratio_p + to_n * y_n * ratio_n)
+
+    lo, hi = float(limiter.amplitude[0]), float(limiter.amplitude[-1])
+    if not close(lo)[1] >= 1:
+        raise ModelError(f"test mode at code {code}: the loop gain is {close(lo)[1]:.3g} at small signal, "
+                         "so the part does not oscillate")
+    if not close(hi)[1] <= 1:
+        raise ModelError(f"test mode at code {code}: the swing would exceed the limiter's {hi:.3g} V")
+    while hi - lo > OSC_TOLERANCE * hi:
         mid = (lo + hi) / 2
-        if test_loop(filt, mid, code)[0].imag > 0:
+        if close(mid)[1] > 1:
             lo = mid
         else:
             hi = mid
-    f_osc = (lo + hi) / 2
-    gain = test_loop(filt, f_osc, code)[0].real
-    if not gain >= 1:
-        raise ModelError(f"test mode at code {code}: loop gain {gain:.3g} at {f_osc:.4g} Hz, "
-                         "so the part does not oscillate")
-    return Oscillation(float(f_osc), float(1 / gain))
+    amplitude = (lo + hi) / 2
+    f_linear, _ = close(amplitude)
+
+    # harmonics at vout from the transconductor's harmonic currents
+    ratio_p, ratio_n, harm_p, harm_n = limiter.share(amplitude)
+    i_p = filt.router.at("y_p", f_linear)[0] * ratio_p * amplitude
+    i_n = filt.router.at("y_n", f_linear)[0] * ratio_n * amplitude
+    to_p_h, to_n_h = test_transfers(filt, [n * f_linear for n in HARMONICS], code)
+    shift = 0.0
+    for k, n in enumerate(HARMONICS):
+        v_n = to_p_h[k] * harm_p[k] * i_p + to_n_h[k] * harm_n[k] * i_n
+        shift -= (n * n - 1) * abs(v_n / amplitude) ** 2 / 2
+    return Oscillation(float(f_linear * (1 + shift)), float(amplitude), float(f_linear), float(shift))
+
+
+def f0_estimate(filt, code):
+    """1/(2 pi C sqrt(R2 R3)) with each bank's capacitance, the Z node's own and its wiring."""
+    c1 = filt.bank1.capacitance(code) + filt.cdba1.cz + filt.wires.get("z1", 0.0)
+    c2 = filt.bank2.capacitance(code) + filt.cdba2.cz + filt.wires.get("z2", 0.0)
+    return 1 / (2 * math.pi * math.sqrt(c1 * c2 * filt.resistors["r2"].r * filt.resistors["r3"].r))
 
 
 def count_at(filt, code, f_guess=design.F_TARGET_HZ):

@@ -22,10 +22,10 @@ CAP_SIGMA = 0.033
 KIT_SPAN = 3.0
 CORNER_POSITION = {"typ": 0.0, "wcs": KIT_SPAN, "bcs": -KIT_SPAN}
 
-# Local matching. MIM: the kit's capacitor mismatch model (cap_cmim, 1% times 1/sqrt(area in um^2)).
-# rppd: 0.11% per 5 um x 26.7 um unit, sampled from the kit's resistor mismatch model (40 seeds,
-# two units in parallel read 0.081%); the model's own parameter is not given per area in a form
-# we could check.
+# Local matching. MIM: 1% over sqrt(area in um^2), from the kit's capacitor mismatch models
+# (cap_cmim). rppd: 0.11% for one 5 um x 26.7 um unit, from 40 seeded draws of the kit's resistor
+# mismatch models (two units in parallel spread 0.081%), because that section gives its 5% sheet
+# sigma without the area it refers to.
 MIM_SIGMA_UM = 0.01
 R_UNIT_SIGMA = 0.0011
 
@@ -80,10 +80,21 @@ def echoed(log, pattern, name):
 
 
 # block benches
+# the cdba bench's three stimuli, without its separate operating point
+CDBA_STIMULI = {"p": "vin", "n": "vns", "z": "vzs"}
+CDBA_VECTORS = "v(p) v(n) v(z) v(w) i(vip) i(vin_n) i(vzs) i(vwm) i(vns)"
+
+
 def cdba(temp, vdd):
-    """CDBA terminal model from the cdba bench (three AC runs), and its sweep and terminals."""
-    folder = deck.run(f"cdba_{point_tag(temp, vdd)}",
-                      block_deck("CDBA terminals", bench_text("cdba.sp"), temp, vdd),
+    """CDBA terminal model from the cdba bench's fixture and stimuli (three AC runs)."""
+    steps = [".control", "set num_threads=1"]
+    for run in cdba_post.RUNS:
+        source = CDBA_STIMULI[run]
+        steps += [f"alter {source} ac = 1", "ac dec 10 10k 10meg", f"wrdata cdba_{run}.txt {CDBA_VECTORS}",
+                  f"alter {source} ac = 0"]
+    steps.append(".endc")
+    text = bench_text("cdba.sp").split(".control")[0] + "\n".join(steps)
+    folder = deck.run(f"cdba_{point_tag(temp, vdd)}", block_deck("CDBA terminals", text, temp, vdd),
                       [f"cdba_{run}.txt" for run in cdba_post.RUNS])
     freq, runs = cdba_post.read_runs(folder)
     t = cdba_post.solve_terminals([runs[r] for r in cdba_post.RUNS])
@@ -151,10 +162,11 @@ def rnet(temp, vdd, netlist):
     return out
 
 
-def router(temp, vdd):
+def router(temp, vdd, test_mode=True):
     folder = deck.run(f"router_{point_tag(temp, vdd)}",
                       block_deck("router switches and transconductor",
-                                 (deck.ROOT / "benches" / "model_router.sp").read_text(), temp, vdd),
+                                 (deck.ROOT / "benches" / "model_router.sp").read_text().split("\n", 1)[1],
+                                 temp, vdd),
                       ["router_s1.txt", "router_s3.txt", "router_s4.txt", "router_w2_lowpass.txt",
                        "router_w2_test.txt"])
     ron = {}
@@ -167,7 +179,42 @@ def router(temp, vdd):
     f2, (i_p, i_n, i_test) = wrdata.read(folder / "router_w2_test.txt", 3, is_complex=True)
     if f.shape != f2.shape or not np.allclose(f, f2):
         raise BenchError("router: the two modes have different sweeps")
-    return model.Router(ron=ron, freq=f, y_p=i_p, y_n=i_n, y_in_lowpass=-i_lowpass, y_in_test=-i_test)
+    found = dict(ron=ron, freq=f, y_p=i_p, y_n=i_n, y_in_lowpass=-i_lowpass, y_in_test=-i_test)
+    if test_mode:
+        found["limiter"] = limiter(temp, vdd)
+    return model.Router(**found)
+
+
+LIMITER_LEVELS_END = (10e-6, 18e-6, 26e-6, 34e-6, 42e-6, 50e-6)
+LIMITER_WINDOW = 5e-6
+LIMITER_TONE = 1e6
+
+
+def limiter(temp, vdd):
+    """The transconductor's describing function from a tone of rising amplitude at w2, each
+    level read over its last five periods."""
+    text = (deck.ROOT / "benches" / "model_limiter.sp").read_text().split("\n", 1)[1]
+    folder = deck.run(f"limiter_{point_tag(temp, vdd)}", block_deck("transconductor levels", text, temp, vdd),
+                      ["limiter_tran.txt"])
+    t, (w2, i_p, i_n) = wrdata.read(folder / "limiter_tran.txt", 3)
+    v, p, n = (fourier(t, x, LIMITER_TONE, LIMITER_LEVELS_END, LIMITER_WINDOW) for x in (w2, i_p, i_n))
+    fund = v[:, 0]
+    harm = [k - 1 for k in model.HARMONICS]
+    return model.Limiter(amplitude=np.abs(fund), y_p=p[:, 0] / fund, y_n=n[:, 0] / fund,
+                         harm_p=p[:, harm] / p[:, [0]], harm_n=n[:, harm] / n[:, [0]])
+
+
+def fourier(t, x, tone, ends, window, harmonics=max(model.HARMONICS)):
+    """Complex amplitude of the tone and its harmonics over a window before each end time."""
+    out = []
+    for end in ends:
+        if not t[0] <= end - window or end > t[-1] * (1 + 1e-9):
+            raise BenchError("limiter: a level lies outside the record")
+        grid = np.linspace(end - window, end, 20000, endpoint=False)
+        y = np.interp(grid, t, x)
+        y = y - y.mean()
+        out.append([2 * np.mean(y * np.exp(-2j * math.pi * n * tone * grid)) for n in range(1, harmonics + 1)])
+    return np.array(out)
 
 
 def noise(temp, vdd, part, resistors, bank_model, source_r):
@@ -212,6 +259,8 @@ def noise(temp, vdd, part, resistors, bank_model, source_r):
     own = [d for d in spectra["z"] if any(tag in d for tag in NOISE_OWN)]
     if not own:
         raise BenchError("noise: no device of the cell under test")
+    if any(set(spectra[node]) != set(spectra["z"]) for node in NOISE_OUTPUTS):
+        raise BenchError("noise: the runs list different devices")
     for d in own:
         i_p = spectra["p"][d] / z_ext_p ** 2
         i_n = spectra["n"][d] / z_ext_n ** 2
@@ -276,13 +325,13 @@ def corner_positions():
 class Point:
     """The model at one temperature and supply, from block benches at that point."""
 
-    def __init__(self, temp, vdd, netlist):
+    def __init__(self, temp, vdd, netlist, test_mode):
         self.temp, self.vdd = temp, vdd
         part = cdba(temp, vdd)
         self.bank = bank(temp, vdd)
         self.resistors = rnet(temp, vdd, netlist)
         self.filter = model.Filter(cdba1=part, cdba2=part, resistors=self.resistors, bank1=self.bank,
-                                   bank2=self.bank, router=router(temp, vdd), wires=wire_loads(),
+                                   bank2=self.bank, router=router(temp, vdd, test_mode), wires=wire_loads(),
                                    source_r=fixture_value("rin"), load_c=fixture_value("cadc"), temp=temp)
 
     def noise_uv(self):
@@ -293,12 +342,8 @@ class Point:
 
 
 def model_count(filt):
-    f11 = model.pole_pair(filt, design.CODE_START).f0
-    c11 = filt.bank2.capacitance(design.CODE_START)
-
     def count_at(code):
-        guess = f11 * c11 / filt.bank2.capacitance(code)
-        return model.count_at(filt, code, guess)
+        return model.count_at(filt, code, model.f0_estimate(filt, code))
     return count_at
 
 
@@ -366,9 +411,9 @@ def main():
                           mim_sigma_um=MIM_SIGMA_UM, cdba=CDBA_SIGMA)
 
     # the model at the trim point and at the corner's own point (one and the same at tt)
-    trim_point = Point(trim_bench.TRIM_TEMP, trim_bench.TRIM_VDD, netlist)
+    trim_point = Point(trim_bench.TRIM_TEMP, trim_bench.TRIM_VDD, netlist, test_mode=True)
     same = math.isclose(temp, trim_bench.TRIM_TEMP) and math.isclose(vdd, trim_bench.TRIM_VDD)
-    corner_point = trim_point if same else Point(temp, vdd, netlist)
+    corner_point = trim_point if same else Point(temp, vdd, netlist, test_mode=False)
 
     nominal = trim_point.filter
     pair = model.pole_pair(nominal, design.CODE_START)
@@ -393,7 +438,8 @@ def main():
     show("f0_model_code11_hz", pair.f0)
     show("q_model_code11", pair.q)
     show("f_osc_model_code11_hz", osc.f_osc)
-    show("gm_share_model", osc.gm_scale)
+    show("vpp_osc_model_v", 2 * osc.amplitude)
+    show("harmonic_shift_pct", 100 * osc.shift)
     show("count_tr", result_tr.count_start)
     show("count_model", result.count_start)
     print(f"# {refused} of {SAMPLES} samples could not be trimmed")

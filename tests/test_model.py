@@ -50,9 +50,12 @@ def test_ideal_oscillates_at_f0():
     pair = model.pole_pair(filt, 0)
     osc = model.oscillation(filt, 0, pair.f0)
     assert osc.f_osc == pytest.approx(pair.f0, rel=1e-6)
-    # the resistors leave 1/R4a - 1/R4b of damping, which the transconductor must cancel
-    damping = 1 / (1.6 * R_B) - 0.6 / (1.6 * R_B)
-    assert osc.gm_scale == pytest.approx(damping / (0.5 * W0C), rel=1e-4)
+    # the resistors leave 1/R4a - 1/R4b of damping, which the transconductor must cancel; its gain
+    # falls in a straight line from 0.3 mV to a hundredth at 0.3 V
+    share = (1 / (1.6 * R_B) - 0.6 / (1.6 * R_B)) / (0.5 * W0C)
+    assert osc.amplitude == pytest.approx(3e-4 + (1 - share) * 0.2997 / 0.99, rel=1e-5)
+    assert osc.amplitude == pytest.approx(0.08888, rel=1e-3)
+    assert osc.shift == 0
 
 
 def test_code_moves_f0_as_the_bank():
@@ -318,3 +321,44 @@ def test_echoed_value_must_appear_once(tmp_path):
     log.write_text("cu_pf = 0.235\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.echoed(log, r"^c0_pf = (\S+)$", "c0_pf")
+
+
+def test_third_harmonic_pulls_f_osc_down():
+    # a third harmonic of 30% in the transconductor's current leaves V3/V1 = 0.3 G/|Y(3 w0)| at vout,
+    # with Y(3 w0) = G + j w0 C (3 - 1/3), and the fundamental moves by -(9 - 1)/2 (V3/V1)^2
+    third = np.array([[0, 0.3], [0, 0.3]], dtype=complex)
+    limiter = replace(model.linear_limiter(0.3), harm_p=third)
+    filt = ideal(router=replace(router(), limiter=limiter))
+    osc = model.oscillation(filt, 0, 1e6)
+    damping = 0.4 / (1.6 * R_B)
+    w0c = model.w0_ideal(R_A, R_B, C) * C
+    ratio = 0.3 * damping / abs(damping + 1j * w0c * (3 - 1 / 3))
+    assert osc.shift == pytest.approx(-4 * ratio ** 2, rel=1e-3)
+    assert osc.shift == pytest.approx(-0.00621, rel=2e-3)
+    assert osc.f_osc == pytest.approx(osc.f_linear * (1 + osc.shift))
+
+
+def test_limiter_share():
+    limiter = model.Limiter(amplitude=np.array([0.01, 0.1, 0.2]), y_p=np.array([2.0, 1.0, 0.5]) + 0j,
+                            y_n=np.array([1.0, 1.0, 1.0]) + 0j, harm_p=np.zeros((3, 2), complex),
+                            harm_n=np.zeros((3, 2), complex))
+    ratio_p, ratio_n, _, _ = limiter.share(0.15)
+    assert ratio_p == pytest.approx(0.375)
+    assert ratio_n == pytest.approx(1.0)
+    with pytest.raises(model.ModelError):
+        limiter.share(0.25)
+    with pytest.raises(model.ModelError):
+        replace(limiter, amplitude=np.array([0.01, 0.2, 0.1]))
+    with pytest.raises(model.ModelError):
+        replace(limiter, harm_p=np.zeros((2, 2), complex))
+
+
+def test_fourier_of_a_known_tone():
+    t = np.linspace(0, 10e-6, 20001)
+    x = 0.1 * np.sin(2 * math.pi * 1e6 * t) + 0.02 * np.cos(2 * math.pi * 3e6 * t)
+    out = model_bench.fourier(t, x, 1e6, (10e-6,), 5e-6)
+    assert out[0, 0] == pytest.approx(-0.1j, abs=1e-6)
+    assert abs(out[0, 1]) < 1e-6
+    assert out[0, 2] == pytest.approx(0.02, abs=1e-6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.fourier(t, x, 1e6, (12e-6,), 5e-6)
