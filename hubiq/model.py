@@ -412,7 +412,7 @@ def pole_pair(filt, code, freq=None):
         raise ModelError(f"pole pair at code {code}: {e}") from e
 
 
-def test_transfers(filt, freq, code):
+def transfers_in_test_mode(filt, freq, code):
     """vout per unit current into P2 and into N2, with the rest of the filter in test mode."""
     freq = np.atleast_1d(np.asarray(freq, dtype=float))
     y = network(filt, freq, "test", code)
@@ -454,7 +454,7 @@ def oscillation(filt, code, f_guess):
     vout, and the reactive power they hold pulls the fundamental down by half the sum of
     (n^2 - 1) (V_n/V_1)^2 (Groszkowski)."""
     grid = f_guess * np.linspace(*OSC_SPAN, OSC_STEPS)
-    to_p, to_n = test_transfers(filt, grid, code)
+    to_p, to_n = transfers_in_test_mode(filt, grid, code)
     y_p, y_n = filt.router.at("y_p", grid), filt.router.at("y_n", grid)
     limiter = filt.router.limiter
 
@@ -481,7 +481,7 @@ def oscillation(filt, code, f_guess):
     ratio_p, ratio_n, harm_p, harm_n = limiter.share(amplitude)
     i_p = filt.router.at("y_p", f_linear)[0] * ratio_p * amplitude
     i_n = filt.router.at("y_n", f_linear)[0] * ratio_n * amplitude
-    to_p_h, to_n_h = test_transfers(filt, [n * f_linear for n in HARMONICS], code)
+    to_p_h, to_n_h = transfers_in_test_mode(filt, [n * f_linear for n in HARMONICS], code)
     shift = 0.0
     for k, n in enumerate(HARMONICS):
         v_n = to_p_h[k] * harm_p[k] * i_p + to_n_h[k] * harm_n[k] * i_n

@@ -72,16 +72,16 @@ plus and minus three sigma), so a draw beyond that span is folded back inside it
 
 `signoff sim signoff/hubiq.toml model --corner CORNER --samples 0` on the extracted hubiq_cdba:
 
-| figure | tt | ss_cold |
-|---|---|---|
-| yield_pct | 100 | 100 |
-| match_pct | 0.17 | 0.42 |
-| code_tr, code_model | 12, 12 | 4, 4 |
-| f0_tr_hz, f0_model_hz | 990.9 k, 992.6 k | 1018.2 k, 1022.5 k |
-| k_model (K_DESIGN 0.9510) | 0.9524 | 0.9536 |
-| noise_model_uv, noise_tr_uv | 238.5, 235.8 | 205.4, 202.5 |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| yield_pct | 100 | 100 | 100 |
+| match_pct | 0.17 | 0.42 | 0.18 |
+| code_tr, code_model | 12, 12 | 4, 4 | 21, 21 |
+| f0_tr_hz, f0_model_hz | 990.9 k, 992.6 k | 1018.2 k, 1022.5 k | 989.9 k, 991.6 k |
+| k_model (K_DESIGN 0.9510) | 0.9524 | 0.9536 | 0.9508 |
+| noise_model_uv, noise_tr_uv | 238.5, 235.8 | 205.4, 202.5 | 278.3, 276.2 |
 
-The osc bench on transistors gives K = 0.9510 at tt and 0.9480 at ss_cold. The model's f_osc is
+The osc bench on transistors gives K = 0.9510 at tt, 0.9480 at ss_cold and 0.9504 at ff_hot. The model's f_osc is
 0.35% above the transistors' at tt (968.3 kHz against 964.9 kHz), and its f0 at code 11 0.19%
 (1.0166 against 1.0147 MHz).
 
