@@ -448,5 +448,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, model.ModelError, tester.TrimError, measure.MeasureError, deck.SimError) as e:
+    except (BenchError, model.ModelError, tester.TrimError, measure.MeasureError, deck.SimError, ValueError) as e:
         raise SystemExit(f"model: {e}")
