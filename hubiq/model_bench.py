@@ -277,8 +277,10 @@ def device_spectra(names, data):
     for k, name in enumerate(names):
         if name.startswith("onoise_") and name != "onoise_spectrum":
             columns.setdefault(name[len("onoise_"):], k)
-    devices = [d for d in columns if not any(d.startswith(other + "_") for other in columns if other != d)]
-    return {d: data[:, columns[d]] ** 2 for d in devices}
+    def part_of_another(name):
+        return any(name[:k] in columns for k, char in enumerate(name) if char == "_")
+
+    return {d: data[:, k] ** 2 for d, k in columns.items() if not part_of_another(d)}
 
 
 def wire_loads():
