@@ -88,3 +88,10 @@ The osc bench on transistors gives K = 0.9510 at tt, 0.9480 at ss_cold and 0.950
 Modelled without the describing function, with the small-signal transconductor scaled as a whole
 until the loop balanced, K came out at 0.9595 at tt. With the describing function and no
 harmonics it was 0.9568, and the harmonics bring it to 0.9524.
+
+## Run time
+
+At one corner the bench took 5.5 to 7 minutes on one core. The transistors' two counts and their
+AC run take 4 to 5 of them, the block benches about 1 minute at tt and 1.5 at the other corners
+(where they run at 27 C and 1.20 V and again at the corner's own point), the noise runs 1
+minute, and the 200 samples about 15 seconds.
