@@ -13,7 +13,7 @@ export KLAYOUT_PATH
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS      := build/gds/hubiq_cdba.gds
 
-.PHONY: all setup netlist lp test pytest signoff gds rules core layout_plot crossings ctrl ctrl_check clean
+.PHONY: all setup netlist lp test pytest signoff signoff_filter signoff_core datasheet gds rules core layout_plot crossings ctrl ctrl_check clean
 all: netlist
 
 setup:
@@ -27,10 +27,17 @@ lp: setup netlist
 pytest:
 	python3 -m pytest -q tests
 
+# Both configurations run at once: the core's DRC, LVS and extraction fill the cores that the
+# filter's longest benches leave idle. Each run's output is printed whole when it ends.
 signoff: netlist gds ctrl
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	$(MAKE) --no-print-directory -j 2 --output-sync=target signoff_filter signoff_core
+
+signoff_filter:
 	signoff run -j $(JOBS) signoff/hubiq.toml
+
+signoff_core:
 	signoff run -j $(JOBS) signoff/hubiq_core.toml
 
 test: pytest signoff
@@ -94,3 +101,10 @@ build/spice/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# datasheet tables and plots from the last `make test` run in build/signoff
+RUN_NAME ?= sign-off run at commit $(shell git rev-parse --short HEAD)
+
+datasheet: layout_plot
+	python3 tools/datasheet_table.py --documents doc/datasheet.md README.md
+	python3 tools/plot_datasheet.py build/signoff/hubiq doc/plots --source "$(RUN_NAME)"

@@ -41,9 +41,10 @@ figure in every sign-off run.
    * - 4
      - The tester's K ignores the Z1 cross term, so parts trim 1.1% high.
      - medium
-     - The design K is measured on the tt osc bench and typed into ``hubiq/design.py``; the
-       model will compute it from the measured Rz once it exists.
-     - our row ``k_spread``; row ``model_match`` (pending until the model exists)
+     - The design K is measured on the tt osc bench and typed into ``hubiq/design.py``. The model
+       computes its own K from the measured Rz and the transconductor's describing function, and
+       prints it beside K_DESIGN.
+     - our row ``k_spread``; row ``model_match`` and the model bench's ``k_model``
    * - 5
      - Trim span has no room for the CDBA w0 factor: 701 kHz at code 31, 1.297 MHz at code 0.
      - high
@@ -61,7 +62,7 @@ figure in every sign-off run.
      - high
      - match_pct compares model and transistors at the code the transistor procedure picked;
        code agreement becomes its own figure.
-     - row ``model_match`` and our row ``code_agree``, both pending until the model exists
+     - row ``model_match`` and our row ``code_agree`` (model bench at every corner)
    * - 8
      - Temperature term of the trimmed f0 budget undercounted (rppd tc2).
      - medium
@@ -209,9 +210,11 @@ Review of the revised plan
    * - P4
      - hubiq_ctrl's break-before-make could not reach S3 and S4, and the mode bench ran at tt only.
      - medium
-     - Not built yet: hubiq_ctrl, its decode into s1 to s4 and the mode bench come with the
-       control logic.
-     - pending as ``hubiq_ctrl``
+     - hubiq_ctrl decodes s1 to s4 from its own flops, and the analog top takes them as ports.
+       The mode bench clocks the flow's gate-level netlist, in kit standard cells, into the filter
+       at all three corners.
+     - the mode bench's rows ``mode_gap``, ``mode_start`` and ``mode_exit_q`` at every corner;
+       row ``ctrl_bench`` with the planted fault ``fault_logic``
    * - P5
      - CI time was undercounted.
      - medium
@@ -219,5 +222,7 @@ Review of the revised plan
        and the trim bench runs each identical count deck once per run. The codes bench skips gmin
        stepping, which always failed before source stepping converged. One extracted run of
        each kind was timed before the mismatch set was settled (lp 23 s, osc 90 s, a trim point
-       3.5 minutes). The last .ci/run in a fresh clone took 26.7 minutes on 8 cores.
+       3.5 minutes). The model bench, the mode bench and the model fault added about 35 CPU
+       minutes, so the filter's and the core's configurations now run at the same time. The mode
+       bench holds its clock low while the part oscillates.
      - the CI wall time in the last run's log

@@ -181,3 +181,50 @@ schematic runs in ngspice with the kit's models.
   the kit's mismatch section, four rppd units read 1398.3, 1399.5, 1400.3 and 1400.4 Ohm with seed 1,
   and other values with seed 2. The estimate built on that note is gone, and the rnet's ratio
   matching is judged by the sign-off mismatch samples (lp_q_mc and the codes bench over samples).
+
+## hubiq_ctrl
+
+- **The testbench's `$isunknown` returned 1 for a concatenation of known outputs** in Icarus. The
+  bench tests `(^{...}) === 1'bx` instead.
+- **Outputs stayed unknown through reset** because the bench started rst_n at 0, so no falling edge
+  reached the asynchronous reset. The bench starts rst_n unknown and drives it to 0.
+- **The directed entry and exit checks were one clock early.** The routing flop follows the two
+  synchroniser stages, so three unchanged clocks come before the gap.
+- **Yosys builds the reset-to-1 flops (s1, s3 and trim bits 0, 1 and 3) as reset-to-0 flops with
+  inverters,** so those outputs reach their pins through an inverter and a buffer. Both are
+  single-input cells and cannot glitch, so nothing was changed.
+- **The flow placed a hold buffer between the two synchroniser flops.** It costs about 0.2 ns of
+  settling time, which does not matter at the chip clock.
+- **The platform's KLayout deck finds 13 density errors on the block alone** (Activ, GatPoly and
+  Metal1 to Metal5 density, and the fill rules), with or without USE_FILL. They judge a whole chip
+  after its fill, so route_violations counts the deck without its density rules, and says so.
+
+## Mode bench
+
+- **The first mode bench ran 10 MHz clock edges for 35 us and took over 20 minutes** at tt. Each
+  clock edge costs the transistor-level cells about half a second. The clock now runs through reset
+  and entry and around exit, and is held low while the part oscillates (3.5 minutes).
+- **ngspice stopped with 'timestep too small' at ss_cold on a clock edge**, with trouble at vdd.
+  The logic's supply current steps met only the 1 Ohm package resistance. The mode fixture adds
+  100 pF of decoupling at vdd, as a chip places beside its logic. A tighter reltol instead made the
+  operating point fail.
+- **The test_en_in edge fell on a clock edge and the run stopped at entry.** The tester's edges now
+  fall 25 ns after a clock edge.
+- **The decay after exit read 1.13 MHz with a second-order fit**, against the low-pass pole pair of
+  1.015 MHz, and moved with the window. The switch transient and a slow tail pulled the pair. The
+  fit is now fourth order and keeps the slowest complex pair (1.02 MHz and Q 0.714 at tt).
+
+## Model
+
+- **The model's K read 0.9% high.** The transconductor was scaled as one real gain, but its P2 side
+  clips while N2 stays linear, and its 3rd harmonic (-31 dBc) pulls f_osc down. Each side now has
+  its own describing function from a level-stepped tone, and the harmonics' pull (Groszkowski) is
+  added.
+- **The model's noise read half the transistors' figure (123 against 236 uV).** The Z noise current
+  was taken with the bank as Z's only admittance, but the cdba fixture's Z node also carries the loop
+  through W, R3 and N. That loop is now included.
+- **Per-device noise totals from the PSP and r3_cmc models do not add up** to the total, while the
+  per-device spectra do. The model integrates the spectra.
+- **The cdba fixture's operating point took about 7 s per analysis,** because gmin stepping fails
+  before source stepping converges, and every AC or .noise run repeated it. The model bench drops
+  its separate op.
