@@ -6,6 +6,9 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 
 JOBS     ?= $(shell nproc)
+# Every trim point of a corner waits, idle, for the one count that its corner shares, so the
+# filter's run takes four jobs a core to keep the cores busy while the counts run.
+FILTER_JOBS ?= $(shell echo $$((4 * $(JOBS))))
 LP_RUN   := build/signoff/hubiq.sim.lp/spec/lp/tt
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -13,7 +16,7 @@ export KLAYOUT_PATH
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS      := build/gds/hubiq_cdba.gds
 
-.PHONY: all setup netlist lp test pytest signoff signoff_filter signoff_core datasheet gds rules core layout_plot crossings ctrl ctrl_check clean
+.PHONY: all setup netlist lp test pytest signoff datasheet gds rules core layout_plot crossings ctrl ctrl_check clean
 all: netlist
 
 setup:
@@ -27,17 +30,10 @@ lp: setup netlist
 pytest:
 	python3 -m pytest -q tests
 
-# Both configurations run at once: the core's DRC, LVS and extraction fill the cores that the
-# filter's longest benches leave idle. Each run's output is printed whole when it ends.
 signoff: netlist gds ctrl
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	$(MAKE) --no-print-directory -j 2 --output-sync=target signoff_filter signoff_core
-
-signoff_filter:
-	signoff run -j $(JOBS) signoff/hubiq.toml
-
-signoff_core:
+	signoff run -j $(FILTER_JOBS) signoff/hubiq.toml
 	signoff run -j $(JOBS) signoff/hubiq_core.toml
 
 test: pytest signoff

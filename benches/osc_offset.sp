@@ -10,9 +10,6 @@ vin vin_src 0 dc 0.70
 vhold hold 0 0.64
 xrhold hold xdut.n1 vss rppd w=5u l=427.2u m=1 b=0
 
-* the operating point at ss_cold fails gmin and source stepping with the output held high
-* unless it starts there
-.nodeset v(vout)=0.76 v(xdut.n1)=0.70
 
 .control
 set num_threads=1

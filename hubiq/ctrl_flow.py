@@ -95,7 +95,9 @@ def drc_errors(text):
 # runs
 
 def tool_env():
-    env = dict(os.environ)
+    # An outer make's job server and -j must not reach the flow's make, whose stages are not
+    # safe to run in parallel.
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     for name in ("FLOW_HOME", "PDK_ROOT"):
         if not env.get(name):
             raise FlowError(f"{name} is not set")

@@ -228,3 +228,18 @@ schematic runs in ngspice with the kit's models.
 - **The cdba fixture's operating point took about 7 s per analysis,** because gmin stepping fails
   before source stepping converges, and every AC or .noise run repeated it. The model bench drops
   its separate op.
+
+## Sign-off run time
+
+- **A CI run took 42 minutes.** Every trim point of a corner waits, idle, on the one count deck
+  that its corner shares, and with 8 jobs all 8 were often trim points of one corner, so one core
+  worked for the first 18 minutes. The filter's configuration now runs with four jobs a core and a
+  patience of 3, so the three corners' counts and the samples' counts run side by side and the
+  other benches fill the cores.
+- **The flow inside ctrl_flow failed under the run** ('no rule to make target
+  2_1_floorplan.sdc') when the Makefile ran both configurations with `make -j 2`: the outer make's
+  MAKEFLAGS reached the flow's make and ran its stages in parallel. ctrl_flow now clears MAKEFLAGS
+  for the flow, and the two configurations run one after the other again.
+- **The osc_offset operating point failed at ss_cold with the output held high** after the switch
+  enables became ports. Its .nodeset, which had been needed before, now stopped gmin and source
+  stepping; without it both held operating points converge in under 30 s.
