@@ -1,0 +1,37 @@
+# Planted fault that moves a figure of the model (fault_circuit_model)
+
+The fault must be a slip that a designer could make, move a figure of the model, and turn a row
+from met to missed at every corner. Its row is k_spread on the osc bench (K = f_osc over the
+pole-pair f0 within 1% of K_DESIGN), because the model's K and Rz are the figures that the slip
+moves. signoff counts a fault as caught only where the row goes from met to missed; a row with no
+value (a run that errors) does not count.
+
+Each attempt below changes hubiq_cdba's schematic, so both CDBAs and the drawn core take it (the
+layout script draws from the schematic netlist). The runs are `signoff sim signoff/hubiq.toml osc
+--corner CORNER --samples 0` and `signoff sim signoff/hubiq.toml cdba --corner tt --samples 0` on
+a patched copy of the project. Without a fault, Rz is 1.45 MOhm and beta_N 0.984 at tt, and
+k_err_pct is 0.005, 0.31 and about 0.06% at tt, ss_cold and ff_hot.
+
+| slip in M31, the N copy's Z cascode | Rz at tt | beta_N at tt | k_err_pct tt, ss_cold, ff_hot |
+|---|---|---|---|
+| gate on vbn (0.27 V) | filter fails | | no low-pass response, no oscillation |
+| gate on vdd | 0.067 MOhm | 1.132 | no oscillation at any corner |
+| gate on vcm (0.70 V) | 0.082 MOhm | 1.116 | not run (as for vdd) |
+| gate on vcp (0.53 V) | 1.26 MOhm | 1.050 | no oscillation at ff_hot; operating point fails at ss_cold |
+| gate on vcg (0.45 V) | 1.55 MOhm | 1.009 | 0.012, 0.19, 0.51 (not caught) |
+| gate on vg (0.38 V) | 0.96 MOhm | 0.925 | 0.31, operating point fails, 0.17 |
+| length 0.5 um | 1.05 MOhm | 0.990 | 0.22, 0.97, 0.32 (not caught) |
+| length 0.25 um | 0.58 MOhm | 0.945 | 1.41, operating point fails, 0.75 |
+| length 0.13 um | 0.12 MOhm | 0.526 | not run |
+
+K moves by about 1.1% for each 1/MOhm of Z-node conductance, so a catch at every corner needs Rz
+under about 0.5 MOhm. Every slip at M31 that takes Rz that low also moves beta_N by 4% or more,
+because the same change moves M17's drain, and a beta_N error of that size stops the test-mode
+oscillation at one corner or more. The test mode is built with a small net damping (about +0.1
+without the transconductor, Q near -8 with it), so a slip that lowers Rz far enough to move K
+also removes the oscillation that K is read from.
+
+The planted fault kept in signoff/hubiq.toml is the gate on vdd, the slip that the plan names. It
+is run in every sign-off run, and at every corner the osc bench reports no oscillation, so k_spread
+has no value rather than a missed value. It stands in signoff/pending as
+hubiq:faults:fault_circuit_model with this reason.
