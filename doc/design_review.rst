@@ -223,6 +223,9 @@ Review of the revised plan
        stepping, which always failed before source stepping converged. One extracted run of
        each kind was timed before the mismatch set was settled (lp 23 s, osc 90 s, a trim point
        3.5 minutes). The model bench, the mode bench and the model fault added about 35 CPU
-       minutes, so the filter's and the core's configurations now run at the same time. The mode
-       bench holds its clock low while the part oscillates.
+       minutes. The filter's run now uses four jobs a core, so that trim points waiting on their
+       corner's shared count leave no core idle, and the mode bench holds its clock low while the
+       part oscillates. The last .ci/run in a fresh clone (commit 81def07) took 33.4 minutes on
+       8 cores, over the 30-minute aim; the model bench, which starts after the trim points,
+       ends last.
      - the CI wall time in the last run's log

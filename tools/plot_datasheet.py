@@ -64,10 +64,10 @@ def trimmed_points(run):
         m = POINT.match(folder.name)
         if not m:
             continue
-        text = need(folder / "run.log").read_text(errors="replace")
+        text = need(folder / "command.log").read_text(errors="replace")
         found = re.search(r"(?m)^f0_trimmed_hz = (\S+)$", text)
         if not found:
-            raise PlotError(f"{folder / 'run.log'}: no f0_trimmed_hz line")
+            raise PlotError(f"{folder / 'command.log'}: no f0_trimmed_hz line")
         points.append((m["corner"], float(m["temp"]), float(m["vdd"]), float(found[1])))
     if not points:
         raise PlotError(f"no trim points under {run / 'spec' / 'trim'}")

@@ -37,7 +37,10 @@ The tables below are written by `make datasheet` (tools/datasheet_table.py) from
 sign-off runs, `signoff run signoff/hubiq.toml` and `signoff run signoff/hubiq_core.toml`, whose
 commit, verdicts and wall time are given here:
 
-<!-- run -->
+commit 81def07, run by `.ci/run` in a fresh clone with an empty HOME on 8 cores. The filter's
+configuration ended SIGNOFF OPEN (every failing item is in signoff/pending) and the core's SIGNOFF
+PASS. The whole CI job took 33.4 minutes (the filter's spec check 29.5 minutes, its faults 1.8
+minutes), over the 30 minutes that CI aims at; see "CI time" below.
 
 The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff,
 1.32 V, 105 C, fast passives), with ten fixed-seed mismatch samples where a row asks for them.
@@ -49,12 +52,62 @@ worst figure is over the corners, points and samples that its row runs. The data
 (doc/datasheet.md) holds the same tables.
 
 <!-- table hubiq -->
+| row | about | limit | typical (tt) | worst | where | unit | from | status |
+|---|---|---|---|---|---|---|---|---|
+| main_tt | Low-pass f0 at the nominal trim code, typical corner (design centre) | at least 950000, at most 1050000 | 1.015e+06 | 1.015e+06 | tt | Hz | transistors, extracted core | met on the schematic |
+| main_corners | Low-pass attenuation at 10 MHz against 10 kHz, nominal code | at least 30 | 40.05 | 36.48 | ff_hot | dB | transistors, extracted core | met on the schematic |
+| trimmed_f0 | Low-pass f0 error with the code that the tester procedure picks at 27 C, at each supply and temperature | at most 5 | - | 3.068 | tt temp=105 vdd=1.08 | % | transistors, extracted core | met on the schematic |
+| trimmed_f0_mc | Trimmed low-pass f0 error over mismatch | at most 5 | - | 1.401 | tt sample 5 | % | transistors, extracted core | met on the schematic |
+| lp_q | Worst low-pass Q error against 0.707 over all 32 trim codes | at most 15 | 3.761 | 4.437 | ss_cold | % | transistors, extracted core | met on the schematic |
+| lp_q_mc | Worst low-pass Q error over all trim codes, over mismatch | at most 15 | - | 5.245 | tt sample 3 | % | transistors, extracted core | met on the schematic |
+| trim_span_fast | f0 at trim code 0 (least C): covers RC 30% above nominal | at least 1300000 | 1.378e+06 | 1.378e+06 | tt | Hz | transistors, extracted core | met on the schematic |
+| trim_span_slow | f0 at trim code 31 (most C): covers RC 30% below nominal | at most 700000 | 6.855e+05 | 6.855e+05 | tt | Hz | transistors, extracted core | met on the schematic |
+| thd | THD at 100 kHz for a 200 mVpp low-pass output | at most -40 | -60.31 | -52.15 | ss_cold | dBc | transistors, extracted core | met on the schematic |
+| osc_start | Test mode: time from enable until the oscillation reaches 100 mVpp | at most 40 | 2.241 | 3.739 | ff_hot | us | transistors, extracted core | met on the schematic |
+| osc_start_mc | Test-mode start-up time over mismatch, at every corner | at most 40 | - | 5.331 | tt sample 6 | us | transistors, extracted core | met on the schematic |
+| bulk_current | Total DTMOS bulk current at 105 C as a share of supply current | at most 2 | - | 0.1642 | ss_cold temp=105 | % | transistors, extracted core | met on the schematic |
+| supply_current | Supply current at typical | at most 500 | 398 | 398 | tt | uA | transistors, extracted core | met on the schematic |
+| router_ron | Largest router switch resistance as a share of the resistor that it carries, slow and cold | at most 1 | - | 0.8103 | ss_cold | % | transistors, extracted core | met on the schematic |
+| stability | Low-pass step response overshoot (the biquad loop is stable and damped) | at most 10 | 4.766 | 4.825 | ss_cold | % | transistors, extracted core | met on the schematic |
+| cdba_loop | Phase margin of the worst local feedback loop inside a CDBA (input cells and buffer) | at least 45 | 62 | 60.45 | ff_hot | deg | transistors, extracted core | met on the schematic |
+| bias_startup | Beta-multiplier start-up: supply settled to bias current within 5% of final | at most 20 | 0.0419 | 1.488 | ss_cold | us | transistors, extracted core | met on the schematic |
+| model_yield | Model: share of 200 samples within 3% of 1.00 MHz at 27 C after one trim pass | at least 99 | 100 | 100 | tt | % | model | met on the schematic |
+| model_match | Model against transistors: trimmed low-pass f0 difference | at most 2 | 0.1748 | 0.4213 | ss_cold | % | model | met on the schematic |
+| ctrl_bench | Control logic: failures of its self-checking bench and reset test (Icarus) | at most 0 | 0 | 0 | tt |  | RTL (Icarus) | met |
+| ctrl_setup | Control logic: worst setup slack at the flow's slow and fast corners, 5% derate | at least 0 | 14.81 | 14.81 | tt | ns | routed logic (OpenROAD) | met |
+| ctrl_hold | Control logic: worst hold slack at the flow's slow and fast corners, 5% derate | at least 0 | 0.1489 | 0.1489 | tt | ns | routed logic (OpenROAD) | met |
+| ctrl_route | Control logic: routing and DRC violations after the flow | at most 0 | 0 | 0 | tt |  | routed logic (OpenROAD) | met |
+| noise | Output noise 10 kHz to 1 MHz (.noise estimate on transistors) | at most 300 | 235.8 | 276.2 | ff_hot | uV | transistors, extracted core | met on the schematic (stretch) |
+| dc_gain | Untrimmed low-pass DC gain error from 0 dB | at most 0.5 | 0.05364 | 0.05669 | ss_cold | dB | transistors, extracted core | met on the schematic (stretch) |
+| code_agree | Model against transistors: difference of the trim codes that the tester procedure picks at 27 C | at most 1 | 0 | 0 | tt |  | model | met on the schematic |
+| k_spread | Test mode: measured f_osc/f0 against the design K | at most 1 | 0.004926 | 0.3128 | ss_cold | % | transistors, extracted core | met on the schematic |
+| osc_amplitude_low | Test mode: settled oscillation at the output, at least 0.20 Vpp | at least 0.2 | - | 0.1971 | ff_hot sample 4 | V | transistors, extracted core | missed on the schematic |
+| osc_amplitude_high | Test mode: settled oscillation at the output, at most 0.30 Vpp | at most 0.3 | - | 0.2974 | tt sample 8 | V | transistors, extracted core | met on the schematic |
+| mode_gap | Test-mode entry and exit under hubiq_ctrl's gate-level netlist: shorter time with S3 and S4 both open | at least 50 | 99.99 | 99.99 | ss_cold | ns | transistors, extracted core | met on the schematic |
+| mode_start | Test-mode entry under hubiq_ctrl: time from test_en_in at the pin until the oscillation reaches 100 mVpp | at most 40 | 2.463 | 3.959 | ff_hot | us | transistors, extracted core | met on the schematic |
+| mode_exit_q | Test-mode exit under hubiq_ctrl: Q of the decay against 0.707 | at most 15 | 0.7683 | 4.001 | ss_cold | % | transistors, extracted core | met on the schematic |
+| osc_offset_start | Test mode with the output held 60 mV above and below VCM: longest time from enable until the oscillation reaches 100 mVpp | at most 40 | 0.805 | 1.472 | ff_hot | us | transistors, extracted core | met on the schematic |
+| osc_offset_amplitude | Test mode with the output held 60 mV above and below VCM: settled oscillation, at least 0.20 Vpp | at least 0.2 | 0.2838 | 0.2245 | ff_hot | V | transistors, extracted core | met on the schematic |
+| osc_offset_amplitude_high | Test mode with the output held 60 mV above and below VCM: settled oscillation, at most 0.30 Vpp | at most 0.3 | 0.2845 | 0.2845 | tt | V | transistors, extracted core | met on the schematic |
+| vcm_current | Current drawn from the VCM pin, which a 1 kOhm reference must supply | at most 10 | 5.551 | 9.489 | ff_hot | uA | transistors, extracted core | met on the schematic |
+| bp_centre | Band-pass centre frequency at the nominal code | at least 900000, at most 1100000 | 1.011e+06 | 1.011e+06 | tt | Hz | transistors, extracted core | met on the schematic |
+| bp_peak | Band-pass gain at its centre, 0 dB by design | at least -1, at most 1 | 0.5455 | 0.6504 | ss_cold | dB | transistors, extracted core | met on the schematic |
+| thd_sink_headroom | Least Z-node sink V_DS during the THD tone | at least 0.15 | 0.2997 | 0.2409 | ss_cold | V | transistors, extracted core | met on the schematic |
+| trim_step | Largest f0 step between adjacent trim codes | at most 4 | 3.249 | 3.276 | ss_cold | % | transistors, extracted core | met on the schematic |
+| vout_offset | Output DC offset (vout minus vin) at the nominal code | at least -20, at most 20 | - | 20.95 | tt sample 6 | mV | transistors, extracted core | missed on the schematic (stretch) |
 <!-- end table -->
 
 The drawn core, with zero DRC errors in the kit's deck and an LVS match, and these rows on the
 extracted hubiq_cdba alone:
 
 <!-- table hubiq_core -->
+| row | about | limit | typical (tt) | worst | where | unit | from | status |
+|---|---|---|---|---|---|---|---|---|
+| cdba_supply | CDBA supply current | at most 170 | 168.5 | 168.5 | tt | uA | extracted core | met |
+| cdba_lag | Largest phase lag at 1 MHz of the P and N current transfers and the W buffer | at most 2 | 1.241 | 1.349 | ss_cold | deg | extracted core | met |
+| cdba_rz | Z-node resistance at 10 kHz | at least 1 | 1.454 | 1.093 | ff_hot | MOhm | extracted core | met |
+| lub_worst | Largest distance from any N+ area outside an n-well to a substrate tie (LU.b) | at most 20 | 5.8 | 5.8 | tt | um | drawn layout | met |
+| wide_metal_spacing | Spaces beside wide Metal1 to Metal5 and TopMetal2 lines under their wide-line rules | at most 0 | 0 | 0 | tt | count | drawn layout | met |
 <!-- end table -->
 
 The cdba bench prints the rest of the core's terminal figures in the same run. At tt (`signoff
@@ -72,7 +125,15 @@ The planted faults, each a patch in tests/cases that signoff applies to a copy:
 | fault_layout | the input followers' n-well merged with the W follower's | LVS |
 | fault_logic | S4 closing while S3 is still closed on test-mode entry | ctrl_bench (Icarus) |
 
-`signoff/pending` gives the reason for every open row. The crossing runs (`make crossings`,
+`signoff/pending` gives the reason for every open row.
+
+### CI time
+
+The last CI job took 33.4 minutes on 8 cores, 3.4 minutes over the aim. The trim points of one
+corner share their two counts, and the filter's run uses four jobs a core so that the corners'
+counts run side by side; the trim bench still ends 19.5 minutes into the run. The model bench,
+whose own transistor trim takes two counts a corner, starts only then and ends at 30.9 minutes.
+Not yet tried: starting the model bench ahead of the trim points, and shorter count transients. The crossing runs (`make crossings`,
 outside CI) are kept in `doc/crossings.md`, with every result.
 
 ![Low-pass response at tt](doc/plots/lp_tt.png)
