@@ -279,25 +279,57 @@ def test_spread_position_outside_span_fails():
 
 
 # bench helpers
-def test_raw_reader_known_file():
-    names, data = rawfile.read(CASES / "model_noise.raw")
-    assert names == ["frequency", "inoise_spectrum", "onoise_r1", "onoise_r1_thermal", "onoise_r2",
-                     "onoise_r2_thermal", "onoise_spectrum"]
+# A .noise plot in ngspice's text raw form, typed from a known answer: two resistors whose
+# output densities of 3 and 4 nV/sqrt(Hz) add to 5 in power.
+NOISE_NAMES = ["frequency", "inoise_spectrum", "onoise_r1", "onoise_r1_thermal", "onoise_r2",
+               "onoise_r2_thermal", "onoise_spectrum"]
+NOISE_ROWS = [[1e4, 5e-9, 3e-9, 3e-9, 4e-9, 4e-9, 5e-9],
+              [1e5, 5e-9, 3e-9, 3e-9, 4e-9, 4e-9, 5e-9]]
+
+
+def noise_raw(rows=NOISE_ROWS, points=None):
+    lines = ["Title: * resistor divider noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(NOISE_NAMES)}", f"No. Points: {len(rows) if points is None else points}",
+             "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(NOISE_NAMES)]
+    lines.append("Values:")
+    for k, row in enumerate(rows):
+        lines.append(f" {k}\t{row[0]}")
+        lines += [f"\t{value}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_raw_reader_known_file(tmp_path):
+    names, data = rawfile.read(write(tmp_path, "noise.raw", noise_raw()))
+    assert names == NOISE_NAMES
     assert data.shape == (2, 7)
     assert data[1, 0] == pytest.approx(1e5)
-    assert data[0, 2] == pytest.approx(2.714247686324886e-09)
+    assert data[0, 2] == pytest.approx(3e-9)
+    assert data[0, 4] == pytest.approx(4e-9)
 
 
-@pytest.mark.parametrize("case", ["model_noise_short.raw", "model_noise_garbled.raw", "missing.raw"])
-def test_raw_reader_garbled_fails(case):
+def test_raw_reader_garbled_fails(tmp_path):
+    short = noise_raw(points=3)
+    garbled = noise_raw().replace("4e-09", "4x-09", 1)
+    for name, text in (("short.raw", short), ("garbled.raw", garbled)):
+        with pytest.raises(measure.MeasureError):
+            rawfile.read(write(tmp_path, name, text))
     with pytest.raises(measure.MeasureError):
-        rawfile.read(CASES / case)
+        rawfile.read(tmp_path / "missing.raw")
 
 
-def test_device_spectra_sum_devices_only():
-    names, data = rawfile.read(CASES / "model_noise.raw")
+def test_device_spectra_sum_devices_only(tmp_path):
+    names, data = rawfile.read(write(tmp_path, "noise.raw", noise_raw()))
     spectra = model_bench.device_spectra(names, data)
     assert sorted(spectra) == ["r1", "r2"]
+    assert spectra["r1"] == pytest.approx(9e-18)
+    assert spectra["r2"] == pytest.approx(16e-18)
     total = data[:, names.index("onoise_spectrum")] ** 2
     assert sum(spectra.values()) == pytest.approx(total, rel=1e-6)
 
