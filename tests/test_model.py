@@ -1,13 +1,11 @@
 import math
 from dataclasses import replace
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from hubiq import design, measure, model, model_bench, rawfile, tester
 
-CASES = Path(__file__).parent / "cases"
 R_A, R_B = 22.5e3, 11.25e3
 C = 10e-12
 W0C = 2 * math.pi * 1e6 * C
