@@ -71,10 +71,10 @@ ctrl_check: $(CTRL_SPICE)
 
 # crossing runs, outside CI: each block's shortest bench once at every corner of crossings/corners.toml
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml)
-CROSSING_BENCHES := cdba bias_start bank router osc lp
+CROSSING_BENCHES := cdba bias_start bank router osc lp mode
 CROSSING_LOGS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
-crossings: setup netlist gds
+crossings: setup netlist gds ctrl
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	printf 'date = %s\ncommit = %s\n' "$$(date -u +%F)" "$$(git describe --always --dirty)" > build/crossings/run.txt

@@ -6,9 +6,8 @@
 vin vin_src 0 dc 0.70 ac 1
 .csparam vsupply={vdd}
 
-* every code needs its own operating point, on which gmin stepping always fails here before
-* source stepping converges; skipping it makes each point six times faster
-.option gminsteps=0
+* every code needs its own operating point: gminsteps=0 in the configuration's options makes
+* each point six times faster
 
 .control
 set num_threads=1

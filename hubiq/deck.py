@@ -45,14 +45,21 @@ def fixture(name="fixture.spice"):
     return "\n".join((ROOT / "benches" / f).read_text() for f in ("pins.spice", name))
 
 
-def build(title, body, code, temp=None, vdd=None, netlist=None, t_test=1):
-    """A whole deck in low-pass mode; test mode is entered at t_test seconds (1 s: never).
+def build(title, body, code, temp=None, vdd=None, netlist=None, t_test=1, fixture_name="fixture.spice",
+          extra="", params=None):
+    """A whole deck at trim code `code`; the standard fixture enters test mode at t_test seconds (1 s:
+    never) in low-pass mode.
 
-    netlist stands in for signoff's cell netlist where a bench alters a copy."""
+    netlist stands in for signoff's cell netlist where a bench alters a copy. A bench with a fixture
+    of its own names it, gives the .param assignments that it reads in params, and puts a further
+    netlist that it instantiates in extra, after the top level."""
     if netlist is None:
         netlist = Path(env("SIGNOFF_NETLIST")).read_text()
-    return "\n".join([f"* {title}", header(temp, vdd), netlist, top_level(), f".param code={code} mode=0 t_test={t_test}",
-                      fixture(), body, ".end", ""])
+    if params is None:
+        params = f"mode=0 t_test={t_test}"
+    parts = [f"* {title}", header(temp, vdd), netlist, top_level(), extra, f".param code={code} {params}",
+             fixture(fixture_name), body, ".end", ""]
+    return "\n".join(part for part in parts if part != "") + "\n"
 
 
 def run(name, text, outputs):

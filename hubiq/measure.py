@@ -478,14 +478,12 @@ def edge_time(time, value, level, after, rising=True):
     time, value = _check_series(time, value, "edge_time")
     if not time[0] <= after < time[-1]:
         raise MeasureError(f"edge_time: {after} s lies outside the record")
-    v = value.astype(float) - level
-    if not rising:
-        v = -v
-    k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0) & (time[1:] > after))[0]
-    if k.size == 0:
+    sign = 1.0 if rising else -1.0
+    edges = rising_crossings(time, sign * value.astype(float), sign * level)
+    edges = edges[edges > after]
+    if edges.size == 0:
         raise MeasureError(f"edge_time: no {'rising' if rising else 'falling'} edge through {level} after {after} s")
-    k = k[0]
-    return float(time[k] - v[k] * (time[k + 1] - time[k]) / (v[k + 1] - v[k]))
+    return float(edges[0])
 
 
 def break_before_make(time, s3, s4, level, entry, leave):

@@ -24,7 +24,7 @@ CLK_PERIOD = 100e-9
 CLK_EDGE = 1e-9
 CLK_WINDOWS = [(0.0, T_ENTER + 0.8e-6), (T_LEAVE - 0.2e-6, T_LEAVE + 1.0e-6)]
 
-# the decay is fitted from 100 ns after S3 closes, over about two periods
+# the decay is fitted from 100 ns after S3 closes, over about one and a half periods at 1 MHz
 FIT_DELAY = 0.1e-6
 FIT_SPAN = 1.5e-6
 FIT_STEP = 5e-9
@@ -61,11 +61,9 @@ def ctrl_netlist():
 
 
 def build():
-    netlist = Path(deck.env("SIGNOFF_NETLIST")).read_text()
-    return "\n".join([
-        "* Hubiq test-mode entry and exit under hubiq_ctrl", deck.header(), netlist, deck.top_level(),
-        ctrl_netlist(), f".param code={CODE} t_reset={T_RESET} t_enter={T_ENTER} t_leave={T_LEAVE}",
-        deck.fixture("mode_fixture.spice"), clock_source(), BODY, ".end", ""])
+    return deck.build("Hubiq test-mode entry and exit under hubiq_ctrl", clock_source() + "\n" + BODY, CODE,
+                      fixture_name="mode_fixture.spice", extra=ctrl_netlist(),
+                      params=f"t_reset={T_RESET} t_enter={T_ENTER} t_leave={T_LEAVE}")
 
 
 def show(name, value):

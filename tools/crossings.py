@@ -17,6 +17,7 @@ BLOCKS = {
     "router": "hubiq_router (switch resistance)",
     "osc": "hubiq_router (test mode)",
     "lp": "hubiq_rnet and the whole filter",
+    "mode": "hubiq_ctrl (gate level) driving the whole filter",
 }
 
 PASSIVES = {"typ": "typical", "bcs": "best case (low)", "wcs": "worst case (high)"}

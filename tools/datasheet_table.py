@@ -31,7 +31,7 @@ def rows_of(config):
     return rows
 
 
-def source(row, figure, core):
+def source(figure, core):
     bench = figure.split(".")[0]
     if bench == "model":
         return "model"
@@ -89,7 +89,7 @@ def table(run, config, core=False):
             raise TableError(f"{run}: the row '{about}' is in no configuration")
         name, figure = by_about[about]
         lines.append(f"| {name} | {about} | {limit} | {number(typical.get(name, '-'))} | {number(worst)} | "
-                     f"{where} | {unit} | {source(name, figure, core)} | {status} |")
+                     f"{where} | {unit} | {source(figure, core)} | {status} |")
     return "\n".join(lines)
 
 

@@ -243,3 +243,14 @@ schematic runs in ngspice with the kit's models.
 - **The osc_offset operating point failed at ss_cold with the output held high** after the switch
   enables became ports. Its .nodeset, which had been needed before, now stopped gmin and source
   stepping; without it both held operating points converge in under 30 s.
+- **CI still took 33 to 36 minutes with four jobs a core**, since the cores were busy all the
+  way: the work itself was too large. Two causes, both in the solver and neither in the circuit:
+  at almost every operating point of the whole filter, gmin stepping failed before source stepping
+  converged, which cost about 15 s an analysis (two a run on the osc deck: 35 s of op and AC against
+  5.6 s without gmin stepping); and the test-mode transients (osc, osc_offset, the trim and model
+  counts) ran gear at a 10 ns step. The filter's configuration now sets gminsteps=0, as the codes
+  deck already did (node voltages within 0.2 uV and the low-pass response within 4 ppm of the old
+  operating point at tt), and those transients run the trapezoidal rule at a 20 ns step, which
+  gives the same f_osc as gear at 10 ns to 0.001% (gear's frequency error at 10 ns and the
+  trapezoidal rule's at 20 ns are both about 0.13% at 1 MHz) with start time within 0.1% and swing
+  within 0.04%, at half the steps. One osc run at tt went from 144 s to about 65 s.

@@ -1,4 +1,4 @@
-# Planted fault that moves a figure of the model (fault_circuit_model)
+# Planted faults that move a figure of the model (fault_circuit_model and fault_circuit_model_cascode)
 
 The fault must be a slip that a designer could make, move a figure of the model, and turn a row
 from met to missed at every corner. Its row is k_spread on the osc bench (K = f_osc over the
@@ -31,7 +31,30 @@ oscillation at one corner or more. The test mode is built with a small net dampi
 without the transconductor, Q near -8 with it), so a slip that lowers Rz far enough to move K
 also removes the oscillation that K is read from.
 
-The planted fault kept in signoff/hubiq.toml is the gate on vdd, the slip that the plan names. It
-is run in every sign-off run, and at every corner the osc bench reports no oscillation, so k_spread
+The gate on vdd, the slip that the plan names, stays planted as fault_circuit_model_cascode. It is
+run in every sign-off run, and at every corner the osc bench reports no oscillation, so k_spread
 has no value rather than a missed value. It stands in signoff/pending as
-hubiq:faults:fault_circuit_model with this reason.
+hubiq:faults:fault_circuit_model_cascode, a listed miss.
+
+## The slip that is caught: the phase-advance caps left out
+
+fault_circuit_model is now a slip in hubiq_rnet: the phase-advance caps C4a and C4b, across R4a
+and R4b, are left out (`tests/cases/fault_circuit_model_no_phase_advance.patch`). They cancel about
+3.8 ns of CDBA2's N and W lag in the damping loop (doc/design_values.md). Without them that lag
+raises the low-pass pole-pair f0, while the test-mode f_osc, whose damping nets to zero, hardly
+moves, so K falls. The model takes C4a and C4b from its resistor bench (doc/model.md), so its K
+moves with the slip.
+
+Runs on a patched copy of the project: `signoff sim signoff/hubiq.toml osc --corner CORNER
+--samples 0` at each corner, and `signoff sim signoff/hubiq.toml model --corner tt --samples 0`.
+
+| corner | f0 | f_osc | K | k_err_pct (limit 1) | settled swing |
+|---|---|---|---|---|---|
+| tt | 1.035 MHz (1.0147 without the slip) | 967.96 kHz (964.90) | 0.9353 | 1.66 | 0.280 Vpp |
+| ss_cold | 0.8638 MHz | 805.34 kHz | 0.9324 | 1.96 | 0.260 Vpp |
+| ff_hot | 1.2512 MHz | 1169.7 kHz | 0.9349 | 1.70 | 0.229 Vpp |
+
+The oscillation starts (2.0 to 3.7 us) and settles as without the slip, and k_spread goes from met
+to missed at all three corners. At tt the model's K moves from 0.9524 to 0.9366 under the slip,
+against 0.9353 on transistors, and model and transistors still agree on the trim (model_match
+0.20%, code_agree 0, trimmed f0 1.0102 MHz on transistors).
