@@ -253,4 +253,4 @@ schematic runs in ngspice with the kit's models.
   operating point at tt), and those transients run the trapezoidal rule at a 20 ns step, which
   gives the same f_osc as gear at 10 ns to 0.001% (gear's frequency error at 10 ns and the
   trapezoidal rule's at 20 ns are both about 0.13% at 1 MHz) with start time within 0.1% and swing
-  within 0.04%, at half the steps. One osc run at tt went from 144 s to about 65 s.
+  within 0.04%, at half the steps. The osc bench at tt alone went from 179 s to 68 s.
