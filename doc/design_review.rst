@@ -201,7 +201,8 @@ Review of the revised plan
      - high
      - Phase-advance caps across R4a and R4b cancel CDBA2's N and W lag; K_DESIGN is f_osc over the
        pole-pair f0 on the extracted tt osc bench.
-     - our row ``k_spread`` at three corners; ``cdba_lag``
+     - our row ``k_spread`` at three corners; ``cdba_lag``; the planted fault
+       ``fault_circuit_model`` (the caps left out), which k_spread catches at all three corners
    * - P3
      - The pole-pair fit had no gain term, so a gain of 0.95 read as a Q error of 5.4%.
      - medium

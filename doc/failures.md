@@ -214,6 +214,17 @@ schematic runs in ngspice with the kit's models.
   1.015 MHz, and moved with the window. The switch transient and a slow tail pulled the pair. The
   fit is now fourth order and keeps the slowest complex pair (1.02 MHz and Q 0.714 at tt).
 
+- **The mode bench stopped with 'timestep too small' at vdd at three of the four crossing corners**
+  (ss_cold_typ, ss_cold_bcs, ff_hot_wcs; `make crossings`), half a nanosecond into the test_en_in
+  edge or a clock edge, with or without gmin stepping; the sign-off corners ran. Tried on the
+  failing decks: the trapezoidal rule (the crossings ran, but at ff_hot the logic never left test
+  mode, so it was dropped), 0.01 fF from every node to ground (cshunt: the crossings ran but
+  sign-off ss_cold stopped), itl4=100, a 1 Ohm series resistance in the 100 pF decoupling, 10 pF
+  of decoupling, and the logic on a supply of its own (all still stopped), and reltol=1e-4 (the
+  first time point failed). vntol of 10 uV in place of 1 uV, kept, runs the three sign-off corners
+  with the same figures (decay Q within 0.03%) and ss_cold_typ and ff_hot_1v08; ss_cold_bcs and
+  ff_hot_wcs still stop, and doc/crossings.md records it.
+
 ## Model
 
 - **The model's K read 0.9% high.** The transconductor was scaled as one real gain, but its P2 side
