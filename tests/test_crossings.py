@@ -136,3 +136,9 @@ def test_row_of_another_corner_fails():
     text = case("crossings_router_met.log").replace("at ss_cold_typ", "at ss_cold")
     with pytest.raises(crossings.CrossingError):
         crossings.parse_log(text, "router", "ss_cold_typ")
+
+
+def test_cell_gives_project_paths_from_the_root():
+    text = f"see {crossings.ROOT}/build/crossings/tt/mode.log | {crossings.ROOT}/doc/x.md"
+    assert crossings.cell(text) == r"see build/crossings/tt/mode.log \| doc/x.md"
+    assert crossings.cell("/elsewhere/build/a.log") == "/elsewhere/build/a.log"

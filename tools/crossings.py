@@ -205,7 +205,8 @@ def bench_lines(run, specs):
 
 
 def cell(text):
-    return text.replace("|", r"\|")
+    """Text for a table cell: bars escaped, and paths inside the project given from its root."""
+    return text.replace(f"{ROOT}/", "").replace("|", r"\|")
 
 
 def failures(runs):
