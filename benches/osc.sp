@@ -5,8 +5,10 @@
 .include $ROOT/benches/fixture.spice
 vin vin_src 0 dc 0.70 ac 1
 
-* Trapezoidal integration at a 20 ns step: f_osc, start time and swing as with gear at 10 ns
-* (within 0.001%, 0.1% and 0.04% on this deck at tt and ss_cold), at half the time steps
+* Trapezoidal integration at a 20 ns step, at half the time steps of gear at 10 ns: against gear
+* at 10 ns, f_osc within 0.001% and swing within 0.05% at every corner and sample of the osc bench;
+* start time within 0.1% at tt and ss_cold and within 1% on most samples, but 3.80 against 3.38 us
+* and 5.76 against 5.33 us on two tt samples, since the start grows from a small kick
 .option method=trap
 .control
 set num_threads=1

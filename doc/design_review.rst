@@ -226,7 +226,7 @@ Review of the revised plan
        3.5 minutes). The model bench, the mode bench and the model fault added about 35 CPU
        minutes. The filter's run now uses four jobs a core, so that trim points waiting on their
        corner's shared count leave no core idle, and the mode bench holds its clock low while the
-       part oscillates. The last .ci/run in a fresh clone (commit 81def07) took 33.4 minutes on
-       8 cores, over the 30-minute aim; the model bench, which starts after the trim points,
-       ends last.
+       part oscillates. The whole-filter runs skip gmin stepping, and the test-mode transients run
+       the trapezoidal rule at 20 ns (same f_osc as gear at 10 ns to 0.001%). The last .ci/run in
+       a fresh clone (commit e245cac) took 20.6 minutes on 8 cores.
      - the CI wall time in the last run's log

@@ -37,10 +37,10 @@ The tables below are written by `make datasheet` (tools/datasheet_table.py) from
 sign-off runs, `signoff run signoff/hubiq.toml` and `signoff run signoff/hubiq_core.toml`, whose
 commit, verdicts and wall time are given here:
 
-commit 81def07, run by `.ci/run` in a fresh clone with an empty HOME on 8 cores. The filter's
+commit e245cac, run by `.ci/run` in a fresh clone with an empty HOME on 8 cores. The filter's
 configuration ended SIGNOFF OPEN (every failing item is in signoff/pending) and the core's SIGNOFF
-PASS. The whole CI job took 33.4 minutes (the filter's spec check 29.5 minutes, its faults 1.8
-minutes), over the 30 minutes that CI aims at; see "CI time" below.
+PASS. The whole CI job took 20.6 minutes (the filter's spec check 16.7 minutes, its faults 1.4
+minutes); see "CI time" below.
 
 The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff,
 1.32 V, 105 C, fast passives), with ten fixed-seed mismatch samples where a row asks for them.
@@ -63,8 +63,8 @@ worst figure is over the corners, points and samples that its row runs. The data
 | trim_span_fast | f0 at trim code 0 (least C): covers RC 30% above nominal | at least 1300000 | 1.378e+06 | 1.378e+06 | tt | Hz | transistors, extracted core | met on the schematic |
 | trim_span_slow | f0 at trim code 31 (most C): covers RC 30% below nominal | at most 700000 | 6.855e+05 | 6.855e+05 | tt | Hz | transistors, extracted core | met on the schematic |
 | thd | THD at 100 kHz for a 200 mVpp low-pass output | at most -40 | -60.31 | -52.15 | ss_cold | dBc | transistors, extracted core | met on the schematic |
-| osc_start | Test mode: time from enable until the oscillation reaches 100 mVpp | at most 40 | 2.241 | 3.739 | ff_hot | us | transistors, extracted core | met on the schematic |
-| osc_start_mc | Test-mode start-up time over mismatch, at every corner | at most 40 | - | 5.331 | tt sample 6 | us | transistors, extracted core | met on the schematic |
+| osc_start | Test mode: time from enable until the oscillation reaches 100 mVpp | at most 40 | 2.242 | 3.746 | ff_hot | us | transistors, extracted core | met on the schematic |
+| osc_start_mc | Test-mode start-up time over mismatch, at every corner | at most 40 | - | 5.76 | tt sample 6 | us | transistors, extracted core | met on the schematic |
 | bulk_current | Total DTMOS bulk current at 105 C as a share of supply current | at most 2 | - | 0.1642 | ss_cold temp=105 | % | transistors, extracted core | met on the schematic |
 | supply_current | Supply current at typical | at most 500 | 398 | 398 | tt | uA | transistors, extracted core | met on the schematic |
 | router_ron | Largest router switch resistance as a share of the resistor that it carries, slow and cold | at most 1 | - | 0.8103 | ss_cold | % | transistors, extracted core | met on the schematic |
@@ -80,15 +80,15 @@ worst figure is over the corners, points and samples that its row runs. The data
 | noise | Output noise 10 kHz to 1 MHz (.noise estimate on transistors) | at most 300 | 235.8 | 276.2 | ff_hot | uV | transistors, extracted core | met on the schematic (stretch) |
 | dc_gain | Untrimmed low-pass DC gain error from 0 dB | at most 0.5 | 0.05364 | 0.05669 | ss_cold | dB | transistors, extracted core | met on the schematic (stretch) |
 | code_agree | Model against transistors: difference of the trim codes that the tester procedure picks at 27 C | at most 1 | 0 | 0 | tt |  | model | met on the schematic |
-| k_spread | Test mode: measured f_osc/f0 against the design K | at most 1 | 0.004926 | 0.3128 | ss_cold | % | transistors, extracted core | met on the schematic |
-| osc_amplitude_low | Test mode: settled oscillation at the output, at least 0.20 Vpp | at least 0.2 | - | 0.1971 | ff_hot sample 4 | V | transistors, extracted core | missed on the schematic |
-| osc_amplitude_high | Test mode: settled oscillation at the output, at most 0.30 Vpp | at most 0.3 | - | 0.2974 | tt sample 8 | V | transistors, extracted core | met on the schematic |
+| k_spread | Test mode: measured f_osc/f0 against the design K | at most 1 | 0.004397 | 0.3077 | ss_cold | % | transistors, extracted core | met on the schematic |
+| osc_amplitude_low | Test mode: settled oscillation at the output, at least 0.20 Vpp | at least 0.2 | - | 0.1972 | ff_hot sample 4 | V | transistors, extracted core | missed on the schematic |
+| osc_amplitude_high | Test mode: settled oscillation at the output, at most 0.30 Vpp | at most 0.3 | - | 0.2975 | tt sample 8 | V | transistors, extracted core | met on the schematic |
 | mode_gap | Test-mode entry and exit under hubiq_ctrl's gate-level netlist: shorter time with S3 and S4 both open | at least 50 | 99.99 | 99.99 | ss_cold | ns | transistors, extracted core | met on the schematic |
 | mode_start | Test-mode entry under hubiq_ctrl: time from test_en_in at the pin until the oscillation reaches 100 mVpp | at most 40 | 2.463 | 3.959 | ff_hot | us | transistors, extracted core | met on the schematic |
-| mode_exit_q | Test-mode exit under hubiq_ctrl: Q of the decay against 0.707 | at most 15 | 0.7683 | 4.001 | ss_cold | % | transistors, extracted core | met on the schematic |
-| osc_offset_start | Test mode with the output held 60 mV above and below VCM: longest time from enable until the oscillation reaches 100 mVpp | at most 40 | 0.805 | 1.472 | ff_hot | us | transistors, extracted core | met on the schematic |
-| osc_offset_amplitude | Test mode with the output held 60 mV above and below VCM: settled oscillation, at least 0.20 Vpp | at least 0.2 | 0.2838 | 0.2245 | ff_hot | V | transistors, extracted core | met on the schematic |
-| osc_offset_amplitude_high | Test mode with the output held 60 mV above and below VCM: settled oscillation, at most 0.30 Vpp | at most 0.3 | 0.2845 | 0.2845 | tt | V | transistors, extracted core | met on the schematic |
+| mode_exit_q | Test-mode exit under hubiq_ctrl: Q of the decay against 0.707 | at most 15 | 0.7892 | 4.001 | ss_cold | % | transistors, extracted core | met on the schematic |
+| osc_offset_start | Test mode with the output held 60 mV above and below VCM: longest time from enable until the oscillation reaches 100 mVpp | at most 40 | 0.8031 | 1.473 | ff_hot | us | transistors, extracted core | met on the schematic |
+| osc_offset_amplitude | Test mode with the output held 60 mV above and below VCM: settled oscillation, at least 0.20 Vpp | at least 0.2 | 0.2839 | 0.2246 | ff_hot | V | transistors, extracted core | met on the schematic |
+| osc_offset_amplitude_high | Test mode with the output held 60 mV above and below VCM: settled oscillation, at most 0.30 Vpp | at most 0.3 | 0.2845 | 0.2846 | tt | V | transistors, extracted core | met on the schematic |
 | vcm_current | Current drawn from the VCM pin, which a 1 kOhm reference must supply | at most 10 | 5.551 | 9.489 | ff_hot | uA | transistors, extracted core | met on the schematic |
 | bp_centre | Band-pass centre frequency at the nominal code | at least 900000, at most 1100000 | 1.011e+06 | 1.011e+06 | tt | Hz | transistors, extracted core | met on the schematic |
 | bp_peak | Band-pass gain at its centre, 0 dB by design | at least -1, at most 1 | 0.5455 | 0.6504 | ss_cold | dB | transistors, extracted core | met on the schematic |
@@ -130,12 +130,14 @@ The planted faults, each a patch in tests/cases that signoff applies to a copy:
 
 ### CI time
 
-The last CI job took 33.4 minutes on 8 cores, 3.4 minutes over the aim. The trim points of one
-corner share their two counts, and the filter's run uses four jobs a core so that the corners'
-counts run side by side; the trim bench still ends 19.5 minutes into the run. The model bench,
-whose own transistor trim takes two counts a corner, starts only then and ends at 30.9 minutes.
-Not yet tried: starting the model bench ahead of the trim points, and shorter count transients. The crossing runs (`make crossings`,
-outside CI) are kept in `doc/crossings.md`, with every result.
+The last CI job (`.ci/run` in a fresh clone at e245cac, empty HOME, 8 cores) took 20.6 minutes:
+about 1.4 minutes of setup, netlists, layout and the control flow, 16.7 minutes of the filter's
+rows, 1.4 minutes of planted faults and 1.0 minute for the core. The filter's run uses four jobs
+a core, since the trim points of one corner wait, idle, on the two counts that they share; the
+mode and model benches end last. The whole-filter runs skip gmin stepping, which failed before
+source stepping at almost every operating point, and the test-mode transients use the
+trapezoidal rule at a 20 ns step (doc/failures.md, sign-off run time). The crossing runs (`make
+crossings`, outside CI) are kept in `doc/crossings.md`, with every result.
 
 ![Low-pass response at tt](doc/plots/lp_tt.png)
 

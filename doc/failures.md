@@ -263,5 +263,9 @@ schematic runs in ngspice with the kit's models.
   deck already did (node voltages within 0.2 uV and the low-pass response within 4 ppm of the old
   operating point at tt), and those transients run the trapezoidal rule at a 20 ns step, which
   gives the same f_osc as gear at 10 ns to 0.001% (gear's frequency error at 10 ns and the
-  trapezoidal rule's at 20 ns are both about 0.13% at 1 MHz) with start time within 0.1% and swing
-  within 0.04%, at half the steps. The osc bench at tt alone went from 179 s to 68 s.
+  trapezoidal rule's at 20 ns are both about 0.13% at 1 MHz) and the same swing to 0.05%, at half
+  the steps. Start times moved by under 1% on most runs, but by up to 12% on two tt samples (3.80
+  against 3.38 us), as the start grows from a small kick; all stay under 6 us against 40. Every
+  trim point kept its code and counts, and the model bench its figures. The osc bench at tt alone
+  went from 179 s to 68 s, and the CI job from 35.6 to 20.6 minutes (`.ci/run` in a fresh clone at
+  e245cac, 8 cores).

@@ -91,7 +91,11 @@ harmonics it was 0.9568, and the harmonics bring it to 0.9524.
 
 ## Run time
 
-At one corner the bench took 5.5 to 7 minutes on one core. The transistors' two counts and their
-AC run take 4 to 5 of them, the block benches about 1 minute at tt and 1.5 at the other corners
-(where they run at 27 C and 1.20 V and again at the corner's own point), the noise runs 1
-minute, and the 200 samples about 15 seconds.
+Before the filter's configuration skipped gmin stepping and the counts moved to the trapezoidal
+rule at a 20 ns step, the bench took 5.5 to 7 minutes at one corner on one core: the transistors'
+two counts and their AC run 4 to 5 of them, the block benches about 1 minute at tt and 1.5 at the
+other corners (where they run at 27 C and 1.20 V and again at the corner's own point), the noise
+runs 1 minute, and the 200 samples about 15 seconds. Without gmin stepping but with gear counts it took 5.3 minutes at
+ff_hot on one core beside three other runs (`signoff sim ... model --corner ff_hot --samples 0`), and 5.6 to 6.0
+minutes a corner in the CI run at e245cac, where it shared the cores with the rest of the run; it
+was not timed alone with the trapezoidal counts.
