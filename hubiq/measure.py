@@ -361,11 +361,11 @@ def gate_count(time, value, start, gate=1e-3):
     return int(np.count_nonzero((t >= start) & (t < stop)))
 
 
-def start_time(time, value, t_enable, swing, window):
-    """Time from the enable edge until the peak-to-peak swing within one window reaches swing."""
-    time, value = _check_series(time, value, "start_time")
+def _start_index(time, value, t_enable, swing, window, name):
+    """Index of the first sample at which the peak-to-peak swing within one window reaches swing."""
+    time, value = _check_series(time, value, name)
     if not time[0] <= t_enable < time[-1]:
-        raise MeasureError("start_time: the enable edge lies outside the record")
+        raise MeasureError(f"{name}: the enable edge lies outside the record")
     v = value.astype(float)
     i0 = int(np.searchsorted(time, t_enable))
     lo = i0
@@ -374,8 +374,25 @@ def start_time(time, value, t_enable, swing, window):
             lo += 1
         seg = v[lo:i + 1]
         if seg.max() - seg.min() >= swing:
-            return float(time[i] - t_enable)
-    raise MeasureError(f"start_time: the swing never reaches {swing} V")
+            return time, i
+    return time, None
+
+
+def start_time(time, value, t_enable, swing, window):
+    """Time from the enable edge until the peak-to-peak swing within one window reaches swing."""
+    time, i = _start_index(time, value, t_enable, swing, window, "start_time")
+    if i is None:
+        raise MeasureError(f"start_time: the swing never reaches {swing} V")
+    return float(time[i] - t_enable)
+
+
+def start_time_or_bound(time, value, t_enable, swing, window):
+    """(start time, True); or, where the swing never reaches swing, (the record's length after the
+    enable edge, False): a start that has not come by the end of the record takes at least that."""
+    time, i = _start_index(time, value, t_enable, swing, window, "start_time_or_bound")
+    if i is None:
+        return float(time[-1] - t_enable), False
+    return float(time[i] - t_enable), True
 
 
 def overshoot_pct(time, value, t_step):

@@ -82,13 +82,28 @@ def step(d):
     show("overshoot_pct", measure.overshoot_pct(t, v, 10e-6))
 
 
+def start(t, v, name):
+    """Start time in us; a part that never reaches 100 mVpp gets the record's length as a lower bound,
+    which misses every start row, and the bench says so."""
+    t_s, reached = measure.start_time_or_bound(t, v, T_ENABLE, 0.1, 1.5e-6)
+    if not reached:
+        print(f"# {name}: the swing never reaches 0.1 V; the record's {1e6 * t_s:.3g} us after enable "
+              "is given as a lower bound")
+    return 1e6 * t_s, reached
+
+
 def osc(d):
     t, (v,) = wrdata.read(d / "osc_tran.txt", 1)
-    show("t_osc_us", 1e6 * measure.start_time(t, v, T_ENABLE, 0.1, 1.5e-6))
-    f_osc = 1 / measure.period_after(t, v, design.GATE_AFTER_S, design.GATE_CROSSINGS)
+    t_osc, reached = start(t, v, "t_osc_us")
+    show("t_osc_us", t_osc)
     show("vpp_osc_v", settled_swing(t, v))
     f, (h,) = wrdata.read(d / "osc_ac.txt", 1, is_complex=True)
     f0 = measure.lowpass_pole_pair(f, h).f0
+    if not reached:
+        show("f0_hz", f0)
+        print("# no oscillation, so no f_osc and no K: k_err_pct is not printed")
+        return
+    f_osc = 1 / measure.period_after(t, v, design.GATE_AFTER_S, design.GATE_CROSSINGS)
     k, err = measure.k_error_pct(f_osc, f0, design.K_DESIGN)
     show("f_osc_hz", f_osc)
     show("f0_hz", f0)
@@ -106,7 +121,7 @@ def osc_offset(d):
     starts, swings = {}, {}
     for side in ("high", "low"):
         t, (v,) = wrdata.read(d / f"osc_{side}.txt", 1)
-        starts[side] = 1e6 * measure.start_time(t, v, T_ENABLE, 0.1, 1.5e-6)
+        starts[side] = start(t, v, f"t_osc_{side}_us")[0]
         swings[side] = settled_swing(t, v)
         show(f"offset_{side}_mv", 1e3 * held[f"offset_{side}"])
         show(f"t_osc_{side}_us", starts[side])

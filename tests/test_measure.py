@@ -364,12 +364,16 @@ def test_gate_count_known():
         measure.gate_count(t[::-1], v, 0.0)
 
 
-def test_start_time_known():
-    f, tau = 1e6, 4e-6
+def growing_tone(f, tau, t_en):
+    """A tone at f that grows from 0.1 mV at t_en with time constant tau, clipped at 0.15 V."""
     t = np.linspace(0, 60e-6, 120001)
-    t_en = 5e-6
     amp = np.where(t < t_en, 0.0, 1e-4 * np.exp((t - t_en) / tau))
-    v = 0.7 + np.minimum(amp, 0.15) * np.sin(2 * math.pi * f * t)
+    return t, 0.7 + np.minimum(amp, 0.15) * np.sin(2 * math.pi * f * t)
+
+
+def test_start_time_known():
+    f, tau, t_en = 1e6, 4e-6, 5e-6
+    t, v = growing_tone(f, tau, t_en)
     got = measure.start_time(t, v, t_en, 0.1, 1 / f)
     expect = tau * math.log(0.05 / 1e-4)
     assert got == pytest.approx(expect, abs=1.0e-6)
@@ -377,6 +381,22 @@ def test_start_time_known():
         measure.start_time(t, v, t_en, 0.5, 1 / f)
     with pytest.raises(MeasureError):
         measure.start_time(t, v, 70e-6, 0.1, 1 / f)
+
+
+def test_start_time_or_bound():
+    f, t_en = 1e6, 5e-6
+    t, v = growing_tone(f, 4e-6, t_en)
+    got, reached = measure.start_time_or_bound(t, v, t_en, 0.1, 1 / f)
+    assert reached and got == measure.start_time(t, v, t_en, 0.1, 1 / f)
+    # a part that never oscillates: the bound is the record's 55 us after the edge, not 0
+    dead = 0.7 + 1e-3 * np.sin(2 * math.pi * f * t)
+    got, reached = measure.start_time_or_bound(t, dead, t_en, 0.1, 1 / f)
+    assert not reached
+    assert got == pytest.approx(55e-6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.start_time_or_bound(t, v, 70e-6, 0.1, 1 / f)
+    with pytest.raises(MeasureError):
+        measure.start_time_or_bound(t[:-1], v, t_en, 0.1, 1 / f)
 
 
 def step_response(t, t0, q, f0, size):

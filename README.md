@@ -122,7 +122,7 @@ The planted faults, each a patch in tests/cases that signoff applies to a copy:
 |---|---|---|
 | fault_circuit | trim bits 3 and 4 crossed into the C1 bank | trim_step on the codes bench |
 | fault_circuit_model | the phase-advance caps C4a and C4b left out of hubiq_rnet, so the pole-pair f0 rises about 2% and K falls 1.7 to 2.0% | k_spread on the osc bench, at tt, ss_cold and ff_hot |
-| fault_circuit_model_cascode | the N copy's Z cascode (M31) with its gate on vdd, so Rz falls from 1.45 MOhm to about 70 kOhm and the test mode stops oscillating | a listed miss in signoff/pending: k_spread has no value at any corner rather than a missed one (doc/attempts/fault_circuit_model.md) |
+| fault_circuit_cascode | the N copy's Z cascode (M31) with its gate on vdd, so Rz falls from 1.45 MOhm to about 70 kOhm and the test mode stops oscillating | osc_start on the osc bench, which reports a swing that never reaches 100 mVpp as a start of at least the record's 85 us; k_spread has no value under it (doc/attempts/fault_circuit_model.md) |
 | fault_layout | the input followers' n-well merged with the W follower's | LVS |
 | fault_logic | S4 closing while S3 is still closed on test-mode entry | ctrl_bench (Icarus) |
 

@@ -240,6 +240,18 @@ schematic runs in ngspice with the kit's models.
   before source stepping converges, and every AC or .noise run repeated it. The model bench drops
   its separate op.
 
+## Planted model fault
+
+- **The model fault was never counted as caught.** The slip that the plan names (the N copy's Z
+  cascode on vdd) stops the test-mode oscillation, so K, read from the oscillation, has no value,
+  and the osc bench stopped with an error, which signoff does not count as a catch; nine milder
+  slips at that cascode either stopped the oscillation too or moved K by under 1% at some corner
+  (doc/attempts/fault_circuit_model.md). fault_circuit_model is now the phase-advance caps left out
+  of hubiq_rnet, which moves K by 1.7 to 2.0% at every corner while the part still oscillates. The
+  osc bench now reports a part that never reaches 100 mVpp as a missed start (the record's length
+  as a lower bound, with no K), so the cascode slip stays planted as fault_circuit_cascode and is
+  caught by osc_start.
+
 ## Sign-off run time
 
 - **A CI run took 42 minutes.** Every trim point of a corner waits, idle, on the one count deck

@@ -1,4 +1,4 @@
-# Planted faults that move a figure of the model (fault_circuit_model and fault_circuit_model_cascode)
+# The planted fault that moves a figure of the model (fault_circuit_model), and the cascode slip
 
 The fault must be a slip that a designer could make, move a figure of the model, and turn a row
 from met to missed at every corner. Its row is k_spread on the osc bench (K = f_osc over the
@@ -31,10 +31,16 @@ oscillation at one corner or more. The test mode is built with a small net dampi
 without the transconductor, Q near -8 with it), so a slip that lowers Rz far enough to move K
 also removes the oscillation that K is read from.
 
-The gate on vdd, the slip that the plan names, stays planted as fault_circuit_model_cascode. It is
-run in every sign-off run, and at every corner the osc bench reports no oscillation, so k_spread
-has no value rather than a missed value. It stands in signoff/pending as
-hubiq:faults:fault_circuit_model_cascode, a listed miss.
+The gate on vdd, the slip that the plan names, stays planted, as fault_circuit_cascode
+(`tests/cases/fault_circuit_cascode_on_vdd.patch`), and is run in every sign-off run. At every
+corner it stops the test-mode oscillation, so k_spread has no value rather than a missed value, and
+as a model fault it is not caught. The osc bench used to stop there with an error. It now reports a
+swing that never reaches 100 mVpp as a missed start: t_osc_us is the record's 85 us after enable,
+a lower bound beyond the 40 us of osc_start, and the bench prints no f_osc or K
+(`start_time_or_bound` in hubiq/measure.py, tests/test_post.py). The fault is therefore expected on
+osc_start, which the dead test mode misses at every corner (85 us against 40 at tt in
+`signoff sim signoff/hubiq.toml osc --corner tt --samples 0` on a patched copy); k_spread still has
+no value under it.
 
 ## The slip that is caught: the phase-advance caps left out
 
