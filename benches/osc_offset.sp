@@ -18,6 +18,10 @@ xrhold hold xdut.n1 vss rppd w=5u l=427.2u m=1 b=0
 .option method=trap
 .control
 set num_threads=1
+* with the output held high at ss_cold, source stepping fails and ngspice's fallback, a transient
+* operating point at 100 ns steps for 10 us, stopped too; at 10 ns steps for up to 50 us it reaches
+* the point (offset 61.8 mV, as before the clip change)
+optran 1 0 1 10n 50u 0
 op
 let offset = v(vout) - v(vcm)
 echo "hubiq_value offset_high $&offset"

@@ -252,12 +252,12 @@ C {lab_pin.sym} 2920 1130 0 1 {name=l314 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2880 1100 0 0 {name=l315 sig_type=std_logic lab=na}
 C {lab_pin.sym} 2920 1100 0 1 {name=l316 sig_type=std_logic lab=vss}
 T {takes M1A from M2A at nb, so nb holds no tail current} 2990 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 1500 0 0 {name=MCI l=2u w=5.9u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 1500 0 0 {name=MCI l=2u w=5.43u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 1470 0 1 {name=l317 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 1530 0 1 {name=l318 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -620 1500 0 0 {name=l319 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -580 1500 0 1 {name=l320 sig_type=std_logic lab=vdd}
-T {I_c = 2.95 uA, the lower clip} -510 1480 0 0 0.2 0.2 {}
+T {I_c = 2.715 uA, the lower clip (0.905 um fingers of the 1 um, 0.5 uA unit)} -510 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 1500 0 0 {name=MCB l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 1470 0 1 {name=l321 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -80 1530 0 1 {name=l322 sig_type=std_logic lab=vss}
@@ -270,7 +270,7 @@ C {lab_pin.sym} 420 1530 0 1 {name=l326 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 1500 0 0 {name=l327 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 1500 0 1 {name=l328 sig_type=std_logic lab=vss}
 T {copy of nb into nc} 490 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MC2 l=2u w=11.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MC2 l=2u w=10.86u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=l329 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1530 0 1 {name=l330 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 880 1500 0 0 {name=l331 sig_type=std_logic lab=pg}
@@ -294,12 +294,12 @@ C {lab_pin.sym} 2420 1530 0 1 {name=l342 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 1500 0 0 {name=l343 sig_type=std_logic lab=nl2}
 C {lab_pin.sym} 2420 1500 0 1 {name=l344 sig_type=std_logic lab=vss}
 T {linear diode for M2B} 2490 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1500 0 0 {name=MOC l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1500 0 0 {name=MOC l=1u w=4.22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 1470 0 1 {name=l345 sig_type=std_logic lab=kp}
 C {lab_pin.sym} 2920 1530 0 1 {name=l346 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2880 1500 0 0 {name=l347 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 2920 1500 0 1 {name=l348 sig_type=std_logic lab=vss}
-T {clip part into p2, 4/3 x nc} 2990 1480 0 0 0.2 0.2 {}
+T {clip part into p2, 1.41 x nc: with I_c 8% under 2.95 uA, swing at ff_hot 0.83 of tt} 2990 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 1900 0 0 {name=MOL l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 1870 0 1 {name=l349 sig_type=std_logic lab=kp}
 C {lab_pin.sym} -580 1930 0 1 {name=l350 sig_type=std_logic lab=vss}
@@ -401,6 +401,6 @@ C {lab_pin.sym} 2900 2670 0 1 {name=l916 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 2900 2730 0 1 {name=l917 sig_type=std_logic lab=vss}
 T {holds vb against the pair's gate charge} 2990 2680 0 0 0.2 0.2 {}
 T {Test-mode transconductor from vout into p2 and n2, normalised to w0 C (63 uS at tt)
-Small signal: clip part 0.73, fold-back -0.34, net 0.39 at tt against the test-mode damping of 0.19
-Clip at nb and nc: I_c = 2.95 uA; MKA and MNA are cascoded so the clip path keeps its gain as nb swings
-Settled swing 0.28 Vpp at tt, 0.26 at ss_cold and 0.23 at ff_hot} -600 -300 0 0 0.3 0.3 {}
+Small signal: clip part about 0.77, fold-back -0.34, net about 0.43 at tt against the test-mode damping of 0.19
+Clip at nb and nc: I_c = 2.715 uA; MKA and MNA are cascoded so the clip path keeps its gain as nb swings
+Settled swing 0.279 Vpp at tt, 0.261 at ss_cold and 0.231 at ff_hot} -600 -300 0 0 0.3 0.3 {}

@@ -26,7 +26,7 @@ the loop oscillates and settles at 0.2 to 0.3 Vpp. The transconductor sees vout 
 capacitor and a 2 MOhm resistor, so an output offset of tens of millivolts does not reach it. Its
 currents are copies of VCM across an rppd resistor, so its gain follows the filter's resistors,
 and a two-sided current clip sets the amplitude. The tester counts the oscillation, which runs at
-K = 0.951 times the low-pass f0, and writes the code (see hubiq/tester.py).
+K = 0.950 times the low-pass f0, and writes the code (see hubiq/tester.py).
 
 CDBA2's N transfer and W buffer sit inside the damping loop, where their lag would move Q and f0.
 Small phase-advance capacitors across R4a and R4b (in hubiq_rnet) cancel it.

@@ -39,10 +39,10 @@ nowhere else. doc/ctrl.md describes the logic.
 test_en_in passes a two-flop synchroniser. On entry the input switch and the damping switch S3
 open on the third clock edge after test_en_in rises, and S4 closes one clock later, so S3 and S4
 are never closed together. Exit runs the same way in reverse. In test mode the input is
-disconnected, R4b moves from CDBA2's N input to its P input, and a transconductor adds enough
-negative damping to give Q near -8. The oscillation reaches 100 mVpp within 6 us in every run of
+disconnected, R4b moves from CDBA2's N input to its P input, and a transconductor adds negative
+damping that outweighs the resistors' positive damping. The oscillation reaches 100 mVpp within 6 us in every run of
 the last sign-off (4 us from test_en_in at the pin under hubiq_ctrl) and is limited softly in the transconductor, so its frequency stays a fixed fraction
-K = 0.951 of the low-pass f0. On exit the oscillation decays with the normal Q.
+K = 0.950 of the low-pass f0. On exit the oscillation decays with the normal Q.
 
 ## VCM source
 
@@ -67,7 +67,7 @@ that the model and the trim bench run):
 5. Drop test_en_in.
 
 For example, a part whose RC product runs 10% high oscillates at about 0.864 MHz at code 11,
-counts 864, and gets code 7. One whose RC runs 10% low counts about 1057 and gets code 16.
+counts 863, and gets code 7. One whose RC runs 10% low counts about 1055 and gets code 16.
 
 ## Electrical characteristics
 

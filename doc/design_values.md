@@ -13,7 +13,8 @@ tester procedure reads.
 | fixed bank capacitance | four cap_cmim of 34.2 um x 34.2 um | codes at tt | f0 = 1.0122 and 0.9886 MHz at codes 11 and 12 |
 | C_u | one cap_cmim of 12.5 um x 12.5 um, 0.2352 pF | bank bench at tt | |
 | C_f (tester) | 7.237 pF | codes at tt | 1/f0 is linear in the code within 0.04%, with C_f/C_u = 30.77; f0 = 1.373 and 0.684 MHz at codes 0 and 31 |
-| K (tester) | 0.9510 | osc at tt, no mismatch, extracted core | f_osc = 0.965 MHz against a pole-pair f0 of 1.0147 MHz at code 11; 0.9480 at ss_cold and 0.9504 at ff_hot |
+| test-mode clip | I_c = 2.715 uA (MCI 5.43 um), clip output 1.41 times nc (MOC 4.22 um) | osc at tt, ss_cold and ff_hot with ten samples each | settled swing 0.203 to 0.295 Vpp over the 30 runs (0.279, 0.261 and 0.231 Vpp without mismatch) |
+| K (tester) | 0.9499 | osc at tt, no mismatch, extracted core, with that clip | f_osc = 0.9638 MHz against a pole-pair f0 of 1.0147 MHz at code 11; 0.9467 at ss_cold and 0.9496 at ff_hot |
 
 Only the ratio C_f/C_u enters the tester's mapping, so C_f is 30.77 times the drawn C_u. f0 at a
 code follows 1/(C_f + code C_u) because both banks move together.

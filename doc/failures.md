@@ -125,6 +125,16 @@ schematic runs in ngspice with the kit's models.
   value at ff_hot, and one ff_hot sample of ten settles at 0.197 Vpp (row osc_amplitude_low,
   doc/attempts/osc_amplitude.md).
 
+- **One test-mode run of 30 settled at 0.197 Vpp (ff_hot sample 4), under the 0.20 Vpp row**,
+  with three recorded attempts (doc/attempts/osc_amplitude.md). The spread needed a swing at ff_hot
+  of at least 0.822 of tt's with tt under 0.282 Vpp; the clip at I_c = 2.95 uA with a 4/3 output
+  copy gave 0.817. I_c 8% lower (2.715 uA) with a 1.41 output copy (MOC 4.22 um) gives 0.829 and
+  puts the 30 runs at 0.203 to 0.295 Vpp (attempt 4). K moved to 0.9499, now K_DESIGN.
+- **With that clip, the held-high operating point of osc_offset failed at ss_cold**: source
+  stepping failed, and so did ngspice's fallback, a transient operating point at 100 ns steps over
+  10 us. The deck now asks for that fallback at 10 ns steps over up to 50 us (`optran`), which
+  reaches the same point as before (offset 61.8 mV).
+
 ## Whole filter
 
 - **Q was 0.875 at tt with R4a = 14 and R4b = 19 units.** The P path of each CDBA runs through two

@@ -56,3 +56,26 @@ diodes softens as n U_T grows with temperature, and wider diodes, which would ma
 it further. The first circuit without trims stays, as it is the only one whose samples have been
 run. A clip level that follows absolute temperature, or a clip made of devices in strong inversion,
 is the next step.
+
+## Attempt 4: the trim with the better ratio, at the level that centres the window
+
+Once the rest of the specification was built, the trims of attempt 3 were read again with the
+samples' spread as measured: the ten tt samples reach 1.0625 times the tt swing and the ff_hot
+samples fall to 0.862 times the ff_hot swing, so the window needs ff_hot at 0.822 of tt or more
+with tt at or under 0.282 Vpp, rather than the 0.88 first estimated. The trim "I_c 8% down, clip
+output ratio up" gives 0.837, at a level 2% too high. The clip output copy MOC was then set
+between that trim and the one 3.5% lower, with I_c at 2.715 uA (MCI 5.43 um, MC2 10.86 um).
+Runs: `signoff sim signoff/hubiq.toml osc --corner tt,ss_cold,ff_hot` (ten samples at each corner)
+on patched copies of the project, extracted core, the osc bench on the trapezoidal rule at 20 ns.
+
+| MOC | tt | ss_cold | ff_hot | lowest of 30 runs | highest of 30 runs |
+|---|---|---|---|---|---|
+| 4.00 um (attempt 3) | 0.280 | 0.260 | 0.229 | 0.197 (ff_hot sample 4) | 0.2975 (tt sample 8) |
+| 4.24 um | 0.281 | 0.263 | 0.233 | 0.2051 | 0.2971 |
+| 4.20 um | 0.277 | 0.259 | 0.230 | 0.2012 | 0.2936 |
+| 4.22 um, kept | 0.279 | 0.261 | 0.231 | 0.2032 (ff_hot sample 4) | 0.2953 (tt sample 8) |
+
+With 4.22 um both rows are met with about 1.6% to spare at each end. The larger clip output
+raises the small-signal negative conductance by about 5.5%, so the test mode starts sooner (osc
+start 3.33 us at ff_hot against 3.75) and K moves: 0.9499 at tt, now K_DESIGN, and k_spread is
+0.45% at ss_cold against 0.31% before (limit 1%).
