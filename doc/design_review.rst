@@ -146,8 +146,9 @@ AC record of that run.
        rppd, about 13 kHz), takes every current from VCM across a 70 kOhm rppd, degenerates its
        pair with an rppd, and limits with a cascoded two-sided current clip and a fold-back. With
        the output held 60 mV above or below VCM it still settles within 0.20 to 0.30 Vpp at every
-       corner. Over 30 mismatch runs one (ff_hot, sample 4) settles at 0.197 Vpp; that row stays
-       pending with three recorded attempts (``doc/attempts/osc_amplitude.md``).
+       corner. With the clip at I_c = 2.715 uA and a 1.41 output copy, the 30 mismatch runs
+       settle at 0.203 to 0.295 Vpp; the clip at 2.95 uA left one run (ff_hot, sample 4) at 0.197
+       Vpp (``doc/attempts/osc_amplitude.md``, attempts 1 to 4).
      - rows ``osc_start``, ``osc_start_mc`` (ten samples at three corners), our rows
        ``osc_amplitude_low`` and ``osc_amplitude_high`` (ten samples at three corners) and
        ``osc_offset_start`` and ``osc_offset_amplitude`` (the osc_offset bench)
