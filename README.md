@@ -37,10 +37,13 @@ The tables below are written by `make datasheet` (tools/datasheet_table.py) from
 sign-off runs, `signoff run signoff/hubiq.toml` and `signoff run signoff/hubiq_core.toml`, whose
 commit, verdicts and wall time are given here:
 
-commit e245cac, run by `.ci/run` in a fresh clone with an empty HOME on 8 cores. The filter's
-configuration ended SIGNOFF OPEN (every failing item is in signoff/pending) and the core's SIGNOFF
-PASS. The whole CI job took 20.6 minutes (the filter's spec check 16.7 minutes, its faults 1.4
-minutes); see "CI time" below.
+commit 73a0d5d, run by `.ci/run` in a fresh clone with an empty HOME on 8 cores. Both
+configurations ended SIGNOFF PASS, with signoff/pending empty: every binding row met at every
+corner and sample, and all four planted faults of the filter and the core's layout fault caught.
+Of the stretch rows, which gate nothing, vout_offset is missed on one sample (20.95 mV at tt
+sample 6 against 20 mV). The whole CI
+job took 18.8 minutes (the filter's spec check 15.6 minutes, its faults 1.1 minutes); see "CI time"
+below.
 
 The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff,
 1.32 V, 105 C, fast passives), with ten fixed-seed mismatch samples where a row asks for them.
@@ -63,10 +66,10 @@ worst figure is over the corners, points and samples that its row runs. The data
 | trim_span_fast | f0 at trim code 0 (least C): covers RC 30% above nominal | at least 1300000 | 1.378e+06 | 1.378e+06 | tt | Hz | transistors, extracted core | met on the schematic |
 | trim_span_slow | f0 at trim code 31 (most C): covers RC 30% below nominal | at most 700000 | 6.855e+05 | 6.855e+05 | tt | Hz | transistors, extracted core | met on the schematic |
 | thd | THD at 100 kHz for a 200 mVpp low-pass output | at most -40 | -60.31 | -52.15 | ss_cold | dBc | transistors, extracted core | met on the schematic |
-| osc_start | Test mode: time from enable until the oscillation reaches 100 mVpp | at most 40 | 2.242 | 3.746 | ff_hot | us | transistors, extracted core | met on the schematic |
-| osc_start_mc | Test-mode start-up time over mismatch, at every corner | at most 40 | - | 5.76 | tt sample 6 | us | transistors, extracted core | met on the schematic |
-| bulk_current | Total DTMOS bulk current at 105 C as a share of supply current | at most 2 | - | 0.1642 | ss_cold temp=105 | % | transistors, extracted core | met on the schematic |
-| supply_current | Supply current at typical | at most 500 | 398 | 398 | tt | uA | transistors, extracted core | met on the schematic |
+| osc_start | Test mode: time from enable until the oscillation reaches 100 mVpp | at most 40 | 1.761 | 3.326 | ff_hot | us | transistors, extracted core | met on the schematic |
+| osc_start_mc | Test-mode start-up time over mismatch, at every corner | at most 40 | - | 4.258 | tt sample 6 | us | transistors, extracted core | met on the schematic |
+| bulk_current | Total DTMOS bulk current at 105 C as a share of supply current | at most 2 | - | 0.1644 | ss_cold temp=105 | % | transistors, extracted core | met on the schematic |
+| supply_current | Supply current at typical | at most 500 | 397.4 | 397.4 | tt | uA | transistors, extracted core | met on the schematic |
 | router_ron | Largest router switch resistance as a share of the resistor that it carries, slow and cold | at most 1 | - | 0.8103 | ss_cold | % | transistors, extracted core | met on the schematic |
 | stability | Low-pass step response overshoot (the biquad loop is stable and damped) | at most 10 | 4.766 | 4.825 | ss_cold | % | transistors, extracted core | met on the schematic |
 | cdba_loop | Phase margin of the worst local feedback loop inside a CDBA (input cells and buffer) | at least 45 | 62 | 60.45 | ff_hot | deg | transistors, extracted core | met on the schematic |
@@ -80,15 +83,15 @@ worst figure is over the corners, points and samples that its row runs. The data
 | noise | Output noise 10 kHz to 1 MHz (.noise estimate on transistors) | at most 300 | 235.8 | 276.2 | ff_hot | uV | transistors, extracted core | met on the schematic (stretch) |
 | dc_gain | Untrimmed low-pass DC gain error from 0 dB | at most 0.5 | 0.05364 | 0.05669 | ss_cold | dB | transistors, extracted core | met on the schematic (stretch) |
 | code_agree | Model against transistors: difference of the trim codes that the tester procedure picks at 27 C | at most 1 | 0 | 0 | tt |  | model | met on the schematic |
-| k_spread | Test mode: measured f_osc/f0 against the design K | at most 1 | 0.004397 | 0.3077 | ss_cold | % | transistors, extracted core | met on the schematic |
-| osc_amplitude_low | Test mode: settled oscillation at the output, at least 0.20 Vpp | at least 0.2 | - | 0.1972 | ff_hot sample 4 | V | transistors, extracted core | missed on the schematic |
-| osc_amplitude_high | Test mode: settled oscillation at the output, at most 0.30 Vpp | at most 0.3 | - | 0.2975 | tt sample 8 | V | transistors, extracted core | met on the schematic |
+| k_spread | Test mode: measured f_osc/f0 against the design K | at most 1 | 0.002743 | 0.337 | ss_cold | % | transistors, extracted core | met on the schematic |
+| osc_amplitude_low | Test mode: settled oscillation at the output, at least 0.20 Vpp | at least 0.2 | - | 0.2032 | ff_hot sample 4 | V | transistors, extracted core | met on the schematic |
+| osc_amplitude_high | Test mode: settled oscillation at the output, at most 0.30 Vpp | at most 0.3 | - | 0.2954 | tt sample 8 | V | transistors, extracted core | met on the schematic |
 | mode_gap | Test-mode entry and exit under hubiq_ctrl's gate-level netlist: shorter time with S3 and S4 both open | at least 50 | 99.99 | 99.99 | ss_cold | ns | transistors, extracted core | met on the schematic |
-| mode_start | Test-mode entry under hubiq_ctrl: time from test_en_in at the pin until the oscillation reaches 100 mVpp | at most 40 | 2.463 | 3.959 | ff_hot | us | transistors, extracted core | met on the schematic |
-| mode_exit_q | Test-mode exit under hubiq_ctrl: Q of the decay against 0.707 | at most 15 | 0.7892 | 4.001 | ss_cold | % | transistors, extracted core | met on the schematic |
-| osc_offset_start | Test mode with the output held 60 mV above and below VCM: longest time from enable until the oscillation reaches 100 mVpp | at most 40 | 0.8031 | 1.473 | ff_hot | us | transistors, extracted core | met on the schematic |
-| osc_offset_amplitude | Test mode with the output held 60 mV above and below VCM: settled oscillation, at least 0.20 Vpp | at least 0.2 | 0.2839 | 0.2246 | ff_hot | V | transistors, extracted core | met on the schematic |
-| osc_offset_amplitude_high | Test mode with the output held 60 mV above and below VCM: settled oscillation, at most 0.30 Vpp | at most 0.3 | 0.2845 | 0.2846 | tt | V | transistors, extracted core | met on the schematic |
+| mode_start | Test-mode entry under hubiq_ctrl: time from test_en_in at the pin until the oscillation reaches 100 mVpp | at most 40 | 1.983 | 3.539 | ff_hot | us | transistors, extracted core | met on the schematic |
+| mode_exit_q | Test-mode exit under hubiq_ctrl: Q of the decay against 0.707 | at most 15 | 0.8308 | 3.75 | ss_cold | % | transistors, extracted core | met on the schematic |
+| osc_offset_start | Test mode with the output held 60 mV above and below VCM: longest time from enable until the oscillation reaches 100 mVpp | at most 40 | 0.8029 | 1.113 | ff_hot | us | transistors, extracted core | met on the schematic |
+| osc_offset_amplitude | Test mode with the output held 60 mV above and below VCM: settled oscillation, at least 0.20 Vpp | at least 0.2 | 0.2826 | 0.2272 | ff_hot | V | transistors, extracted core | met on the schematic |
+| osc_offset_amplitude_high | Test mode with the output held 60 mV above and below VCM: settled oscillation, at most 0.30 Vpp | at most 0.3 | 0.2829 | 0.2829 | tt | V | transistors, extracted core | met on the schematic |
 | vcm_current | Current drawn from the VCM pin, which a 1 kOhm reference must supply | at most 10 | 5.551 | 9.489 | ff_hot | uA | transistors, extracted core | met on the schematic |
 | bp_centre | Band-pass centre frequency at the nominal code | at least 900000, at most 1100000 | 1.011e+06 | 1.011e+06 | tt | Hz | transistors, extracted core | met on the schematic |
 | bp_peak | Band-pass gain at its centre, 0 dB by design | at least -1, at most 1 | 0.5455 | 0.6504 | ss_cold | dB | transistors, extracted core | met on the schematic |
@@ -126,13 +129,13 @@ The planted faults, each a patch in tests/cases that signoff applies to a copy:
 | fault_layout | the input followers' n-well merged with the W follower's | LVS |
 | fault_logic | S4 closing while S3 is still closed on test-mode entry | ctrl_bench (Icarus) |
 
-`signoff/pending` gives the reason for every open row.
+`signoff/pending` would give the reason for every open row; it is empty.
 
 ### CI time
 
-The last CI job (`.ci/run` in a fresh clone at e245cac, empty HOME, 8 cores) took 20.6 minutes:
-about 1.4 minutes of setup, netlists, layout and the control flow, 16.7 minutes of the filter's
-rows, 1.4 minutes of planted faults and 1.0 minute for the core. The filter's run uses four jobs
+The last CI job (`.ci/run` in a fresh clone at 73a0d5d, empty HOME, 8 cores) took 18.8 minutes:
+about 1.3 minutes of setup, netlists, layout and the control flow, 15.6 minutes of the filter's
+rows, 1.1 minutes of planted faults and 0.8 minutes for the core. The filter's run uses four jobs
 a core, since the trim points of one corner wait, idle, on the two counts that they share; the
 mode and model benches end last. The whole-filter runs skip gmin stepping, which failed before
 source stepping at almost every operating point, and the test-mode transients use the

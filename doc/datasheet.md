@@ -71,7 +71,7 @@ counts 863, and gets code 7. One whose RC runs 10% low counts about 1055 and get
 
 ## Electrical characteristics
 
-The tables come from the last full sign-off runs, at commit e245cac, named in the README. Each figure is the worst
+The tables come from the last full sign-off runs, at commit 73a0d5d, named in the README. Each figure is the worst
 over the corners tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff,
 1.32 V, 105 C, fast passives), over the supply and temperature points that its row runs, and over
 ten fixed-seed mismatch samples where the row asks for them. The typical value is tt without
@@ -93,10 +93,10 @@ parameters from block benches at the same corner. Stretch rows are printed and g
 | trim_span_fast | f0 at trim code 0 (least C): covers RC 30% above nominal | at least 1300000 | 1.378e+06 | 1.378e+06 | tt | Hz | transistors, extracted core | met on the schematic |
 | trim_span_slow | f0 at trim code 31 (most C): covers RC 30% below nominal | at most 700000 | 6.855e+05 | 6.855e+05 | tt | Hz | transistors, extracted core | met on the schematic |
 | thd | THD at 100 kHz for a 200 mVpp low-pass output | at most -40 | -60.31 | -52.15 | ss_cold | dBc | transistors, extracted core | met on the schematic |
-| osc_start | Test mode: time from enable until the oscillation reaches 100 mVpp | at most 40 | 2.242 | 3.746 | ff_hot | us | transistors, extracted core | met on the schematic |
-| osc_start_mc | Test-mode start-up time over mismatch, at every corner | at most 40 | - | 5.76 | tt sample 6 | us | transistors, extracted core | met on the schematic |
-| bulk_current | Total DTMOS bulk current at 105 C as a share of supply current | at most 2 | - | 0.1642 | ss_cold temp=105 | % | transistors, extracted core | met on the schematic |
-| supply_current | Supply current at typical | at most 500 | 398 | 398 | tt | uA | transistors, extracted core | met on the schematic |
+| osc_start | Test mode: time from enable until the oscillation reaches 100 mVpp | at most 40 | 1.761 | 3.326 | ff_hot | us | transistors, extracted core | met on the schematic |
+| osc_start_mc | Test-mode start-up time over mismatch, at every corner | at most 40 | - | 4.258 | tt sample 6 | us | transistors, extracted core | met on the schematic |
+| bulk_current | Total DTMOS bulk current at 105 C as a share of supply current | at most 2 | - | 0.1644 | ss_cold temp=105 | % | transistors, extracted core | met on the schematic |
+| supply_current | Supply current at typical | at most 500 | 397.4 | 397.4 | tt | uA | transistors, extracted core | met on the schematic |
 | router_ron | Largest router switch resistance as a share of the resistor that it carries, slow and cold | at most 1 | - | 0.8103 | ss_cold | % | transistors, extracted core | met on the schematic |
 | stability | Low-pass step response overshoot (the biquad loop is stable and damped) | at most 10 | 4.766 | 4.825 | ss_cold | % | transistors, extracted core | met on the schematic |
 | cdba_loop | Phase margin of the worst local feedback loop inside a CDBA (input cells and buffer) | at least 45 | 62 | 60.45 | ff_hot | deg | transistors, extracted core | met on the schematic |
@@ -110,15 +110,15 @@ parameters from block benches at the same corner. Stretch rows are printed and g
 | noise | Output noise 10 kHz to 1 MHz (.noise estimate on transistors) | at most 300 | 235.8 | 276.2 | ff_hot | uV | transistors, extracted core | met on the schematic (stretch) |
 | dc_gain | Untrimmed low-pass DC gain error from 0 dB | at most 0.5 | 0.05364 | 0.05669 | ss_cold | dB | transistors, extracted core | met on the schematic (stretch) |
 | code_agree | Model against transistors: difference of the trim codes that the tester procedure picks at 27 C | at most 1 | 0 | 0 | tt |  | model | met on the schematic |
-| k_spread | Test mode: measured f_osc/f0 against the design K | at most 1 | 0.004397 | 0.3077 | ss_cold | % | transistors, extracted core | met on the schematic |
-| osc_amplitude_low | Test mode: settled oscillation at the output, at least 0.20 Vpp | at least 0.2 | - | 0.1972 | ff_hot sample 4 | V | transistors, extracted core | missed on the schematic |
-| osc_amplitude_high | Test mode: settled oscillation at the output, at most 0.30 Vpp | at most 0.3 | - | 0.2975 | tt sample 8 | V | transistors, extracted core | met on the schematic |
+| k_spread | Test mode: measured f_osc/f0 against the design K | at most 1 | 0.002743 | 0.337 | ss_cold | % | transistors, extracted core | met on the schematic |
+| osc_amplitude_low | Test mode: settled oscillation at the output, at least 0.20 Vpp | at least 0.2 | - | 0.2032 | ff_hot sample 4 | V | transistors, extracted core | met on the schematic |
+| osc_amplitude_high | Test mode: settled oscillation at the output, at most 0.30 Vpp | at most 0.3 | - | 0.2954 | tt sample 8 | V | transistors, extracted core | met on the schematic |
 | mode_gap | Test-mode entry and exit under hubiq_ctrl's gate-level netlist: shorter time with S3 and S4 both open | at least 50 | 99.99 | 99.99 | ss_cold | ns | transistors, extracted core | met on the schematic |
-| mode_start | Test-mode entry under hubiq_ctrl: time from test_en_in at the pin until the oscillation reaches 100 mVpp | at most 40 | 2.463 | 3.959 | ff_hot | us | transistors, extracted core | met on the schematic |
-| mode_exit_q | Test-mode exit under hubiq_ctrl: Q of the decay against 0.707 | at most 15 | 0.7892 | 4.001 | ss_cold | % | transistors, extracted core | met on the schematic |
-| osc_offset_start | Test mode with the output held 60 mV above and below VCM: longest time from enable until the oscillation reaches 100 mVpp | at most 40 | 0.8031 | 1.473 | ff_hot | us | transistors, extracted core | met on the schematic |
-| osc_offset_amplitude | Test mode with the output held 60 mV above and below VCM: settled oscillation, at least 0.20 Vpp | at least 0.2 | 0.2839 | 0.2246 | ff_hot | V | transistors, extracted core | met on the schematic |
-| osc_offset_amplitude_high | Test mode with the output held 60 mV above and below VCM: settled oscillation, at most 0.30 Vpp | at most 0.3 | 0.2845 | 0.2846 | tt | V | transistors, extracted core | met on the schematic |
+| mode_start | Test-mode entry under hubiq_ctrl: time from test_en_in at the pin until the oscillation reaches 100 mVpp | at most 40 | 1.983 | 3.539 | ff_hot | us | transistors, extracted core | met on the schematic |
+| mode_exit_q | Test-mode exit under hubiq_ctrl: Q of the decay against 0.707 | at most 15 | 0.8308 | 3.75 | ss_cold | % | transistors, extracted core | met on the schematic |
+| osc_offset_start | Test mode with the output held 60 mV above and below VCM: longest time from enable until the oscillation reaches 100 mVpp | at most 40 | 0.8029 | 1.113 | ff_hot | us | transistors, extracted core | met on the schematic |
+| osc_offset_amplitude | Test mode with the output held 60 mV above and below VCM: settled oscillation, at least 0.20 Vpp | at least 0.2 | 0.2826 | 0.2272 | ff_hot | V | transistors, extracted core | met on the schematic |
+| osc_offset_amplitude_high | Test mode with the output held 60 mV above and below VCM: settled oscillation, at most 0.30 Vpp | at most 0.3 | 0.2829 | 0.2829 | tt | V | transistors, extracted core | met on the schematic |
 | vcm_current | Current drawn from the VCM pin, which a 1 kOhm reference must supply | at most 10 | 5.551 | 9.489 | ff_hot | uA | transistors, extracted core | met on the schematic |
 | bp_centre | Band-pass centre frequency at the nominal code | at least 900000, at most 1100000 | 1.011e+06 | 1.011e+06 | tt | Hz | transistors, extracted core | met on the schematic |
 | bp_peak | Band-pass gain at its centre, 0 dB by design | at least -1, at most 1 | 0.5455 | 0.6504 | ss_cold | dB | transistors, extracted core | met on the schematic |

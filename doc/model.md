@@ -70,7 +70,8 @@ plus and minus three sigma), so a draw beyond that span is folded back inside it
 
 ## Figures
 
-`signoff sim signoff/hubiq.toml model --corner CORNER --samples 0` on the extracted hubiq_cdba:
+From the model bench in the sign-off run at commit 73a0d5d (`.ci/run`), on the extracted
+hubiq_cdba:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -78,12 +79,15 @@ plus and minus three sigma), so a draw beyond that span is folded back inside it
 | match_pct | 0.17 | 0.42 | 0.18 |
 | code_tr, code_model | 12, 12 | 4, 4 | 21, 21 |
 | f0_tr_hz, f0_model_hz | 990.9 k, 992.6 k | 1018.2 k, 1022.5 k | 989.9 k, 991.6 k |
-| k_model (K_DESIGN 0.9510) | 0.9524 | 0.9536 | 0.9508 |
+| k_model (K_DESIGN 0.9499) | 0.9513 | 0.9521 | 0.9498 |
 | noise_model_uv, noise_tr_uv | 238.5, 235.8 | 205.4, 202.5 | 278.3, 276.2 |
 
-The osc bench on transistors gives K = 0.9510 at tt, 0.9480 at ss_cold and 0.9504 at ff_hot. The model's f_osc is
-0.35% above the transistors' at tt (968.3 kHz against 964.9 kHz), and its f0 at code 11 0.19%
-(1.0166 against 1.0147 MHz).
+The osc bench on transistors in the same run gives K = 0.9499 at tt, 0.9467 at ss_cold and 0.9496
+at ff_hot. The model's f_osc at code 11 is 0.34% above the transistors' at tt (967.1 kHz against
+963.8 kHz), and its f0 at code 11 0.19% (1.0166 against 1.0147 MHz).
+
+The paragraph below was measured before the test-mode clip was changed (I_c from 2.95 to 2.715 uA,
+doc/attempts/osc_amplitude.md), when K_DESIGN was 0.9510 and the model's K at tt 0.9524.
 
 Modelled without the describing function, with the small-signal transconductor scaled as a whole
 until the loop balanced, K came out at 0.9595 at tt. With the describing function and no

@@ -64,3 +64,8 @@ The oscillation starts (2.0 to 3.7 us) and settles as without the slip, and k_sp
 to missed at all three corners. At tt the model's K moves from 0.9524 to 0.9366 under the slip,
 against 0.9353 on transistors, and model and transistors still agree on the trim (model_match
 0.20%, code_agree 0, trimmed f0 1.0102 MHz on transistors).
+
+These runs were made before the test-mode clip was changed (doc/attempts/osc_amplitude.md, attempt
+4). In the sign-off run at commit 73a0d5d, with the new clip and K_DESIGN 0.9499, the faults check
+finds k_err_pct of 1.65, 1.98 and 1.66% at tt, ss_cold and ff_hot under fault_circuit_model, and a
+start of at least 85 us at every corner under fault_circuit_cascode: both caught.

@@ -77,5 +77,9 @@ on patched copies of the project, extracted core, the osc bench on the trapezoid
 
 With 4.22 um both rows are met with about 1.6% to spare at each end. The larger clip output
 raises the small-signal negative conductance by about 5.5%, so the test mode starts sooner (osc
-start 3.33 us at ff_hot against 3.75) and K moves: 0.9499 at tt, now K_DESIGN, and k_spread is
-0.45% at ss_cold against 0.31% before (limit 1%).
+start 3.33 us at ff_hot against 3.75) and K moves: 0.9499 at tt, now K_DESIGN, and with it k_spread
+is 0.34% at ss_cold against 0.31% before (limit 1%; 0.45% against the old K_DESIGN).
+
+The sign-off run at commit 73a0d5d (`.ci/run` in a fresh clone) gives the same figures: 0.2032 Vpp
+at ff_hot sample 4 and 0.2953 Vpp at tt sample 8, k_spread 0.34% at ss_cold, and every row of the
+filter met.
