@@ -31,7 +31,7 @@ FIT_STEP = 5e-9
 
 # vntol 10 uV in place of 1 uV: with 1 uV the step collapsed ('timestep too small' at vdd) on the
 # test_en_in edge or a clock edge at three of the four crossing corners, with 10 uV at two of them
-# (doc/failures.md); the sign-off corners run either way, with the same figures
+# (doc/failures.md, doc/crossings.md); the sign-off corners run either way, with the same figures
 BODY = f"""vin vin_src 0 dc 0.70
 .option vntol=1e-5
 .control
