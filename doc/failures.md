@@ -233,7 +233,7 @@ schematic runs in ngspice with the kit's models.
   of decoupling, and the logic on a supply of its own (all still stopped), and reltol=1e-4 (the
   first time point failed). vntol of 10 uV in place of 1 uV, kept, runs the three sign-off corners
   with the same figures (decay Q within 0.03%) and ss_cold_typ and ff_hot_1v08; ss_cold_bcs and
-  ff_hot_wcs still stopped. After the test-mode clip changed (hubiq_router below), the crossing runs
+  ff_hot_wcs still stopped. After the test-mode clip changed (hubiq_router above), the crossing runs
   at d0636d1 stop at ss_cold_typ and ss_cold_bcs instead (on a clock edge at entry or at exit) and
   run at ff_hot_wcs, which shows how
   little decides it; doc/crossings.md records it, and the sign-off corners run.
