@@ -11,10 +11,8 @@ vhold hold 0 0.64
 xrhold hold xdut.n1 vss rppd w=5u l=427.2u m=1 b=0
 
 
-* Trapezoidal integration at a 20 ns step, at half the time steps of gear at 10 ns: against gear
-* at 10 ns, f_osc within 0.001% and swing within 0.05% at every corner and sample of the osc bench;
-* start time within 0.1% at tt and ss_cold and within 1% on most samples, but 3.80 against 3.38 us
-* and 5.76 against 5.33 us on two tt samples, since the start grows from a small kick
+* trapezoidal integration at a 20 ns step, as on the osc deck (benches/osc.sp gives how it compares
+* with gear at 10 ns)
 .option method=trap
 .control
 set num_threads=1

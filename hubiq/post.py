@@ -99,14 +99,13 @@ def osc(d):
     show("vpp_osc_v", settled_swing(t, v))
     f, (h,) = wrdata.read(d / "osc_ac.txt", 1, is_complex=True)
     f0 = measure.lowpass_pole_pair(f, h).f0
+    show("f0_hz", f0)
     if not reached:
-        show("f0_hz", f0)
         print("# no oscillation, so no f_osc and no K: k_err_pct is not printed")
         return
     f_osc = 1 / measure.period_after(t, v, design.GATE_AFTER_S, design.GATE_CROSSINGS)
     k, err = measure.k_error_pct(f_osc, f0, design.K_DESIGN)
     show("f_osc_hz", f_osc)
-    show("f0_hz", f0)
     show("k", k)
     show("k_err_pct", abs(err))
 
