@@ -15,5 +15,13 @@ C_U = 0.2352e-12
 K_DESIGN = 0.9499
 CODE_START = 11
 CODE_MAX = 31
-PASS_PCT = 3.0
 VCM = 0.70
+
+# The tester passes a part whose recount lands within this band of 1.00 MHz. The trimmed_f0 row
+# allows 5% over supply and temperature, and its drift terms (temperature 1.6%, K 0.5%, CDBA
+# 0.5%, supply 0.3%) take 2.9% of that, so a part trimmed at 27 C may sit at most about 2% off.
+# A part that an end code leaves 2.9% off would reach about 5.9% at 105 C and 1.08 V.
+TESTER_BAND_PCT = 2.0
+
+# the specification's yield counts parts within 3% at 27 C
+YIELD_PCT = 3.0

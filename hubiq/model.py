@@ -615,12 +615,18 @@ def sheet_factor(rng, sigma, position, span):
     return (1 + drawn * sigma) / (1 + position * sigma)
 
 
-def sample(filt, rng, spread, bank_areas):
+def sample(filt, rng, spread, bank_areas, sheet=None):
     """One part drawn about the corner: global sheet values, local matching of every resistor
     and MIM bit, and each CDBA's terminal figures. bank_areas holds the fixed capacitors' area
-    and each bit's, in um^2."""
-    r_global = sheet_factor(rng, spread.rsh_sigma, spread.rsh_position, spread.span)
-    c_global = sheet_factor(rng, spread.cap_sigma, spread.cap_position, spread.span)
+    and each bit's, in um^2. sheet, if given, sets the resistor and capacitor sheet factors
+    in place of the draw."""
+    if sheet is None:
+        r_global = sheet_factor(rng, spread.rsh_sigma, spread.rsh_position, spread.span)
+        c_global = sheet_factor(rng, spread.cap_sigma, spread.cap_position, spread.span)
+    else:
+        r_global, c_global = sheet
+        _positive("resistor sheet factor", r_global)
+        _positive("capacitor sheet factor", c_global)
 
     resistors = {}
     for name, res in filt.resistors.items():
@@ -641,3 +647,9 @@ def sample(filt, rng, spread, bank_areas):
 
     return replace(filt, resistors=resistors, bank1=bank(filt.bank1), bank2=bank(filt.bank2),
                    cdba1=cdba(filt.cdba1), cdba2=cdba(filt.cdba2))
+
+
+def stress_sheet(spread, rc):
+    """Sheet factors that give a part drawn at the corner rc times the typical RC product."""
+    _positive("rc", rc)
+    return rc / (1 + spread.rsh_position * spread.rsh_sigma), 1 / (1 + spread.cap_position * spread.cap_sigma)

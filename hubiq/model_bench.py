@@ -1,7 +1,9 @@
-"""Model bench: block benches at the corner, the model's trim over 200 samples, and the transistors' trim."""
+"""Model bench: block benches at the corner, the model's trim over 200 samples and a stress set, and the transistors' trim."""
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +14,14 @@ SAMPLES = 200
 SEED = 1
 NOISE_CODE = 11
 ONE_MHZ = 2 * math.pi * 1e6
+
+# stress set: parts spread evenly over the RC span that the bank must trim, at typical sheet values
+STRESS_PARTS = 31
+STRESS_RC = (0.70, 1.30)
+STRESS_SEED = 2
+
+# ngspice runs at a time within this bench, one thread each
+DECKS_AT_ONCE = 3
 
 # Sheet spreads, one sigma, from the kit's statistical model libraries (SG13G2 ngspice models,
 # resistor and capacitor statistics: "one-sigma deviations, a third of the min-max span"):
@@ -35,9 +45,9 @@ CDBA_SIGMA = {
     "zp_r": 0.023, "zn_r": 0.020, "zw_r": 0.052, "tau_p": 0.024, "tau_n": 0.014, "tau_w": 0.016,
 }
 
-NOISE_OUTPUTS = ("p", "n", "z", "w")
-# the cell under test and its bias in the cdba fixture
-NOISE_OWN = (".xc.", ".xbias.")
+# terminals of each CDBA in the noise fixture, and its own devices there (cell and bias)
+NOISE_NODES = {1: ("p1", "n1", "z1", "w1"), 2: ("p2", "n2", "z2", "w2")}
+NOISE_OWN = {1: (".xc1.", ".xbias1."), 2: (".xc2.", ".xbias2.")}
 
 
 class BenchError(RuntimeError):
@@ -162,7 +172,9 @@ def rnet(temp, vdd, netlist):
     return out
 
 
-def router(temp, vdd, test_mode=True):
+def router(temp, vdd):
+    """Switch resistances and the transconductor's small-signal admittances; the limiter is added
+    where test mode is modelled."""
     folder = deck.run(f"router_{point_tag(temp, vdd)}",
                       block_deck("router switches and transconductor",
                                  (deck.ROOT / "benches" / "model_router.sp").read_text().split("\n", 1)[1],
@@ -179,10 +191,7 @@ def router(temp, vdd, test_mode=True):
     f2, (i_p, i_n, i_test) = wrdata.read(folder / "router_w2_test.txt", 3, is_complex=True)
     if f.shape != f2.shape or not np.allclose(f, f2):
         raise BenchError("router: the two modes have different sweeps")
-    found = dict(ron=ron, freq=f, y_p=i_p, y_n=i_n, y_in_lowpass=-i_lowpass, y_in_test=-i_test)
-    if test_mode:
-        found["limiter"] = limiter(temp, vdd)
-    return model.Router(**found)
+    return model.Router(ron=ron, freq=f, y_p=i_p, y_n=i_n, y_in_lowpass=-i_lowpass, y_in_test=-i_test)
 
 
 LIMITER_LEVELS_END = (10e-6, 18e-6, 26e-6, 34e-6, 42e-6, 50e-6)
@@ -217,58 +226,80 @@ def fourier(t, x, tone, ends, window, harmonics=max(model.HARMONICS)):
     return np.array(out)
 
 
-def noise(temp, vdd, part, resistors, bank_model, source_r):
-    """The CDBA's own noise (cell and bias) from .noise runs of the cdba fixture at P, N, Z and W.
-
-    Per device, the voltage at P or N drives a current through its termination, which the model
-    places at that terminal; what it leaves at Z is the Z current; what W holds beyond alpha times
-    Z is the W voltage."""
-    text = bench_text("cdba.sp").split(".control")[0]
-    text, n = re.subn(r"(?m)^vin vin_src 0 dc 0\.70 ac 0$", "vin vin_src 0 dc 0.70 ac 1", text)
-    if n != 1:
-        raise BenchError("noise: the cdba fixture's input source has changed")
+def noise_run(temp, vdd):
+    """.noise of the noise fixture at every terminal of both CDBAs: each device's density there."""
+    text = (deck.ROOT / "benches" / "model_noise.sp").read_text()
+    nodes = [node for k in sorted(NOISE_NODES) for node in NOISE_NODES[k]]
     steps = [".control", "set num_threads=1", "set filetype=ascii"]
-    for k, node in enumerate(NOISE_OUTPUTS):
+    for k, node in enumerate(nodes):
         steps += [f"noise v({node}) vin dec 10 {model.NOISE_START:g} {model.NOISE_STOP:g} 1",
                   f"setplot noise{2 * k + 1}", f"write noise_{node}.raw"]
     steps.append(".endc")
     folder = deck.run(f"noise_{point_tag(temp, vdd)}", block_deck("CDBA noise", text + "\n".join(steps), temp, vdd),
-                      [f"noise_{node}.raw" for node in NOISE_OUTPUTS])
+                      [f"noise_{node}.raw" for node in nodes])
+    return read_noise(folder, nodes)
 
+
+def read_noise(folder, nodes):
     spectra = {}
     freq = None
-    for node in NOISE_OUTPUTS:
+    for node in nodes:
         names, data = rawfile.read(folder / f"noise_{node}.raw")
         if names[0] != "frequency" or "onoise_spectrum" not in names:
             raise BenchError(f"noise: {node} run holds no output spectrum")
-        if freq is not None and not np.allclose(data[:, 0], freq):
+        if freq is not None and (data.shape[0] != freq.size or not np.allclose(data[:, 0], freq)):
             raise BenchError("noise: the runs have different sweeps")
         freq = data[:, 0]
         spectra[node] = device_spectra(names, data)
         total = data[:, names.index("onoise_spectrum")] ** 2
         if not np.allclose(sum(spectra[node].values()), total, rtol=1e-3):
             raise BenchError(f"noise: the devices at {node} do not add up to the total")
-
-    # Z's own admittance in the fixture: its bank, and the loop through W, R3 and N
-    s = model.angular(freq)
-    z_ext_p = resistors["r1"].r + source_r
-    z_ext_n = resistors["r3"].r
-    loop = part.gain_w(s) * part.gain_n(s) / (part.zw(s) + z_ext_n + part.zn(s))
-    y_z = np.abs(bank_model.admittance(11, s) + part.yz(s) + loop) ** 2
-    psd = {name: np.zeros_like(freq) for name in ("i_p", "i_n", "i_z", "v_w")}
-    own = [d for d in spectra["z"] if any(tag in d for tag in NOISE_OWN)]
-    if not own:
-        raise BenchError("noise: no device of the cell under test")
-    if any(set(spectra[node]) != set(spectra["z"]) for node in NOISE_OUTPUTS):
+    if any(set(spectra[node]) != set(spectra[nodes[0]]) for node in nodes):
         raise BenchError("noise: the runs list different devices")
-    for d in own:
-        i_p = spectra["p"][d] / z_ext_p ** 2
-        i_n = spectra["n"][d] / z_ext_n ** 2
+    return freq, spectra
+
+
+def extract_sources(freq, spectra, nodes, own, part, z_p, z_n, y_z):
+    """One CDBA's noise sources from its own devices' densities at its terminals.
+
+    The voltage that a device makes at P or N drives a current through that terminal's
+    termination (z_p, z_n), which the model places at the terminal. What the device leaves at
+    Z beyond the conveyed P and N currents is the Z current (y_z is everything on Z), and what W
+    holds beyond alpha times Z is the W voltage."""
+    p, n, z, w = nodes
+    devices = [d for d in spectra[z] if any(tag in d for tag in own)]
+    if not devices:
+        raise BenchError(f"noise: no device of {', '.join(own)}")
+    psd = {name: np.zeros_like(freq) for name in ("i_p", "i_n", "i_z", "v_w")}
+    for d in devices:
+        i_p = spectra[p][d] / np.abs(z_p) ** 2
+        i_n = spectra[n][d] / np.abs(z_n) ** 2
         psd["i_p"] += i_p
         psd["i_n"] += i_n
-        psd["i_z"] += np.maximum(0, spectra["z"][d] * y_z - part.beta_p ** 2 * i_p - part.beta_n ** 2 * i_n)
-        psd["v_w"] += np.maximum(0, spectra["w"][d] - part.alpha ** 2 * spectra["z"][d])
+        psd["i_z"] += np.maximum(0, spectra[z][d] * np.abs(y_z) ** 2 - part.beta_p ** 2 * i_p - part.beta_n ** 2 * i_n)
+        psd["v_w"] += np.maximum(0, spectra[w][d] - part.alpha ** 2 * spectra[z][d])
     return model.NoiseSources(freq=freq, **psd)
+
+
+def terminations(filt, freq):
+    """What each CDBA's P and N see in the noise fixture, and the admittance on Z."""
+    s = model.angular(freq)
+    r = filt.resistors
+    part = filt.cdba1
+    y_z = filt.bank1.admittance(NOISE_CODE, s) + part.yz(s)
+    return {1: (filt.source_r + r["r1"].r, 1 / r["r3"].two_port(s)[0], y_z),
+            2: (r["r2"].r + part.zw(s), 1 / (r["r4a"].two_port(s)[0] + r["r4b"].two_port(s)[0]), y_z)}
+
+
+def cdba_noise(filt, freq, spectra):
+    ends = terminations(filt, freq)
+    return tuple(extract_sources(freq, spectra, NOISE_NODES[k], NOISE_OWN[k], filt.cdba1, *ends[k]) for k in (1, 2))
+
+
+def model_noise_uv(filt, freq, spectra):
+    sources = cdba_noise(filt, freq, spectra)
+    f, psd, _ = model.output_noise(filt, NOISE_CODE, sources)
+    return 1e6 * model.integrate(f, psd)
 
 
 def device_spectra(names, data):
@@ -324,23 +355,25 @@ def corner_positions():
     return CORNER_POSITION[res[0]], CORNER_POSITION[cap[0]]
 
 
-class Point:
-    """The model at one temperature and supply, from block benches at that point."""
+def submit_blocks(pool, temp, vdd, netlist, test_mode):
+    """The block benches of one point, each as its own run."""
+    jobs = {"cdba": pool.submit(cdba, temp, vdd), "bank": pool.submit(bank, temp, vdd),
+            "rnet": pool.submit(rnet, temp, vdd, netlist), "router": pool.submit(router, temp, vdd)}
+    if test_mode:
+        jobs["limiter"] = pool.submit(limiter, temp, vdd)
+    return jobs
 
-    def __init__(self, temp, vdd, netlist, test_mode):
-        self.temp, self.vdd = temp, vdd
-        part = cdba(temp, vdd)
-        self.bank = bank(temp, vdd)
-        self.resistors = rnet(temp, vdd, netlist)
-        self.filter = model.Filter(cdba1=part, cdba2=part, resistors=self.resistors, bank1=self.bank,
-                                   bank2=self.bank, router=router(temp, vdd, test_mode), wires=wire_loads(),
-                                   source_r=fixture_value("rin"), load_c=fixture_value("cadc"), temp=temp)
 
-    def noise_uv(self):
-        part = self.filter.cdba1
-        sources = noise(self.temp, self.vdd, part, self.resistors, self.bank, self.filter.source_r)
-        freq, psd, _ = model.output_noise(self.filter, NOISE_CODE, (sources, sources))
-        return 1e6 * model.integrate(freq, psd)
+def point_filter(temp, jobs):
+    """The model at one point from its block benches."""
+    part = jobs["cdba"].result()
+    bank_model = jobs["bank"].result()
+    found = jobs["router"].result()
+    if "limiter" in jobs:
+        found = replace(found, limiter=jobs["limiter"].result())
+    return model.Filter(cdba1=part, cdba2=part, resistors=jobs["rnet"].result(), bank1=bank_model, bank2=bank_model,
+                        router=found, wires=wire_loads(), source_r=fixture_value("rin"),
+                        load_c=fixture_value("cadc"), temp=temp)
 
 
 def model_count(filt):
@@ -357,16 +390,7 @@ def model_trim(filt):
 
 # transistors
 def transistor_trim(temp, vdd):
-    counts = {}
-
-    def count_at(code):
-        if code not in counts:
-            text = deck.build(f"trim count at code {code}", trim_bench.OSC_BODY, code, trim_bench.TRIM_TEMP,
-                              trim_bench.TRIM_VDD, t_test=trim_bench.T_ENABLE)
-            counts[code] = trim_bench.simulate_count(code, text)
-        return counts[code]
-
-    result = tester.trim(count_at)
+    result = tester.trim(trim_bench.counter())
     text = deck.build(f"trimmed f0 at code {result.code}", trim_bench.AC_BODY, result.code, temp, vdd)
     folder = deck.run("f0_tr", text, ["ac.txt"])
     f, (h,) = wrdata.read(folder / "ac.txt", 1, is_complex=True)
@@ -381,20 +405,49 @@ def transistor_noise_uv(temp, vdd):
     return deck.values(folder / "noise_tr.log", ["vn_uv"])["vn_uv"]
 
 
-def model_yield(filt, spread, areas):
-    rng = np.random.default_rng(SEED)
-    landed = 0
-    refused = 0
-    for _ in range(SAMPLES):
-        part = model.sample(filt, rng, spread, areas)
+def landed(result, f0):
+    """A part lands when the tester passes it and its trimmed f0 lies within the yield window."""
+    return result.passed and abs(f0 / design.F_TARGET_HZ - 1) <= design.YIELD_PCT / 100
+
+
+def yield_of(parts, trim=model_trim):
+    """Share of the parts that land, in percent, and how many the tester refused."""
+    total = landed_parts = refused = 0
+    for part in parts:
+        total += 1
         try:
-            _, f0 = model_trim(part)
+            result, f0 = trim(part)
         except (tester.TrimError, model.ModelError):
             refused += 1
             continue
-        if abs(f0 / design.F_TARGET_HZ - 1) <= design.PASS_PCT / 100:
-            landed += 1
-    return 100 * landed / SAMPLES, refused
+        if not result.passed:
+            refused += 1
+        elif landed(result, f0):
+            landed_parts += 1
+    if total == 0:
+        raise BenchError("yield of no parts")
+    return 100 * landed_parts / total, refused
+
+
+def samples(filt, spread, areas):
+    rng = np.random.default_rng(SEED)
+    for _ in range(SAMPLES):
+        yield model.sample(filt, rng, spread, areas)
+
+
+def stress_set(filt, spread, areas):
+    """Parts at RC products spread evenly over the trim span, each with its own local draws."""
+    rng = np.random.default_rng(STRESS_SEED)
+    for rc in np.linspace(*STRESS_RC, STRESS_PARTS):
+        yield model.sample(filt, rng, spread, areas, sheet=model.stress_sheet(spread, float(rc)))
+
+
+def percent_off(value, reference):
+    if not all(isinstance(x, (int, float, np.floating, np.integer)) and math.isfinite(x) for x in (value, reference)):
+        raise BenchError(f"cannot compare {value!r} with {reference!r}")
+    if reference == 0:
+        raise BenchError("a zero reference")
+    return 100 * abs(value / reference - 1)
 
 
 def show(name, value):
@@ -411,28 +464,47 @@ def main():
     spread = model.Spread(rsh_sigma=RSH_SIGMA, rsh_position=rsh_position, cap_sigma=CAP_SIGMA,
                           cap_position=cap_position, span=KIT_SPAN, r_unit_sigma=R_UNIT_SIGMA,
                           mim_sigma_um=MIM_SIGMA_UM, cdba=CDBA_SIGMA)
-
-    # the model at the trim point and at the corner's own point (one and the same at tt)
-    trim_point = Point(trim_bench.TRIM_TEMP, trim_bench.TRIM_VDD, netlist, test_mode=True)
+    areas = bank_areas(netlist)
     same = math.isclose(temp, trim_bench.TRIM_TEMP) and math.isclose(vdd, trim_bench.TRIM_VDD)
-    corner_point = trim_point if same else Point(temp, vdd, netlist, test_mode=False)
 
-    nominal = trim_point.filter
-    pair = model.pole_pair(nominal, design.CODE_START)
-    osc = model.oscillation(nominal, design.CODE_START, pair.f0)
-    result, _ = model_trim(nominal)
-    yield_pct, refused = model_yield(nominal, spread, bank_areas(netlist))
+    # The transistors' trim is the longest chain (two counts and an AC run), so it goes first.
+    # The model works at the trim point (27 C, 1.20 V) and at the corner's own point, one and the
+    # same at tt.
+    pool = ThreadPoolExecutor(max_workers=DECKS_AT_ONCE)
+    try:
+        trim_tr = pool.submit(transistor_trim, temp, vdd)
+        trim_jobs = submit_blocks(pool, trim_bench.TRIM_TEMP, trim_bench.TRIM_VDD, netlist, test_mode=True)
+        corner_jobs = trim_jobs if same else submit_blocks(pool, temp, vdd, netlist, test_mode=False)
+        noise_job = pool.submit(noise_run, temp, vdd)
+        noise_tr = pool.submit(transistor_noise_uv, temp, vdd)
 
-    result_tr, f0_tr = transistor_trim(temp, vdd)
-    f0_model = model.pole_pair(corner_point.filter, result_tr.code).f0
+        nominal = point_filter(trim_bench.TRIM_TEMP, trim_jobs)
+        pair = model.pole_pair(nominal, design.CODE_START)
+        osc = model.oscillation(nominal, design.CODE_START, pair.f0)
+        result, _ = model_trim(nominal)
+        yield_pct, refused = yield_of(samples(nominal, spread, areas))
+        stress_pct, stress_refused = yield_of(stress_set(nominal, spread, areas))
 
+        corner = nominal if same else point_filter(temp, corner_jobs)
+        noise_model = model_noise_uv(corner, *noise_job.result())
+        result_tr, f0_tr = trim_tr.result()
+        noise_transistors = noise_tr.result()
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+    f0_model = model.pole_pair(corner, result_tr.code).f0
+    k_model = osc.f_osc / pair.f0
     show("yield_pct", yield_pct)
-    show("match_pct", 100 * abs(f0_model / f0_tr - 1))
+    show("stress_yield_pct", stress_pct)
+    show("match_pct", percent_off(f0_model, f0_tr))
     show("code_diff", abs(result.code - result_tr.code))
-    show("k_model", osc.f_osc / pair.f0)
+    show("k_err_pct", percent_off(k_model, design.K_DESIGN))
+    show("count_err_pct", percent_off(result.count_start, result_tr.count_start))
+    show("noise_err_pct", percent_off(noise_model, noise_transistors))
+    show("k_model", k_model)
     show("k_design", design.K_DESIGN)
-    show("noise_model_uv", corner_point.noise_uv())
-    show("noise_tr_uv", transistor_noise_uv(temp, vdd))
+    show("noise_model_uv", noise_model)
+    show("noise_tr_uv", noise_transistors)
     show("code_tr", result_tr.code)
     show("code_model", result.code)
     show("f0_tr_hz", f0_tr)
@@ -444,7 +516,10 @@ def main():
     show("harmonic_shift_pct", 100 * osc.shift)
     show("count_tr", result_tr.count_start)
     show("count_model", result.count_start)
-    print(f"# {refused} of {SAMPLES} samples could not be trimmed")
+    print(f"# the tester refused {refused} of {SAMPLES} samples and {stress_refused} of the {STRESS_PARTS} "
+          f"stress parts (RC {STRESS_RC[0]:.2f} to {STRESS_RC[1]:.2f})")
+    if not result_tr.passed:
+        print(f"# the tester would reject the transistors' part: recount error {result_tr.error_pct:.2f}%")
 
 
 if __name__ == "__main__":

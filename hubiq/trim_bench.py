@@ -1,9 +1,5 @@
 """Trim bench: the tester procedure on transistors at 27 C and 1.20 V, then low-pass f0 at the corner's point."""
 
-import fcntl
-import hashlib
-import json
-
 from hubiq import deck, design, measure, tester, wrdata
 
 TRIM_TEMP = 27
@@ -29,16 +25,6 @@ wrdata ac.txt v(vout)
 .endc"""
 
 
-COUNTS = {}
-SHARED = deck.ROOT / "build" / "trim_counts"
-
-
-def deck_key(text):
-    """Digest of a deck's lines other than comments; equal keys mean the same simulation."""
-    lines = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
-    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
-
-
 def simulate_count(code, text):
     folder = deck.run(f"count_{code}", text, ["osc.txt"])
     t, (v,) = wrdata.read(folder / "osc.txt", 1)
@@ -46,38 +32,21 @@ def simulate_count(code, text):
     return measure.count_in_gate(period, design.GATE_S)
 
 
-def count_at(code):
-    # a recount at the same code is the same simulation
-    if code in COUNTS:
-        return COUNTS[code]
-    text = deck.build(f"trim count at code {code}", OSC_BODY, code, TRIM_TEMP, TRIM_VDD,
-                      t_test=T_ENABLE)
+def counter():
+    """count_at(code) for one trim at 27 C and 1.20 V. A recount at the code already counted is
+    the same simulation, so it is taken from this trim's own counts."""
+    counts = {}
 
-    # The count runs at 27 C and 1.20 V whatever the point, so every point of one corner and
-    # sample builds the same deck. Its count is kept under the deck's digest and the first point
-    # to get there runs it; the others wait on the lock and read it.
-    SHARED.mkdir(parents=True, exist_ok=True)
-    key = deck_key(text)
-    with open(SHARED / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        kept = SHARED / f"{key}.json"
-        if kept.is_file():
-            try:
-                count = json.loads(kept.read_text())["count"]
-            except (ValueError, KeyError) as e:
-                raise deck.SimError(f"{kept} is garbled") from e
-            if not isinstance(count, int) or count <= 0:
-                raise deck.SimError(f"{kept} holds no count")
-            print(f"# count at code {code} read from an identical deck ({key[:12]})")
-        else:
-            count = simulate_count(code, text)
-            kept.write_text(json.dumps({"code": code, "count": count}) + "\n")
-    COUNTS[code] = count
-    return count
+    def count_at(code):
+        if code not in counts:
+            text = deck.build(f"trim count at code {code}", OSC_BODY, code, TRIM_TEMP, TRIM_VDD, t_test=T_ENABLE)
+            counts[code] = simulate_count(code, text)
+        return counts[code]
+    return count_at
 
 
 def main():
-    result = tester.trim(count_at)
+    result = tester.trim(counter())
     text = deck.build(f"trimmed f0 at code {result.code}", AC_BODY, result.code)
     folder = deck.run("f0", text, ["ac.txt"])
     f, (h,) = wrdata.read(folder / "ac.txt", 1, is_complex=True)

@@ -162,10 +162,12 @@ def test_model_counts_are_whole_and_recount_at_the_code():
 
 
 def test_model_part_out_of_range_fails():
-    # half the capacitance doubles f0 and needs a code far above 31
+    # half the capacitance doubles f0 and needs a code far above 31, so code 31 leaves it fast
     fast = ideal(c_f=7.237e-12 / 2, c_u=0.2352e-12 / 2)
-    with pytest.raises(tester.TrimError):
-        model_bench.model_trim(fast)
+    result, _ = model_bench.model_trim(fast)
+    assert result.code == 31
+    assert not result.passed
+    assert result.error_pct > 30
 
 
 @pytest.mark.parametrize("code", [0, 31])
@@ -174,12 +176,11 @@ def test_codes_at_the_ends_are_taken(code):
     assert tester.pick_code(int(f0 * design.K_DESIGN * design.GATE_S)) == code
 
 
-@pytest.mark.parametrize("beyond", [-1.6, 32.6])
-def test_codes_beyond_the_ends_fail(beyond):
+@pytest.mark.parametrize("beyond,code", [(-1.6, 0), (32.6, 31)])
+def test_codes_beyond_the_ends_are_clamped(beyond, code):
     c_needed = design.C_F + beyond * design.C_U
     f0 = design.F_TARGET_HZ * c_needed / tester.bank_c(design.CODE_START)
-    with pytest.raises(tester.TrimError):
-        tester.pick_code(int(f0 * design.K_DESIGN * design.GATE_S))
+    assert tester.pick_code(int(f0 * design.K_DESIGN * design.GATE_S)) == code
 
 
 def test_no_oscillation_fails():

@@ -1,52 +1,53 @@
 import pytest
 
-from hubiq import deck, trim_bench
-
-DECK = "* trim count at code 11\n* tt temp=27.0 vdd=1.2\n.temp 27\n.param code=11\nxdut a b hubiq\n.end\n"
+from hubiq import deck, measure, trim_bench
 
 
 @pytest.fixture
-def shared(tmp_path, monkeypatch):
-    monkeypatch.setattr(trim_bench, "SHARED", tmp_path)
-    monkeypatch.setattr(trim_bench, "COUNTS", {})
-    runs = []
+def runs(monkeypatch):
+    built = []
+    simulated = []
+
+    def build(title, body, code, temp, vdd, **kwargs):
+        built.append((code, temp, vdd, kwargs.get("t_test")))
+        return f"* {title}\n.param code={code}\n.end\n"
 
     def simulate(code, text):
-        runs.append((code, text))
+        simulated.append(code)
         return 1000 - code
 
+    monkeypatch.setattr(deck, "build", build)
     monkeypatch.setattr(trim_bench, "simulate_count", simulate)
-    return runs
+    return built, simulated
 
 
-def test_key_ignores_comments_only():
-    key = trim_bench.deck_key(DECK)
-    assert key == trim_bench.deck_key(DECK.replace("* tt temp=27.0 vdd=1.2", "* ff_hot temp=105.0 vdd=1.32"))
-    assert key != trim_bench.deck_key(DECK.replace(".temp 27", ".temp 28"))
-    assert key != trim_bench.deck_key(DECK.replace("xdut a b", "xdut b a"))
+def test_counts_at_the_trim_point(runs):
+    built, _ = runs
+    count_at = trim_bench.counter()
+    assert count_at(11) == 989
+    assert built == [(11, 27, 1.20, trim_bench.T_ENABLE)]
 
 
-def test_identical_deck_runs_once(shared, monkeypatch):
-    monkeypatch.setattr(deck, "build", lambda title, body, code, *a, **k: DECK.replace("11", str(code)))
-    assert trim_bench.count_at(11) == 989
-    trim_bench.COUNTS.clear()
-    assert trim_bench.count_at(11) == 989
-    assert trim_bench.count_at(8) == 992
-    assert [code for code, _ in shared] == [11, 8]
+def test_recount_within_one_trim_runs_once(runs):
+    _, simulated = runs
+    count_at = trim_bench.counter()
+    assert count_at(11) == 989
+    assert count_at(8) == 992
+    assert count_at(11) == 989
+    assert simulated == [11, 8]
 
 
-def test_other_deck_runs_again(shared, monkeypatch):
-    decks = iter([DECK, DECK.replace(".temp 27", ".temp 28")])
-    monkeypatch.setattr(deck, "build", lambda *a, **k: next(decks))
-    trim_bench.count_at(11)
-    trim_bench.COUNTS.clear()
-    trim_bench.count_at(11)
-    assert len(shared) == 2
+def test_every_trim_counts_for_itself(runs):
+    _, simulated = runs
+    trim_bench.counter()(11)
+    trim_bench.counter()(11)
+    assert simulated == [11, 11]
 
 
-@pytest.mark.parametrize("text", ["", "{\"code\": 11}", "{\"count\": -3}", "{\"count\": 1.5}", "not json"])
-def test_garbled_kept_count_fails(shared, monkeypatch, text):
-    monkeypatch.setattr(deck, "build", lambda *a, **k: DECK)
-    (trim_bench.SHARED / f"{trim_bench.deck_key(DECK)}.json").write_text(text)
-    with pytest.raises(deck.SimError):
-        trim_bench.count_at(11)
+def test_failed_count_fails(monkeypatch, runs):
+    def broken(code, text):
+        raise measure.MeasureError("period_after: 3 crossings after 60 us")
+
+    monkeypatch.setattr(trim_bench, "simulate_count", broken)
+    with pytest.raises(measure.MeasureError):
+        trim_bench.counter()(11)
