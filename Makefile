@@ -6,8 +6,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 
 JOBS     ?= $(shell nproc)
-# Every trim point of a corner waits, idle, for the one count that its corner shares, so the
-# filter's run takes four jobs a core to keep the cores busy while the counts run.
+# the filter's run takes four jobs a core, the setting of the last timed CI run
 FILTER_JOBS ?= $(shell echo $$((4 * $(JOBS))))
 LP_RUN   := build/signoff/hubiq.sim.lp/spec/lp/tt
 

@@ -61,13 +61,22 @@ that the model and the trim bench run):
 1. Reset, or write code 11, and raise test_en_in. Wait 100 us.
 2. Count the rising crossings of vout through its own mean (an AC-coupled counter input) over a
    1.000 ms gate. Call the count N.
-3. Compute C_needed = C(11) N / (1000 K) and code = round((C_needed - C_f) / C_u). A part that
-   needs a code outside 0 to 31 is rejected.
-4. Write the code and count again. The part passes if N / (1000 K) is within 3% of 1.00 MHz.
+3. Compute C_needed = C(11) N / (1000 K) and code = floor((C_needed - C_f) / C_u + 1/2), so a
+   half rounds up, and clamp the code to 0 to 31. A count of zero fails the part here.
+4. Write the code and count again. The part passes if N / (1000 K) is within 2% of 1.00 MHz.
 5. Drop test_en_in.
 
+K is 0.9499. The 2% window is a guard band, narrower than the 3% that the yield counts. The
+trimmed_f0 row allows 5% over supply and temperature, and the drift terms of that budget
+(temperature 1.6%, K 0.5%, CDBA 0.5%, supply 0.3%) leave about 2% for the trim itself. A part whose
+code needs no clamping lands within half a step (at most 1.6%, at code 0) and passes, so the window
+decides only parts clamped at an end.
+
 For example, a part whose RC product runs 10% high oscillates at about 0.864 MHz at code 11,
-counts 863, and gets code 7. One whose RC runs 10% low counts about 1055 and gets code 16.
+counts 863, and gets code 7. One whose RC runs 10% low counts about 1055 and gets code 16. A part
+that needs code -0.55 gets code 0 and lands 1.8% low, so it passes, while one that needs -0.9 lands
+2.9% low at code 0 and is rejected. At the other end a part that needs 31.8 lands 1.3% high at code
+31 and passes.
 
 ## Electrical characteristics
 

@@ -24,3 +24,6 @@ pair (lp, codes and osc benches). The phase-advance caps across R4a and R4b carr
 which sits inside the damping loop, so Q and the pole-pair f0 no longer move with it. On the
 schematic core the same R4a and R4b gave f0 = 1.090 MHz and Q = 0.717; the extracted core's wire
 capacitance at Z lowered f0 to 1.078 MHz before the fixed caps were set.
+
+The tester's pass window (TESTER_BAND_PCT, 2%) was set from no run. It is what the trimmed-f0
+budget leaves once its drift terms are taken from the 5% row, as doc/datasheet.md explains.

@@ -294,3 +294,23 @@ schematic runs in ngspice with the kit's models.
   trim point kept its code and counts, and the model bench its figures. The osc bench at tt alone
   went from 179 s to 68 s, and the CI job from 35.6 to 20.6 minutes (`.ci/run` in a fresh clone at
   e245cac, 8 cores).
+
+## Tester and model rows
+
+- **The tester rejected parts that an end code trims.** It judged the needed code, not the part: a
+  part that needed code -0.55 was rejected though code 0 lands it 1.8% low, and one that needed
+  31.8 though code 31 lands it 1.3% high. Python's round also sent 11.5 and 12.5 both to 12. The
+  procedure now rounds half up, clamps to 0 to 31, counts again and judges that count.
+- **A clamped part could pass at 27 C and still break the 5% row.** A part that needs code -0.9
+  lands 2.9% low at code 0, inside the old 3% window, and reaches about 5.9% at 105 C and 1.08 V.
+  The tester's window is now the 2% guard band that the drift terms of the trimmed-f0 budget leave.
+- **The model's yield counted parts that the tester had refused,** because a part landed on its f0
+  alone. A part now lands only when the tester passes it and its f0 is within 3%.
+- **The model took CDBA2's noise from CDBA1's fixture.** CDBA2's P and N see R2 and R4a with R4b,
+  about half of R1 and R3, so its input noise currents read about half. The noise now comes from a
+  fixture of the whole low-pass filter in which each CDBA has its own terminations and the loops
+  from vout to N1 and N2 are opened above 1 Hz. At tt CDBA2's P and N currents came out at 3.6 and
+  3.7 pA/sqrt(Hz) against CDBA1's 1.8, and the model's total read 1.7% above the transistors'.
+- **The trim bench read counts that another run had made.** It kept each count in build/trim_counts
+  under the deck's text, so every trim point of a corner read the one count of the first, and a
+  later run in the same tree read the counts of an earlier one. Each trim now counts for itself.

@@ -7,7 +7,8 @@ benches that the model bench (`python3 -m hubiq.model_bench`, bench `model`) run
 is judged at, so no figure of the model is typed in from an earlier run. The same pole-pair fit as
 the transistor benches (`hubiq.measure.lowpass_pole_pair`) reads f0 and Q from the model's
 low-pass response, and the tester procedure (`hubiq.tester.trim`) is the one that the trim bench
-runs.
+runs. The bench runs its decks (block benches, the transistors' counts and AC run, and both noise
+runs) at most three at a time, each ngspice on one thread, and works on the model while they run.
 
 ## Parts
 
@@ -39,20 +40,38 @@ K is f_osc over the pole-pair f0, both at code 11 at 27 C and 1.20 V.
 
 ## Noise
 
-Each CDBA has noise currents at P, N and Z and a noise voltage at W, taken from four `.noise`
-runs of the cdba fixture (outputs P, N, Z and W) with each device's density. For every device of
-the cell and its bias, the voltage that it makes at P or N drives a current through that
-terminal's resistor, which the model places at the terminal, what it leaves at Z is the Z current
-(the Z node's admittance in the fixture includes the loop through W, R3 and N), and what W holds
-beyond alpha times Z is the W voltage. Resistors and switches add 4kT/R. The output noise is
-integrated from 10 kHz to 1 MHz at code 11, as the noise bench does on transistors. The bias
-noise is counted with each CDBA as if the two were independent.
+Each CDBA has noise currents at P, N and Z and a noise voltage at W. They come from `.noise` runs
+of `benches/model_noise.sp` at all eight terminals (P, N, Z and W of both CDBAs), with each
+device's density. That fixture is the filter in low-pass mode at code 11 (both CDBAs, both banks
+and hubiq_rnet, with S1 and S3 closed), so each CDBA sees its own terminations: P1 the 1 kOhm
+source and R1, N1 R3, P2 R2 from W1, N2 R4a and R4b side by side, and vout its ADC and its
+resistors. The resistors that vout drives return to a node that follows vout through 1 kH at DC
+and is held by 1 F above that. From 10 kHz up the loops from vout back to N1 and N2 are then
+open, while the operating point stays the filter's own. Each CDBA sits on its own hubiq_bias there,
+so the noise of one bias reaches one CDBA only.
+
+For every device of a CDBA and its bias, the voltage that it makes at P or N drives a current
+through that terminal's termination, which the model places at the terminal. What it leaves at Z
+beyond the conveyed P and N currents is the Z current (bank and Y_Z on Z), and what W holds beyond
+alpha times Z is the W voltage. Resistors and switches add 4kT/R. The output noise is integrated
+from 10 kHz to 1 MHz at code 11, as the noise bench does on transistors. The model sums the two
+biases' noise as if they were independent, while the filter has one bias for both CDBAs.
+
+At tt most of the output noise comes from CDBA1 (226 uV of 240), CDBA2 gives 76 uV and the
+resistors 29 uV. P2 and N2 carry about twice the noise current of P1 and N1, because their
+terminations are about half as large.
 
 ## Samples
 
 The yield draws 200 parts with `numpy.random.default_rng(1)` about the corner's own process and
-passives, trims each at 27 C and 1.20 V, and counts those whose trimmed pole-pair f0 lies within
-3% of 1.00 MHz. A part that needs a code outside 0 to 31, or that does not oscillate, fails.
+passives and runs the tester procedure on each at 27 C and 1.20 V. A part lands when the tester
+passes it (its recount within the 2% guard band) and its trimmed pole-pair f0 lies within 3% of
+1.00 MHz. A part that the tester refuses, or that does not oscillate, is lost, whatever its f0.
+
+The draws about a corner never reach the ends of the bank (codes 6 to 18 at tt), so a stress set
+of 31 parts is trimmed too. Its parts have RC products spread evenly from 0.70 to 1.30 times the
+typical one (`numpy.random.default_rng(2)` for their local draws), which takes the codes from 2 to
+29 at tt. Its yield is printed as stress_yield_pct and judged by no row.
 
 | spread | one sigma | source |
 |---|---|---|
@@ -68,23 +87,44 @@ passives, trims each at 27 C and 1.20 V, and counts those whose trimmed pole-pai
 The slow and fast corners already sit at the ends of the kit's sheet span (wcs and bcs are
 plus and minus three sigma), so a draw beyond that span is folded back inside it.
 
+## Rows
+
+| row | figure | limit |
+|---|---|---|
+| model_yield | yield_pct, share of the 200 parts that land | at least 99% |
+| model_match | match_pct, model f0 against the transistors' at the transistors' code | at most 2% |
+| code_agree | code_diff, the codes that the procedure picks on model and transistors | at most 1 |
+| model_k | k_err_pct, the model's f_osc/f0 at code 11, 27 C and 1.20 V against K_DESIGN | at most 1% |
+| model_count | count_err_pct, the count at code 11 at 27 C, model against transistors | at most 1% |
+| model_noise | noise_err_pct, output noise at the corner, model against the transistors' .noise | at most 20% |
+
+model_k and model_count hold the model's test mode to the transistors'. model_match alone could
+not: it compares f0 at the code that the transistors picked, so both sides move together when K
+is off. The planted fault fault_circuit_model_k (the phase-advance caps left out) runs the model
+bench at every corner and must miss model_k.
+
 ## Figures
 
-From the model bench in the sign-off run at commit 73a0d5d (`.ci/run`), on the extracted
+From `signoff sim signoff/hubiq.toml model --corner tt` at commit ab7e3ba, on the extracted
 hubiq_cdba:
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| yield_pct | 100 | 100 | 100 |
-| match_pct | 0.17 | 0.42 | 0.18 |
-| code_tr, code_model | 12, 12 | 4, 4 | 21, 21 |
-| f0_tr_hz, f0_model_hz | 990.9 k, 992.6 k | 1018.2 k, 1022.5 k | 989.9 k, 991.6 k |
-| k_model (K_DESIGN 0.9499) | 0.9513 | 0.9521 | 0.9498 |
-| noise_model_uv, noise_tr_uv | 238.5, 235.8 | 205.4, 202.5 | 278.3, 276.2 |
+| figure | tt |
+|---|---|
+| yield_pct, stress_yield_pct | 100, 100 |
+| match_pct | 0.174 |
+| code_tr, code_model | 12, 12 |
+| f0_tr_hz, f0_model_hz | 990.8 k, 992.6 k |
+| k_model (K_DESIGN 0.9499), k_err_pct | 0.9513, 0.148 |
+| count_tr, count_model, count_err_pct | 963, 967, 0.415 |
+| noise_model_uv, noise_tr_uv, noise_err_pct | 239.8, 235.8, 1.68 |
 
-The osc bench on transistors in the same run gives K = 0.9499 at tt, 0.9467 at ss_cold and 0.9496
-at ff_hot. The model's f_osc at code 11 is 0.34% above the transistors' at tt (967.1 kHz against
-963.8 kHz), and its f0 at code 11 0.19% (1.0166 against 1.0147 MHz).
+The same bench on a copy with tests/cases/fault_circuit_model_no_phase_advance.patch applied
+read k_model = 0.9354 (k_err_pct 1.52, model_k missed) at tt, with match_pct 0.20 and code_diff 0.
+ss_cold and ff_hot were not run with these rows. In the sign-off run at commit 73a0d5d the model's
+K was 0.9521 at ss_cold and 0.9498 at ff_hot, and match_pct 0.42 and 0.18.
+
+The model's f_osc at code 11 is 0.34% above the transistors' at tt (967.1 kHz against
+963.8 kHz in the osc bench), and its f0 at code 11 0.19% (1.0166 against 1.0147 MHz).
 
 The paragraph below was measured before the test-mode clip was changed (I_c from 2.95 to 2.715 uA,
 doc/attempts/osc_amplitude.md), when K_DESIGN was 0.9510 and the model's K at tt 0.9524.
@@ -95,11 +135,11 @@ harmonics it was 0.9568, and the harmonics bring it to 0.9524.
 
 ## Run time
 
-Before the filter's configuration skipped gmin stepping and the counts moved to the trapezoidal
-rule at a 20 ns step, the bench took 5.5 to 7 minutes at one corner on one core: the transistors'
-two counts and their AC run 4 to 5 of them, the block benches about 1 minute at tt and 1.5 at the
-other corners (where they run at 27 C and 1.20 V and again at the corner's own point), the noise
-runs 1 minute, and the 200 samples about 15 seconds. Without gmin stepping but with gear counts it took 5.3 minutes at
-ff_hot on one core beside three other runs (`signoff sim ... model --corner ff_hot --samples 0`), and 5.6 to 6.0
-minutes a corner in the CI run at e245cac, where it shared the cores with the rest of the run; it
-was not timed alone with the trapezoidal counts.
+The bench took 97 s at tt (`signoff sim signoff/hubiq.toml model --corner tt -j 1`, at most three
+ngspice runs at a time), of which the transistors' two counts and their AC run, the longest chain,
+took 95 s (44 and 49 s for the counts). The block benches and both noise runs finished 22 s into
+that chain, and the 200 samples and the stress set take about 8 s of Python beside it. At ss_cold and ff_hot the block
+benches also run at the corner's own point.
+
+Run one deck after another, before the three-at-a-time runs and the trapezoidal counts, the bench
+took 5.5 to 7 minutes at one corner on one core.
