@@ -252,7 +252,7 @@ def read_noise(folder, nodes):
         freq = data[:, 0]
         spectra[node] = device_spectra(names, data)
         total = data[:, names.index("onoise_spectrum")] ** 2
-        if not np.allclose(sum(spectra[node].values()), total, rtol=1e-3):
+        if not np.allclose(sum(spectra[node].values()), total, rtol=1e-3, atol=0):
             raise BenchError(f"noise: the devices at {node} do not add up to the total")
     if any(set(spectra[node]) != set(spectra[nodes[0]]) for node in nodes):
         raise BenchError("noise: the runs list different devices")
@@ -282,18 +282,19 @@ def extract_sources(freq, spectra, nodes, own, part, z_p, z_n, y_z):
 
 
 def terminations(filt, freq):
-    """What each CDBA's P and N see in the noise fixture, and the admittance on Z."""
+    """What each CDBA's P and N see in the noise fixture, and the admittance on its Z."""
     s = model.angular(freq)
     r = filt.resistors
-    part = filt.cdba1
-    y_z = filt.bank1.admittance(NOISE_CODE, s) + part.yz(s)
-    return {1: (filt.source_r + r["r1"].r, 1 / r["r3"].two_port(s)[0], y_z),
-            2: (r["r2"].r + part.zw(s), 1 / (r["r4a"].two_port(s)[0] + r["r4b"].two_port(s)[0]), y_z)}
+    return {1: (filt.source_r + r["r1"].r, 1 / r["r3"].two_port(s)[0],
+                filt.bank1.admittance(NOISE_CODE, s) + filt.cdba1.yz(s)),
+            2: (r["r2"].r + filt.cdba1.zw(s), 1 / (r["r4a"].two_port(s)[0] + r["r4b"].two_port(s)[0]),
+                filt.bank2.admittance(NOISE_CODE, s) + filt.cdba2.yz(s))}
 
 
 def cdba_noise(filt, freq, spectra):
     ends = terminations(filt, freq)
-    return tuple(extract_sources(freq, spectra, NOISE_NODES[k], NOISE_OWN[k], filt.cdba1, *ends[k]) for k in (1, 2))
+    parts = {1: filt.cdba1, 2: filt.cdba2}
+    return tuple(extract_sources(freq, spectra, NOISE_NODES[k], NOISE_OWN[k], parts[k], *ends[k]) for k in (1, 2))
 
 
 def model_noise_uv(filt, freq, spectra):

@@ -326,3 +326,41 @@ def test_output_noise_from_w2_voltage():
     hand = abs(s * C / (s * C + 1 / R_B + 1 / (s * C * R_B * R_A))) ** 2
     _, _, parts = model.output_noise(lowpass_filter(), 0, (flat(), flat(v_w=1e-14)), freq=np.array([f, 2 * f]))
     assert parts["cdba2"][0] == pytest.approx(1e-14 * hand, rel=2e-3)
+
+
+# the fixture's raw files
+def noise_raw(devices, total=None):
+    """A .noise plot in ngspice's text raw form, with each device's density in V/sqrt(Hz)."""
+    names = ["frequency", "inoise_spectrum"] + [f"onoise_{d}" for d in devices] + ["onoise_spectrum"]
+    if total is None:
+        total = math.sqrt(sum(v ** 2 for v in devices.values()))
+    lines = ["Title: * noise fixture", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 2", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k, f in enumerate((1e4, 1e6)):
+        lines.append(f" {k}\t{f}")
+        lines += [f"\t{v}" for v in [total] + list(devices.values()) + [total]]
+    return "\n".join(lines) + "\n"
+
+
+def test_read_noise_known_files(tmp_path):
+    (tmp_path / "noise_p1.raw").write_text(noise_raw({"n.xc1.xm1.nsg13_lv_nmos": 3e-9, "xrnet.xr1_0": 4e-9}))
+    (tmp_path / "noise_z1.raw").write_text(noise_raw({"n.xc1.xm1.nsg13_lv_nmos": 6e-9, "xrnet.xr1_0": 8e-9}))
+    freq, spectra = model_bench.read_noise(tmp_path, ["p1", "z1"])
+    assert freq == pytest.approx([1e4, 1e6])
+    assert spectra["p1"]["n.xc1.xm1.nsg13_lv_nmos"] == pytest.approx([9e-18, 9e-18])
+    assert spectra["z1"]["xrnet.xr1_0"] == pytest.approx([64e-18, 64e-18])
+
+
+def test_read_noise_garbled_files_fail(tmp_path):
+    (tmp_path / "noise_p1.raw").write_text(noise_raw({"n.xc1.xm1.nsg13_lv_nmos": 3e-9}))
+    (tmp_path / "noise_z1.raw").write_text(noise_raw({"n.xc1.xm2.nsg13_lv_nmos": 3e-9}))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_noise(tmp_path, ["p1", "z1"])
+    (tmp_path / "noise_z1.raw").write_text(noise_raw({"n.xc1.xm1.nsg13_lv_nmos": 3e-9}, total=5e-9))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_noise(tmp_path, ["p1", "z1"])
+    (tmp_path / "noise_z1.raw").unlink()
+    with pytest.raises(measure.MeasureError):
+        model_bench.read_noise(tmp_path, ["p1", "z1"])
