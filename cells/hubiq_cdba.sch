@@ -202,7 +202,7 @@ C {lab_pin.sym} 2280 400 0 0 {name=l124 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2320 430 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 400 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {Z sink, copy of shunt} 2360 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=M18 l=1u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=M18 l=1u w=25u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -570 0 1 {name=l127 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 2580 -600 0 0 {name=l128 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 2620 -630 0 1 {name=l129 sig_type=std_logic lab=vdd}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 2580 -400 0 0 {name=l132 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2620 -430 0 1 {name=l133 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 2620 -400 0 1 {name=l134 sig_type=std_logic lab=vcp}
 T {input cascode} 2660 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -600 0 0 {name=M19 l=1u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -600 0 0 {name=M19 l=1u w=25u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -570 0 1 {name=l135 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 2880 -600 0 0 {name=l136 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 2920 -630 0 1 {name=l137 sig_type=std_logic lab=vdd}
