@@ -294,3 +294,30 @@ schematic runs in ngspice with the kit's models.
   trim point kept its code and counts, and the model bench its figures. The osc bench at tt alone
   went from 179 s to 68 s, and the CI job from 35.6 to 20.6 minutes (`.ci/run` in a fresh clone at
   e245cac, 8 cores).
+
+## Drawn core: wells, ties, capacitors and ports
+
+- **Three pairs of DTMOS wells sat 1.30 um apart** (pm and vcp, vg and z, z and va) against NW.b1's
+  1.80 um, with the ntap buried layers 1.72 um apart (NBL.c, 3.2 um) and 1.36 um from the next well
+  (NBL.d, 2.2 um), and the kit's DRC deck passed them. The deck builds its nets through the active
+  under each gate, so source and drain are one net and every DTMOS well, whose bulk is its gate
+  net, ends up on one net with its neighbours. PMOS groups are now 3.0 um apart (the rule script
+  reads 3.0, 3.42 and 3.06 um), and hubiq/rules.py checks the three rules itself with the
+  channels cut.
+- **No substrate tie lay near the DTMOS emitters.** Every DTMOS source is forward-biased into its
+  well, and the farthest P+ in a DTMOS well was 39.1 um from a vss tie. Every PMOS row now sits in a
+  ring of ptap1 strips (below, above and between the wells, bridged on Metal1 and strapped to vss),
+  and the farthest P+ is 5.5 um from a tie.
+- **M1.a at the right end of each PMOS tap** when the ntap was cut back to the last finger: the
+  ntap1 Metal1 stops short of its active end, and the dummy's Metal1 to the tap left a 0.05 um
+  step. The tap runs 0.3 um past the fingers again, and the well gap grew from 2.8 to 3.0 um to keep
+  NBL.c.
+- **The MIM decaps covered matched mirrors unevenly** (M11/M12 83% against 72%). The capacitors
+  now sit in two bands above the rows and cover no device, at a price in area: the cell went from
+  129.5 x 80.8 um to 138.9 x 170.4 um.
+- **M18/M19 had five fingers each**, so their odd fingers sat side by side at the centre and the
+  centroids differed by 0.40 um. They now have four fingers of 6.25 um, and the layout script stops
+  when the centroids of a matched pair differ by more than 1 nm.
+- **The vss shields add capacitance to z.** z now couples to vss (63 fF in the extracted core)
+  instead of to n, xn and the N-copy source, and cz at tt went from 0.274 to 0.294 pF. The low-pass
+  f0 at tt moved from 1.0146 to 1.0122 MHz, well inside one trim step.
