@@ -22,7 +22,7 @@ let vw = v(w)
 let vp = v(p)
 echo "rest levels in V: p $&vp, z $&vz, w $&vw"
 
-* three independent stimuli: at P, at N and at Z
+* three independent stimuli: at P, at N and at Z, then the supply
 alter vin ac = 1
 ac dec 10 10k 10meg
 wrdata cdba_p.txt v(p) v(n) v(z) v(w) i(vip) i(vin_n) i(vzs) i(vwm) i(vns)
@@ -34,5 +34,11 @@ alter vns ac = 0
 alter vzs ac = 1
 ac dec 10 10k 10meg
 wrdata cdba_z.txt v(p) v(n) v(z) v(w) i(vip) i(vin_n) i(vzs) i(vwm) i(vns)
+
+* supply ripple, for the current that vdd drives into Z
+alter vzs ac = 0
+alter @vsup[acmag] = 1
+ac dec 10 10k 10meg
+wrdata cdba_vdd.txt v(p) v(n) v(z) v(w) i(vip) i(vin_n) i(vzs) i(vwm) i(vns)
 .endc
 .end

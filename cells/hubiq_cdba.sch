@@ -145,7 +145,7 @@ C {lab_pin.sym} 1020 430 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 400 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {shunt, 22 uA standing} 1060 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=M29 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 1 {name=l85 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 1520 170 0 1 {name=l85 sig_type=std_logic lab=mq}
 C {lab_pin.sym} 1480 200 0 0 {name=l86 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1520 230 0 1 {name=l87 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 1520 200 0 1 {name=l88 sig_type=std_logic lab=vss}
@@ -270,3 +270,30 @@ C {sg13g2_pr/rppd.sym} 4200 -200 0 0 {name=R1 w=1u l=36u m=1 b=0 model=rppd spic
 C {lab_pin.sym} 4200 -230 0 1 {name=l173 sig_type=std_logic lab=wc}
 C {lab_pin.sym} 4200 -170 0 1 {name=l174 sig_type=std_logic lab=w}
 T {9.6 kOhm, margin with both a light and a 2.5 pF load} 4240 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M37 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l175 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 1480 0 0 0 {name=l176 sig_type=std_logic lab=vcs}
+C {lab_pin.sym} 1520 30 0 1 {name=l177 sig_type=std_logic lab=mq}
+C {lab_pin.sym} 1520 0 0 1 {name=l178 sig_type=std_logic lab=vss}
+T {second cascode: pm follows vdd, and the copy's gds would carry the ripple into Z} 1560 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M38 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 1 {name=l179 sig_type=std_logic lab=vcs}
+C {lab_pin.sym} -20 1400 0 0 {name=l180 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 1370 0 1 {name=l181 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1400 0 1 {name=l182 sig_type=std_logic lab=ib}
+T {1 uA} 60 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M39 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l183 sig_type=std_logic lab=vcs}
+C {lab_pin.sym} -20 1600 0 0 {name=l184 sig_type=std_logic lab=vcs}
+C {lab_pin.sym} 20 1630 0 1 {name=l185 sig_type=std_logic lab=vcd}
+C {lab_pin.sym} 20 1600 0 1 {name=l186 sig_type=std_logic lab=vss}
+T {two diodes: vcs near 2 V_GS} 60 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M40 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l187 sig_type=std_logic lab=vcd}
+C {lab_pin.sym} -20 1800 0 0 {name=l188 sig_type=std_logic lab=vcd}
+C {lab_pin.sym} 20 1830 0 1 {name=l189 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1800 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 1600 0 0 {name=C9 w=15u l=15u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 300 1570 0 1 {name=l191 sig_type=std_logic lab=vcs}
+C {lab_pin.sym} 300 1630 0 1 {name=l192 sig_type=std_logic lab=vss}
+T {holds vcs} 340 1580 0 0 0.2 0.2 {}

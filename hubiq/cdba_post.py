@@ -9,14 +9,15 @@ import numpy as np
 from hubiq import measure, wrdata
 
 RUNS = ("p", "n", "z")
+SUPPLY_RUN = "vdd"
 COLUMNS = ("vp", "vn", "vz", "vw", "ip", "in", "iz", "iw", "iwn")
 
 
-def read_runs(folder):
+def read_runs(folder, names=RUNS):
     """Each run's columns; every run must share one sweep."""
     runs = {}
     freq = None
-    for run in RUNS:
+    for run in names:
         f, vectors = wrdata.read(Path(folder) / f"cdba_{run}.txt", len(COLUMNS), is_complex=True)
         if freq is not None and (f.shape != freq.shape or not np.allclose(f, freq)):
             raise measure.MeasureError(f"cdba: run {run} has another sweep")
@@ -63,6 +64,12 @@ def lag_deg(x):
     return -math.degrees(math.atan2(x.imag, x.real))
 
 
+def supply_injection(terms, run):
+    """Current that a supply ripple of 1 V drives out of Z, with the terminal currents and V_Z
+    that the same run shows taken out through the solved relations."""
+    return run["iz"] - terms["beta_p"] * run["ip"] + terms["beta_n"] * run["in"] + terms["y_z"] * run["vz"]
+
+
 def figures(freq, runs):
     t = solve_terminals([runs[r] for r in RUNS])
     lo, hi = 1e4, 1e6
@@ -85,6 +92,11 @@ def figures(freq, runs):
     out["lag_p_deg"] = lag_deg(at(freq, t["beta_p"], hi))
     out["lag_n_deg"] = lag_deg(at(freq, t["beta_n"], hi))
     out["lag_w_deg"] = lag_deg(at(freq, t["alpha"], hi))
+    if SUPPLY_RUN in runs:
+        g = supply_injection(t, runs[SUPPLY_RUN])
+        out["vdd_gz_10k_us"] = 1e6 * abs(at(freq, g, lo))
+        out["vdd_gz_1m_us"] = 1e6 * abs(at(freq, g, hi))
+        out["vdd_rz_mohm"] = 1e-6 / abs(at(freq, g, lo))
     lags = {k: abs(out[k]) for k in ("lag_p_deg", "lag_n_deg", "lag_w_deg")}
     worst_name, out["lag_max_deg"] = measure.worst(lags)
     return out, worst_name
@@ -95,7 +107,7 @@ def main():
     if not folder:
         raise SystemExit("cdba: SIGNOFF_DIR is not set")
     try:
-        freq, runs = read_runs(folder)
+        freq, runs = read_runs(folder, RUNS + (SUPPLY_RUN,))
         out, worst_name = figures(freq, runs)
     except measure.MeasureError as e:
         raise SystemExit(f"cdba: {e}")

@@ -228,6 +228,21 @@ def gain_db(freq, h, at_hz):
     return float(np.interp(math.log(at_hz), np.log(freq), mag_db))
 
 
+def worst_gain_db(freq, h, f_low, f_high):
+    """Largest gain in dB from f_low to f_high, both ends included by interpolation, as
+    (frequency, gain)."""
+    freq, h = _check_series(freq, h, "worst_gain_db")
+    if not f_low < f_high:
+        raise MeasureError(f"worst_gain_db: empty band {f_low} to {f_high} Hz")
+    if not (freq[0] <= f_low and f_high <= freq[-1]):
+        raise MeasureError(f"worst_gain_db: {f_low} to {f_high} Hz is not inside the sweep")
+    inside = (freq > f_low) & (freq < f_high)
+    points = [(f_low, gain_db(freq, h, f_low)), (f_high, gain_db(freq, h, f_high))]
+    mag_db = 20 * np.log10(np.abs(h[inside].astype(complex)))
+    points += list(zip(freq[inside].tolist(), mag_db.tolist()))
+    return max(points, key=lambda p: p[1])
+
+
 def peak_db(freq, h):
     """Largest gain in dB, refined by a parabola through the three points about it."""
     freq, h = _complex_series(freq, h, "peak_db")

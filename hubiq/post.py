@@ -130,6 +130,16 @@ def osc_offset(d):
     show("vpp_min_v", -measure.worst({k: -x for k, x in swings.items()})[1])
 
 
+def psrr(d):
+    f, (h,) = wrdata.read(d / "psrr_ac.txt", 1, is_complex=True)
+    for label, f_hz in (("10k", 1e4), ("100k", 1e5), ("1m", 1e6), ("3m", 3e6)):
+        show(f"psrr_{label}_db", measure.gain_db(f, h, f_hz))
+    f_worst, worst = measure.worst_gain_db(f, h, 1e4, 1e6)
+    show("psrr_worst_db", worst)
+    show("psrr_worst_hz", f_worst)
+    show("psrr_worst_lf_db", measure.worst_gain_db(f, h, 1e4, 1e5)[1])
+
+
 def router(d):
     names = ["ron_s1", "ron_s2", "ron_s3", "ron_s4", "r1", "r2b", "r4b"]
     v = deck.values(d / "run.log", names)
@@ -149,7 +159,7 @@ def router(d):
 
 
 BENCHES = {"lp": lp, "bp": bp, "codes": codes, "thd": thd, "step": step, "osc": osc, "osc_offset": osc_offset,
-           "router": router}
+           "router": router, "psrr": psrr}
 
 
 def main(argv):

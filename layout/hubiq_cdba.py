@@ -22,15 +22,15 @@ LOUD = {"w", "vdd", "vss"}
 
 # placement groups, rows from bottom to top; each group is interdigitated and ends in dummies
 ROWS = [
-    ["XM3 XM7 XM10 XM15 XM22 XM27", "XM5", "XM36", "XM23", "XM25", "XR1"],
-    ["XM11 XM12", "XM28 XM29"],
+    ["XM3 XM7 XM10 XM15 XM22 XM27", "XM5", "XM36", "XM39", "XM40", "XM23", "XM25", "XR1"],
+    ["XM11 XM12", "XM28 XM29 XM37"],
     ["XM16 XM17", "XM30 XM31"],
     ["XM18 XM19", "XM32 XM33 XM34"],
     ["XM6 XM9 XM14", "XM21", "XM26"],
-    ["XM1 XM2 XM4 XM35 XM8 XM13 XM20 XM24"],
+    ["XM1 XM2 XM4 XM35 XM38 XM8 XM13 XM20 XM24"],
 ]
 # capacitors over the devices, rows from the top down
-CAP_ROWS = [["XC4", "XC7", "XC5"], ["XC6", "XC8", "XC3", "XC1", "XC2"]]
+CAP_ROWS = [["XC4", "XC7", "XC5", "XC9"], ["XC6", "XC8", "XC3", "XC1", "XC2"]]
 
 # GDS layer/datatype from the kit's layer table (IHP SG13G2 KLayout layer properties, sg13g2.lyp)
 LAYERS = {

@@ -119,3 +119,34 @@ def test_main_needs_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit):
         cdba_post.main()
+
+
+def write_supply_run(folder, beta_p, beta_n, rz, cz, g_vdd):
+    """A supply run in which vdd drives g_vdd out of Z on top of the terminal relations."""
+    y_z = 1 / rz + 2j * np.pi * FREQ * cz
+    ip, i_n, vz = 2e-7, -3e-7, 4e-3
+    iz = beta_p * ip - beta_n * i_n - y_z * vz + g_vdd
+    ones = np.ones_like(FREQ)
+    columns = [90.0 * ip * ones, 120.0 * i_n * ones, vz * ones, 0.9 * vz * ones, ip * ones, i_n * ones, iz,
+               0 * ones, 0 * ones]
+    rows = [" ".join(f"{f:.9e} {c[k].real:.12e} {c[k].imag:.12e}" for c in columns) for k, f in enumerate(FREQ)]
+    (folder / "cdba_vdd.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_supply_injection_known_answer(tmp_path):
+    beta_p, beta_n = transfer(0.99, 3e-9), transfer(1.0, 1e-9)
+    write_runs(tmp_path, beta_p, beta_n, 1.2e6, 0.3e-12, transfer(0.995, 2e-9), 80.0)
+    # 0.1 uS flat plus 50 fF from vdd: 0.1 uS at 10 kHz, |0.1 + j 0.314| uS at 1 MHz
+    write_supply_run(tmp_path, beta_p, beta_n, 1.2e6, 0.3e-12, 1e-7 + 2j * np.pi * FREQ * 50e-15)
+    freq, runs = cdba_post.read_runs(tmp_path, cdba_post.RUNS + (cdba_post.SUPPLY_RUN,))
+    out, _ = cdba_post.figures(freq, runs)
+    assert out["vdd_gz_10k_us"] == pytest.approx(0.1, rel=1e-3)
+    assert out["vdd_rz_mohm"] == pytest.approx(10.0, rel=1e-3)
+    assert out["vdd_gz_1m_us"] == pytest.approx(abs(0.1 + 0.1j * np.pi), rel=1e-3)
+
+
+def test_main_needs_supply_run(tmp_path, monkeypatch):
+    nominal(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        cdba_post.main()

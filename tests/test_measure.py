@@ -812,3 +812,37 @@ def test_decay_pole_pair_bad_window():
     v[5] = np.nan
     with pytest.raises(MeasureError):
         measure.decay_pole_pair(t, v, 0.1e-6, 2e-6, 10e-9)
+
+
+def test_worst_gain_rising_response():
+    # 0.01 with a zero at 1 MHz: -40 dB at 10 kHz, -36.99 dB at the band's top
+    h = 0.01 * (1 + 1j * FREQ / 1e6)
+    f_worst, worst = measure.worst_gain_db(FREQ, h, 1e4, 1e6)
+    assert worst == pytest.approx(-40 + 10 * math.log10(2), abs=0.02)
+    assert f_worst == pytest.approx(1e6, rel=1e-6)
+
+
+def test_worst_gain_falling_response():
+    h = 0.01 / (1 + 1j * FREQ / 1e4)
+    f_worst, worst = measure.worst_gain_db(FREQ, h, 1e4, 1e6)
+    assert worst == pytest.approx(-40 - 10 * math.log10(2), abs=0.02)
+    assert f_worst == pytest.approx(1e4, rel=1e-6)
+
+
+def test_worst_gain_peak_inside_the_band():
+    h = 0.01 * biquad_bp(FREQ, 3e5, 5.0)
+    f_worst, worst = measure.worst_gain_db(FREQ, h, 1e4, 1e6)
+    assert worst == pytest.approx(-40.0, abs=0.1)
+    assert f_worst == pytest.approx(3e5, rel=0.05)
+
+
+def test_worst_gain_bad_band_or_data_fails():
+    h = 0.01 * np.ones_like(FREQ, dtype=complex)
+    with pytest.raises(MeasureError):
+        measure.worst_gain_db(FREQ, h, 1e6, 1e4)
+    with pytest.raises(MeasureError):
+        measure.worst_gain_db(FREQ, h, 1e4, 1e10)
+    bad = h.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.worst_gain_db(FREQ, bad, 1e4, 1e6)

@@ -54,3 +54,21 @@ def test_missing_ac_record_fails(tmp_path):
     (tmp_path / "osc_ac.txt").unlink()
     with pytest.raises(MeasureError):
         post.osc(tmp_path)
+
+
+def test_supply_rejection_figures(tmp_path, capsys):
+    f = np.logspace(3, 7, 81)
+    h = 0.005 * (1 + 1j * f / 2e5)
+    np.savetxt(tmp_path / "psrr_ac.txt", np.column_stack([f, h.real, h.imag]))
+    post.psrr(tmp_path)
+    got = figures(capsys.readouterr().out)
+    assert got["psrr_10k_db"] == pytest.approx(20 * math.log10(0.005), abs=0.02)
+    assert got["psrr_1m_db"] == pytest.approx(20 * math.log10(0.005 * abs(1 + 5j)), abs=0.02)
+    assert got["psrr_worst_db"] == pytest.approx(got["psrr_1m_db"], abs=1e-6)
+    assert got["psrr_worst_hz"] == pytest.approx(1e6)
+    assert got["psrr_worst_lf_db"] == pytest.approx(20 * math.log10(0.005 * abs(1 + 0.5j)), abs=0.02)
+
+
+def test_supply_rejection_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.psrr(tmp_path)
