@@ -22,10 +22,11 @@ all: netlist
 setup:
 	python3 -m pip install --quiet -r requirements.txt
 
-# main job: the low-pass bench at typical, with its plot
-lp: setup netlist
+# main job: the low-pass bench at typical on the drawn core, with its plot under build/
+lp: setup netlist gds
 	signoff sim signoff/hubiq.toml lp --corner tt
-	python3 tools/plot_lp.py $(LP_RUN)/lp_ac.txt doc/plots/lp_tt.png
+	@mkdir -p build/plots
+	python3 tools/plot_lp.py $(LP_RUN)/lp_ac.txt build/plots/lp_tt.png
 
 pytest:
 	python3 -m pytest -q tests
@@ -104,3 +105,4 @@ RUN_NAME ?= sign-off run at commit $(shell git rev-parse --short HEAD)
 datasheet: layout_plot
 	python3 tools/datasheet_table.py --documents doc/datasheet.md README.md
 	python3 tools/plot_datasheet.py build/signoff/hubiq doc/plots --source "$(RUN_NAME)"
+	python3 tools/plot_lp.py build/signoff/hubiq/spec/lp/tt/lp_ac.txt doc/plots/lp_tt.png

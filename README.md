@@ -144,8 +144,9 @@ crossings`, outside CI) are kept in `doc/crossings.md`, with every result.
 
 ![Low-pass response at tt](doc/plots/lp_tt.png)
 
-The plot is written by `make lp` (tools/plot_lp.py) from the low-pass bench at tt. The
-datasheet's curves are written by `make datasheet` from the sign-off run.
+The plot is written by `make datasheet` (tools/plot_lp.py) from the low-pass bench at tt of the
+sign-off run; `make lp` draws the same plot into build/plots/ from its own run. The datasheet's
+curves are written by `make datasheet` from the sign-off run.
 
 ![Layout of hubiq_cdba](doc/plots/hubiq_cdba_layout.png)
 
@@ -157,7 +158,7 @@ SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS means signed off; S
 means every failing item is listed in `signoff/pending`.
 
 ```
-make lp      # set up, then run the low-pass bench at typical and plot it to doc/plots/lp_tt.png
+make lp      # set up, build the netlists and the drawn core, run the low-pass bench at typical, plot it to build/plots/lp_tt.png
 make test    # unit tests, then the whole sign-off run, printing signoff/pending
 ```
 
