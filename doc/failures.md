@@ -294,3 +294,19 @@ schematic runs in ngspice with the kit's models.
   trim point kept its code and counts, and the model bench its figures. The osc bench at tt alone
   went from 179 s to 68 s, and the CI job from 35.6 to 20.6 minutes (`.ci/run` in a fresh clone at
   e245cac, 8 cores).
+
+## Supply rejection
+
+- **The filter passed supply ripple at -36 dB below f0 and -26 dB at 1 MHz** (the first psrr run,
+  tt, extracted core). Below f0 the loop turns any current that vdd drives into Z1 into vout
+  through R3. The P copy's cascode M29 had its drain on pm, the PMOS mirror's input, which follows
+  vdd by design; its short channel passed 2.6% of that swing to M12's drain, and M12 sits close to
+  the edge of saturation, so the P copy carried 0.5 uA/V more ripple than the N copy. A second
+  cascode (M37 on the new bias vcs) now takes pm's swing: the vdd-to-Z path rose from 1.8 MOhm to
+  6.8 MOhm or more, and the figure below 100 kHz from -36 to -47.5 dB or better at every corner.
+- **The PMOS bias decaps returned to vss** (XC7 on ib, XC5 on vcp), so ripple at high frequency
+  landed on the V_SG of every PMOS source and cascode. They now return to vdd, which took the
+  1 MHz figure from -26 to -31 dB at tt.
+- **Near f0 the figure stays near -31 dB.** Each block adds a term of -40 to -50 dB at 1 MHz,
+  nearly in phase, and bias decaps, a faster P mirror and cascoded input-cell sources each moved
+  it by under 0.5 dB. The row psrr stays open; doc/attempts/psrr.md has the runs.

@@ -1,0 +1,51 @@
+# Supply rejection (our rows psrr and psrr_lf)
+
+The rows hold the gain from vdd to vout at the nominal code, low-pass, at tt, ss_cold and ff_hot:
+psrr takes the worst from 10 kHz to 1 MHz, and psrr_lf the worst from 10 kHz to 100 kHz. Both
+limits are -40 dB. The psrr bench drives the ripple at the supply source, ahead of the 1 Ohm
+package resistance, with the input held at VCM through its 1 kOhm source. Every figure below is
+from `signoff sim signoff/hubiq.toml psrr --corner X` on the whole filter with the extracted
+hubiq_cdba unless it says schematic.
+
+Below f0 the loop turns any current that vdd drives into Z1 into vout through R3, so the floor is
+R3 times the vdd-to-Z1 transconductance. Near f0 every error inside the loop reaches vout with a
+gain of about Q or more, so the figure at 1 MHz collects many small terms.
+
+## Attempt 1: PMOS bias decaps returned to vdd
+
+XC7 (ib) and XC5 (vcp) held the gates of the PMOS sources and cascodes against vss, so supply
+ripple landed on their V_SG. Both now return to vdd. Run at tt on the extracted core of the
+signed-off filter: 1 MHz from -26.0 to -31.1 dB. The floor below f0 stayed at -35.9 dB at 10 kHz,
+so the decaps do not move it.
+
+## Attempt 2: a second cascode under the P copy's PMOS mirror
+
+A diagnostic deck held Z at AC ground through 1 uF and measured the current that 1 V of ripple
+drives into it: 0.56 uA/V at tt, which is 1.8 MOhm. The P copy carried 3.83 uA/V and the N copy
+3.26 uA/V. Most of that is the input-cell sources' ripple, common to P and N, which cancels in
+I_P - I_N. The difference came from the copy cascode M29, whose drain sits on the mirror input pm.
+pm follows vdd by design, and M29's short channel let about 2.6% of it reach M12's drain, where
+M12 sits near the edge of saturation. A second NMOS cascode (M37, 40 um / 0.5 um, gate on a new
+bias vcs of two stacked diodes at 1 uA) now takes pm's swing.
+The transconductance fell to 0.053 uA/V at tt (schematic), and the cdba bench on the extracted
+core gives a vdd-to-Z path of 11.3, 13.5 and 6.8 MOhm at tt, ss_cold and ff_hot against the 4.5
+MOhm that -40 dB needs. Whole filter, extracted core:
+
+| corner | 10 kHz | 100 kHz | 1 MHz | 3 MHz | worst 10 kHz to 100 kHz | worst 10 kHz to 1 MHz |
+|---|---|---|---|---|---|---|
+| tt | -53.7 | -49.7 | -30.6 | -27.8 | -49.7 | -30.6 |
+| ss_cold | -54.5 | -49.4 | -31.3 | -28.3 | -49.4 | -31.3 |
+| ff_hot | -49.3 | -47.5 | -30.7 | -27.0 | -47.5 | -30.7 |
+
+psrr_lf is met. psrr misses at 1 MHz by about 9 dB.
+
+Tried in the whole filter on the schematic core at tt, without effect at 1 MHz (within 0.3 dB):
+XC7 at 40 um, a decap on vbn, decaps on the bias block's ng, vcn and pg and on the router's ib,
+and a faster P mirror (M18 and M19 at half W and half L). In the diagnostic deck, PMOS cascodes
+under the input-cell sources M8 and M13 lowered the common ripple by half but the difference
+only from 0.39 to 0.35 uA/V, and a larger XC7 raised the 1 MHz current (0.20 to 0.28 uA/V at
+80 um), since the common ripple's residue partly cancels another term there. Quieting the supply of one block at a time showed CDBA1, CDBA2, the bias block and the router
+each worth -40 to -50 dB at 1 MHz, nearly in phase, so no single term dominates. On the extracted
+core, removing every wiring capacitance from vdd gained 0.5 dB, and removing the wiring
+capacitance of pm gained 1.8 dB: the current that charges pm's capacitance to ground passes
+through M18 and is copied into Z.
