@@ -23,18 +23,18 @@ LOUD = {"w", "vdd", "vss"}
 
 # placement groups, rows from bottom to top; each group is interdigitated and ends in dummies
 ROWS = [
-    ["XM3 XM7 XM10 XM15 XM22 XM27", "XM5", "XM36", "XM23", "XM25", "XR1"],
-    ["XM11 XM12", "XM28 XM29"],
+    ["XM3 XM7 XM10 XM15 XM22 XM27", "XM5", "XM36", "XM39", "XM40", "XM23", "XM25", "XR1"],
+    ["XM11 XM12", "XM28 XM29 XM37"],
     ["XM16 XM17", "XM30 XM31"],
     ["XM34", "XM18 XM19", "XM32 XM33"],
     ["XM26", "XM6 XM9 XM14", "XM21"],
-    ["XM1 XM2 XM4 XM35 XM8 XM13 XM20 XM24"],
+    ["XM1 XM2 XM4 XM35 XM38 XM8 XM13 XM20 XM24"],
 ]
 # pairs that carry the Z current or set the P and N copies must share a centroid
 MATCHED = ["XM11 XM12", "XM28 XM29", "XM16 XM17", "XM30 XM31", "XM18 XM19", "XM32 XM33",
            "XM9 XM14", "XM10 XM15"]
 # capacitors in bands above the devices, from the bottom up; none lies over a device
-CAP_ROWS = [["XC6", "XC8", "XC3", "XC1", "XC2"], ["XC4", "XC7", "XC5"]]
+CAP_ROWS = [["XC6", "XC8", "XC3", "XC1", "XC2"], ["XC4", "XC7", "XC5", "XC9"]]
 # Metal4 lane right of the rows, from the rows outwards: the signal ports and the vss shields
 LANE = ["w", "vss", "p", "n", "vss", "z", "vss"]
 SHIELDED = "z"
