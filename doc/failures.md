@@ -329,11 +329,13 @@ schematic runs in ngspice with the kit's models.
   step. The tap runs 0.3 um past the fingers again, and the well gap grew from 2.8 to 3.0 um to keep
   NBL.c.
 - **The MIM decaps covered matched mirrors unevenly** (M11/M12 83% against 72%). The capacitors
-  now sit in two bands above the rows and cover no device, at a price in area: the cell went from
-  129.5 x 80.8 um to 138.9 x 170.4 um.
+  now sit in two bands above the rows and cover no device, at a price in area: with M37 to M40
+  and C9 in, the cell is 146.7 x 172.8 um, where the old floorplan gave 137.3 x 85.1 um.
 - **M18/M19 had five fingers each**, so their odd fingers sat side by side at the centre and the
   centroids differed by 0.40 um. They now have four fingers of 6.25 um, and the layout script stops
   when the centroids of a matched pair differ by more than 1 nm.
-- **The vss shields add capacitance to z.** z now couples to vss (63 fF in the extracted core)
-  instead of to n, xn and the N-copy source, and cz at tt went from 0.274 to 0.294 pF. The low-pass
-  f0 at tt moved from 1.0146 to 1.0122 MHz, well inside one trim step.
+- **The vss shields add capacitance to z.** In the extracted core at tt, z couples 63 fF to vss
+  and none to n (12.3 fF before) or xn (7.8 fF), while 10.6 fF to the N-copy source sn and 12.5 fF
+  to qp stay, where the drain straps of M31 and M33 cross those tracks. cz went from 0.274 to
+  0.289 pF, and the low-pass f0 at tt from 1.0039 to 1.0018 MHz (q 0.7118 to 0.7113), well inside
+  one trim step.
