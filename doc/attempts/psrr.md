@@ -49,3 +49,34 @@ each worth -40 to -50 dB at 1 MHz, nearly in phase, so no single term dominates.
 core, removing every wiring capacitance from vdd gained 0.5 dB, and removing the wiring
 capacitance of pm gained 1.8 dB: the current that charges pm's capacitance to ground passes
 through M18 and is copied into Z.
+
+The redrawn core (wells spaced, tie rings, capacitors in bands above the rows, ports on the edge)
+moved the figures by under 0.5 dB: -53.8, -50.2 and -31.1 dB at 10 kHz, 100 kHz and 1 MHz at tt,
+-54.6, -49.9 and -31.6 dB at ss_cold, and -49.3, -47.8 and -31.1 dB at ff_hot.
+
+## Attempt 3: a feed-forward capacitor from vdd into N
+
+The current that charges pm's capacitance to ground passes through M18 and is copied into Z, in
+phase with the supply's slope. The same current injected into the N input, which sits at a
+virtual ground, is subtracted at Z. A cap_cmim from vdd to n in hubiq_cdba was swept on the
+extracted netlist of the redrawn core at each corner (gain at 100 kHz, 500 kHz and 1 MHz, dB):
+
+| cap_cmim side | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| none | -50.2, -37.3, -31.1 | -49.9, -36.6, -31.6 | -47.8, -37.9, -31.1 |
+| 9 um | -53.9, -45.7, -36.0 | -55.0, -45.8, -36.5 | -49.2, -45.2, -36.2 |
+| 11 um | -54.6, -52.5, -38.3 | -55.5, -49.1, -37.8 | -49.5, -54.1, -39.6 |
+| 13 um | -53.3, -45.3, -37.9 | -52.9, -41.8, -36.2 | -49.4, -52.8, -41.5 |
+| 15 um | -50.6, -39.0, -34.3 | -49.4, -36.5, -32.8 | -48.7, -42.8, -37.4 |
+
+The best size leaves 1 MHz at -38 dB at tt and ss_cold, and the null is sharp: 20% more or less
+capacitance gives back 3 to 4 dB. The cancellation pairs a MIM with junction and wiring
+capacitance, which spread differently over process, so it was not adopted.
+
+## Where it stands
+
+psrr_lf holds with 7.8 dB of margin at the worst corner. psrr misses by 8.9 dB at 1 MHz
+(-31.1 dB at tt and ff_hot), and stays on the pending list. Meeting it needs the CDBA's
+rejection of common-mode ripple in the P and N cells, and of the bias nodes' ripple, to improve
+together by about 10 dB near f0. That is a change of the cells' topology (supply-independent
+input-cell sources, for example), not of a device size.
