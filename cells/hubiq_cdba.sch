@@ -27,7 +27,7 @@ T {10 uA diode, 0.5 uA/um sets every PMOS source} 60 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=C7 w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 300 -630 0 1 {name=l5 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 300 -570 0 1 {name=l6 sig_type=std_logic lab=vdd}
-T {holds ib} 340 -620 0 0 0.2 0.2 {}
+T {holds ib to vdd, where every source on ib sits} 340 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M2 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l7 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 -400 0 0 {name=l8 sig_type=std_logic lab=ib}
@@ -77,7 +77,7 @@ T {2 uA} 60 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C5 w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 300 570 0 1 {name=l37 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 300 630 0 1 {name=l38 sig_type=std_logic lab=vdd}
-T {holds vcp} 340 580 0 0 0.2 0.2 {}
+T {holds vcp to vdd, so rp and qp follow the supply} 340 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M35 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l39 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} -20 1000 0 0 {name=l40 sig_type=std_logic lab=ib}
