@@ -295,6 +295,51 @@ schematic runs in ngspice with the kit's models.
   went from 179 s to 68 s, and the CI job from 35.6 to 20.6 minutes (`.ci/run` in a fresh clone at
   e245cac, 8 cores).
 
+## Supply rejection
+
+- **The filter passed supply ripple at -36 dB below f0 and -26 dB at 1 MHz** (the first psrr run,
+  tt, extracted core). Below f0 the loop turns any current that vdd drives into Z1 into vout
+  through R3. The P copy's cascode M29 had its drain on pm, the PMOS mirror's input, which follows
+  vdd by design; its short channel passed 2.6% of that swing to M12's drain, and M12 sits close to
+  the edge of saturation, so the P copy carried 0.5 uA/V more ripple than the N copy. A second
+  cascode (M37 on the new bias vcs) now takes pm's swing: the vdd-to-Z path rose from 1.8 MOhm to
+  6.8 MOhm or more, and the figure below 100 kHz from -36 to -47.5 dB or better at every corner.
+- **The PMOS bias decaps returned to vss** (XC7 on ib, XC5 on vcp), so ripple at high frequency
+  landed on the V_SG of every PMOS source and cascode. They now return to vdd, which took the
+  1 MHz figure from -26 to -31 dB at tt.
+- **Near f0 the figure stays near -31 dB.** Each block adds a term of -40 to -50 dB at 1 MHz,
+  nearly in phase, and bias decaps, a faster P mirror and cascoded input-cell sources each moved
+  it by under 0.5 dB. The row psrr stays open; doc/attempts/psrr.md has the runs.
+
+## Drawn core: wells, ties, capacitors and ports
+
+- **Three pairs of DTMOS wells sat 1.30 um apart** (pm and vcp, vg and z, z and va) against NW.b1's
+  1.80 um, with the ntap buried layers 1.72 um apart (NBL.c, 3.2 um) and 1.36 um from the next well
+  (NBL.d, 2.2 um), and the kit's DRC deck passed them. The deck builds its nets through the active
+  under each gate, so source and drain are one net and every DTMOS well, whose bulk is its gate
+  net, ends up on one net with its neighbours. PMOS groups are now 3.0 um apart (the rule script
+  reads 3.0, 3.42 and 3.06 um), and hubiq/rules.py checks the three rules itself with the
+  channels cut.
+- **No substrate tie lay near the DTMOS emitters.** Every DTMOS source is forward-biased into its
+  well, and the farthest P+ in a DTMOS well was 39.1 um from a vss tie. Every PMOS row now sits in a
+  ring of ptap1 strips (below, above and between the wells, bridged on Metal1 and strapped to vss),
+  and the farthest P+ is 5.5 um from a tie.
+- **M1.a at the right end of each PMOS tap** when the ntap was cut back to the last finger: the
+  ntap1 Metal1 stops short of its active end, and the dummy's Metal1 to the tap left a 0.05 um
+  step. The tap runs 0.3 um past the fingers again, and the well gap grew from 2.8 to 3.0 um to keep
+  NBL.c.
+- **The MIM decaps covered matched mirrors unevenly** (M11/M12 83% against 72%). The capacitors
+  now sit in two bands above the rows and cover no device, at a price in area: with M37 to M40
+  and C9 in, the cell is 146.7 x 172.8 um, where the old floorplan gave 137.3 x 85.1 um.
+- **M18/M19 had five fingers each**, so their odd fingers sat side by side at the centre and the
+  centroids differed by 0.40 um. They now have four fingers of 6.25 um, and the layout script stops
+  when the centroids of a matched pair differ by more than 1 nm.
+- **The vss shields add capacitance to z.** In the extracted core at tt, z couples 63 fF to vss
+  and none to n (12.3 fF before) or xn (7.8 fF), while 10.6 fF to the N-copy source sn and 12.5 fF
+  to qp stay, where the drain straps of M31 and M33 cross those tracks. cz went from 0.274 to
+  0.289 pF, and the low-pass f0 at tt from 1.0039 to 1.0018 MHz (q 0.7118 to 0.7113), well inside
+  one trim step.
+
 ## Tester and model rows
 
 - **The tester rejected parts that an end code trims.** It judged the needed code, not the part: a
