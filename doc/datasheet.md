@@ -69,8 +69,9 @@ that the model and the trim bench run):
 K is 0.9499. The 2% window is a guard band, narrower than the 3% that the yield counts. The
 trimmed_f0 row allows 5% over supply and temperature, and the drift terms of that budget
 (temperature 1.6%, K 0.5%, CDBA 0.5%, supply 0.3%) leave about 2% for the trim itself. A part whose
-code needs no clamping lands within half a step (at most 1.6%, at code 0) and passes, so the window
-decides only parts clamped at an end.
+code needs no clamping lands within half a step of an ideal bank (at most 1.6%, at code 0), so the
+window mostly decides parts clamped at an end. In the model at ss_cold one part at code 2 still
+read 2.09% off and was refused (doc/model.md).
 
 For example, a part whose RC product runs 10% high oscillates at about 0.864 MHz at code 11,
 counts 863, and gets code 7. One whose RC runs 10% low counts about 1055 and gets code 16. A part

@@ -57,8 +57,8 @@ alpha times Z is the W voltage. Resistors and switches add 4kT/R. The output noi
 from 10 kHz to 1 MHz at code 11, as the noise bench does on transistors. The model sums the two
 biases' noise as if they were independent, while the filter has one bias for both CDBAs.
 
-At tt most of the output noise comes from CDBA1 (226 uV of 240), CDBA2 gives 76 uV and the
-resistors 29 uV. P2 and N2 carry about twice the noise current of P1 and N1, because their
+At tt (commit ab7e3ba) most of the output noise came from CDBA1 (226 uV of 240), CDBA2 gave 76 uV
+and the resistors 29 uV. P2 and N2 carry about twice the noise current of P1 and N1, because their
 terminations are about half as large.
 
 ## Samples
@@ -105,23 +105,29 @@ bench at every corner and must miss model_k.
 
 ## Figures
 
-From `signoff sim signoff/hubiq.toml model --corner tt` at commit ab7e3ba, on the extracted
-hubiq_cdba:
+From `signoff sim signoff/hubiq.toml model --corner CORNER -j 1` at commit c774c2d, on the
+extracted hubiq_cdba:
 
-| figure | tt |
-|---|---|
-| yield_pct, stress_yield_pct | 100, 100 |
-| match_pct | 0.174 |
-| code_tr, code_model | 12, 12 |
-| f0_tr_hz, f0_model_hz | 990.8 k, 992.6 k |
-| k_model (K_DESIGN 0.9499), k_err_pct | 0.9513, 0.148 |
-| count_tr, count_model, count_err_pct | 963, 967, 0.415 |
-| noise_model_uv, noise_tr_uv, noise_err_pct | 239.8, 235.8, 1.68 |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| yield_pct, stress_yield_pct | 100, 100 | 100, 96.8 | 100, 100 |
+| match_pct | 0.211 | 0.402 | 0.193 |
+| code_tr, code_model | 11, 11 | 4, 4 | 21, 21 |
+| f0_tr_hz, f0_model_hz | 1001.8 k, 1003.9 k | 1000.1 k, 1004.1 k | 980.4 k, 982.3 k |
+| k_model (K_DESIGN 0.9499), k_err_pct | 0.9511, 0.128 | 0.9522, 0.237 | 0.9495, 0.039 |
+| count_tr, count_model, count_err_pct | 950, 954, 0.421 | 788, 791, 0.381 | 1168, 1174, 0.514 |
+| noise_model_uv, noise_tr_uv, noise_err_pct | 236.3, 232.3, 1.71 | 202.1, 198.1, 2.06 | 277.4, 273.3, 1.49 |
 
-The same bench on a copy with tests/cases/fault_circuit_model_no_phase_advance.patch applied
-read k_model = 0.9354 (k_err_pct 1.52, model_k missed) at tt, with match_pct 0.20 and code_diff 0.
-ss_cold and ff_hot were not run with these rows. In the sign-off run at commit 73a0d5d the model's
-K was 0.9521 at ss_cold and 0.9498 at ff_hot, and match_pct 0.42 and 0.18.
+At ss_cold the tester refused one stress part of 31. At an RC of 1.28 times typical it took code 2
+and its recount read 2.09% low, so its pole-pair f0 (1.59% low) would have counted as landed. At
+the low codes the model's bank and Z node at ss_cold depart from C_f + code C_u enough that an
+unclamped part can land beyond half a step. The 200 samples, which need codes 6 to 18 at tt, never
+reach that end.
+
+The same bench on a copy with tests/cases/fault_circuit_model_no_phase_advance.patch applied read
+k_model = 0.9355 at tt (k_err_pct 1.52) and 0.9365 at ss_cold (1.41), so model_k missed at both,
+while match_pct (0.23 and 0.43), code_diff (0) and model_count stayed met. ff_hot was not run
+under the patch. At ss_cold the fault also took yield_pct to 76.5.
 
 The model's f_osc at code 11 is 0.34% above the transistors' at tt (967.1 kHz against
 963.8 kHz in the osc bench), and its f0 at code 11 0.19% (1.0166 against 1.0147 MHz).
@@ -135,11 +141,12 @@ harmonics it was 0.9568, and the harmonics bring it to 0.9524.
 
 ## Run time
 
-The bench took 97 s at tt (`signoff sim signoff/hubiq.toml model --corner tt -j 1`, at most three
-ngspice runs at a time), of which the transistors' two counts and their AC run, the longest chain,
-took 95 s (44 and 49 s for the counts). The block benches and both noise runs finished 22 s into
-that chain, and the 200 samples and the stress set take about 8 s of Python beside it. At ss_cold and ff_hot the block
-benches also run at the corner's own point.
+The bench took 51 s at tt, 97 s at ss_cold and 93 s at ff_hot (the runs above, at most three
+ngspice runs at a time). The transistors' counts and their AC run are the longest chain: at tt
+both procedures picked code 11, so one count served, while at commit ab7e3ba, where they picked
+code 12, the two counts took 44 and 49 s and the bench 97 s. The block benches and both noise
+runs finish about 22 s into that chain, and the 200 samples and the stress set take about 8 s of
+Python beside it. At ss_cold and ff_hot the block benches also run at the corner's own point.
 
 Run one deck after another, before the three-at-a-time runs and the trapezoidal counts, the bench
 took 5.5 to 7 minutes at one corner on one core.
