@@ -69,6 +69,22 @@ that the model and the trim bench run):
 For example, a part whose RC product runs 10% high oscillates at about 0.864 MHz at code 11,
 counts 863, and gets code 7. One whose RC runs 10% low counts about 1055 and gets code 16.
 
+## Supply rejection
+
+Hubiq shares its supply with a switching converter, so the gain from vdd to vout matters from
+tens of kHz to a few MHz. Below f0 the loop turns any current that the supply drives into CDBA1's
+Z node into vout through R3. Each CDBA's P copy therefore has two cascodes under its PMOS mirror,
+and the decaps of the PMOS gate biases return to vdd. The table gives the low-pass gain from vdd
+to vout at code 11, from the psrr bench on the whole filter with the extracted core (`signoff sim
+signoff/hubiq.toml psrr --corner X` at the commit that drew the current core). Near f0 the
+filter rejects only about 31 dB, so ripple near 1 MHz must be filtered on the supply.
+
+| corner | 10 kHz | 100 kHz | 1 MHz | 3 MHz | unit |
+|---|---|---|---|---|---|
+| tt | -53.8 | -50.2 | -31.1 | -27.9 | dB |
+| ss_cold | -54.6 | -49.9 | -31.6 | -28.2 | dB |
+| ff_hot | -49.3 | -47.8 | -31.1 | -27.2 | dB |
+
 ## Electrical characteristics
 
 The tables come from the last full sign-off runs, at commit 73a0d5d, named in the README. Each figure is the worst
