@@ -79,6 +79,22 @@ that needs code -0.55 gets code 0 and lands 1.8% low, so it passes, while one th
 2.9% low at code 0 and is rejected. At the other end a part that needs 31.8 lands 1.3% high at code
 31 and passes.
 
+## Supply rejection
+
+Hubiq shares its supply with a switching converter, so the gain from vdd to vout matters from
+tens of kHz to a few MHz. Below f0 the loop turns any current that the supply drives into CDBA1's
+Z node into vout through R3. Each CDBA's P copy therefore has two cascodes under its PMOS mirror,
+and the decaps of the PMOS gate biases return to vdd. The table gives the low-pass gain from vdd
+to vout at code 11, from the psrr bench on the whole filter with the extracted core (`signoff sim
+signoff/hubiq.toml psrr --corner X` at the commit that drew the current core). Near f0 the
+filter rejects only about 31 dB, so ripple near 1 MHz must be filtered on the supply.
+
+| corner | 10 kHz | 100 kHz | 1 MHz | 3 MHz | unit |
+|---|---|---|---|---|---|
+| tt | -53.8 | -50.2 | -31.1 | -27.9 | dB |
+| ss_cold | -54.6 | -49.9 | -31.6 | -28.2 | dB |
+| ff_hot | -49.3 | -47.8 | -31.1 | -27.2 | dB |
+
 ## Electrical characteristics
 
 The tables come from the last full sign-off runs, at commit 73a0d5d, named in the README. Each figure is the worst
