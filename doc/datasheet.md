@@ -177,6 +177,8 @@ The drawn core, hubiq_cdba alone, extracted from its layout:
 
 ![Output noise density](plots/noise.png)
 
+![Supply rejection](plots/psrr.png)
+
 ![Layout of hubiq_cdba](plots/hubiq_cdba_layout.png)
 
 `make datasheet` writes the tables and plots from the runs in build/signoff (tools/datasheet_table.py,
