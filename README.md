@@ -31,6 +31,11 @@ K = 0.950 times the low-pass f0, and writes the code (see hubiq/tester.py).
 CDBA2's N transfer and W buffer sit inside the damping loop, where their lag would move Q and f0.
 Small phase-advance capacitors across R4a and R4b (in hubiq_rnet) cancel it.
 
+Below f0 the loop turns any current that the supply drives into CDBA1's Z node into vout through
+R3. The P copy's PMOS mirror has its input on a node that follows vdd, so two NMOS cascodes stand
+under it, and the PMOS gate biases are decoupled to vdd. The filter rejects supply ripple by
+47.8 dB or more up to 100 kHz, but only by about 31 dB near f0 (doc/attempts/psrr.md).
+
 ## Results
 
 The tables below are written by `make datasheet` (tools/datasheet_table.py) from the last full
@@ -100,8 +105,11 @@ worst figure is over the corners, points and samples that its row runs. The data
 | vout_offset | Output DC offset (vout minus vin) at the nominal code | at least -20, at most 20 | - | 20.95 | tt sample 6 | mV | transistors, extracted core | missed on the schematic (stretch) |
 <!-- end table -->
 
-The drawn core, with zero DRC errors in the kit's deck and an LVS match, and these rows on the
-extracted hubiq_cdba alone:
+The drawn core (146.7 um by 172.8 um, its MIM capacitors in two bands above the device rows), with
+zero DRC errors in the kit's deck and an LVS match, and these rows on the extracted hubiq_cdba
+alone. The kit's deck builds its nets through the active under each gate, so it sees every DTMOS
+well as one net; our rule script (hubiq/rules.py) cuts the nets at the channels and checks NW.b1,
+NBL.c and NBL.d there, with the DTMOS tie distance and the MIM cover of matched groups:
 
 <!-- table hubiq_core -->
 | row | about | limit | typical (tt) | worst | where | unit | from | status |
@@ -126,6 +134,7 @@ The planted faults, each a patch in tests/cases that signoff applies to a copy:
 | fault_circuit | trim bits 3 and 4 crossed into the C1 bank | trim_step on the codes bench |
 | fault_circuit_model | the phase-advance caps C4a and C4b left out of hubiq_rnet, so the pole-pair f0 rises about 2% and K falls 1.7 to 2.0% | k_spread on the osc bench, at tt, ss_cold and ff_hot |
 | fault_circuit_cascode | the N copy's Z cascode (M31) with its gate on vdd, so Rz falls from 1.45 MOhm to about 70 kOhm and the test mode stops oscillating | osc_start on the osc bench, which reports a swing that never reaches 100 mVpp as a start of at least the record's 85 us; k_spread has no value under it (doc/attempts/fault_circuit_model.md) |
+| fault_circuit_model_k | the same patch, as the model sees it | model_k on the model bench, at tt, ss_cold and ff_hot |
 | fault_layout | the input followers' n-well merged with the W follower's | LVS |
 | fault_logic | S4 closing while S3 is still closed on test-mode entry | ctrl_bench (Icarus) |
 
