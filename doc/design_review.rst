@@ -311,3 +311,87 @@ and gap, the model's own test-mode figures, and the tester at the ends of the tr
        or more, and below 100 kHz the rejection is -47.8 dB or better. At 1 MHz it is -31.1 dB,
        and the row stays open after three attempts.
      - our rows ``psrr_lf`` (met) and ``psrr`` (pending); the cdba bench prints ``vdd_rz_mohm``
+   * - S8
+     - rst_n sets s1 to s4 straight to 1010 from any state, so a reset in test routing closes S3
+       as S4 opens; the control bench clears its break-before-make history on reset and expects
+       1010 in reset.
+     - high
+     - Open. Reset is to open every switch and release through a synchroniser into a whole gap,
+       with an event-driven monitor that keeps its history across reset. That logic was built and
+       passes its own bench, but the mode bench stops ('timestep too small' at vdd) at every
+       corner with its gate-level netlist, so it is not in this release (doc/failures.md).
+     - none yet; row ``ctrl_bench`` covers the logic as it stands
+   * - S9
+     - The gap is one clock, 20 ns at the 50 MHz that the SDC times; mode_gap is met only
+       because the mode bench clocks at 10 MHz.
+     - high
+     - Open, with S8: a gap counter of four clocks (80 ns at 50 MHz) and the mode bench at
+       50 MHz around entry and exit come with the same logic.
+     - row ``mode_gap`` at 10 MHz, which does not show the fault
+   * - S10
+     - Unknown inputs after reset were never tried, a floating test_en_in would start the
+       oscillation, trim_in and mode_in are sampled every edge, and rst_n's release is not
+       synchronised.
+     - medium
+     - Partly open. The datasheet asks for test_en_in to be tied or pulled low when unused and
+       for trim_in and mode_in to be driven from clk's domain. The reset synchroniser and the
+       bench phase with unknown inputs come with the logic of S8.
+     - the datasheet's pin table
+   * - S11
+     - The mode bench holds 100 pF on the logic's supply that no cell holds, stops the clock
+       through the oscillation, and never runs band-pass entry and exit.
+     - medium
+     - Open, with S8. The 100 pF is to be stated as the user's part; a clocked pass and a
+       band-pass pass come with the new mode bench.
+     - none yet
+   * - S12
+     - The model fault was caught by a transistor row only: under fault_circuit_model,
+       model_match and code_agree stay met because both sides move, and no row held the model's
+       K.
+     - high
+     - Our row ``model_k`` holds the model's f_osc/f0 at code 11 within 1% of K_DESIGN, and
+       ``fault_circuit_model_k`` applies the same patch to it. Under the patch the model reads K
+       1.52% low at tt and 1.41% at ss_cold.
+     - row ``model_k``; fault ``fault_circuit_model_k``
+   * - S13
+     - No row compared the model's test mode with the transistors': a model K 3.5% off would pass
+       every model row while its own trim landed 2.4% off.
+     - high
+     - Our row ``model_count`` holds the count at code 11 and 27 C, model against transistors,
+       within 1% (0.42, 0.38 and 0.51% at tt, ss_cold and ff_hot).
+     - row ``model_count``
+   * - S14
+     - The tester rejected parts that an end code trims (needed -0.55 and 31.8), and Python's
+       round sent 11.5 and 12.5 both to 12.
+     - medium
+     - The code is floor(x + 1/2), clamped to 0 to 31; the tester counts again at that code and
+       judges the recount within the guard band of M5. A zero count fails.
+     - ``tests/test_tester.py``: both ends, ties, zero counts, recounts just inside and outside
+       the band
+   * - S15
+     - The model bench's data path had no tests, its yield counted refused parts as landed, its
+       samples never needed the bank's ends, and CDBA2's noise came from CDBA1's fixture.
+     - medium
+     - Known-answer tests of the rnet, router, yield, match and noise paths. A part lands only
+       when the tester passes it and its f0 is within 3%. A stress set of 31 parts from RC 0.70 to
+       1.30 prints ``stress_yield_pct``. The noise fixture (benches/model_noise.sp) gives each CDBA
+       its own terminations and opens the loops from vout to N1 and N2 above 10 kHz, with a 1 kH
+       and 1 F loop-breaker that only the small-signal run sees.
+     - ``tests/test_model_bench.py``; rows ``model_yield`` and ``model_noise``
+   * - S16
+     - The trim bench kept its counts in build/trim_counts across runs.
+     - medium
+     - Each trim counts for itself, with no store (the trim bench at tt went from 431 to 767 s).
+     - ``tests/test_trim_bench.py``; the CI wall time
+   * - M3
+     - A mode bench clocked at 50 MHz through the whole oscillation cannot fit in CI.
+     - medium
+     - The gap is to be measured at 50 MHz over the entry and exit windows with the clock held
+       between, and one clocked pass added; open with S8.
+     - none yet
+   * - M5
+     - A clamped part that passes 3% can break the 5% row (needed -0.9: -2.9% at 27 C, about
+       -5.9% at 105 C and 1.08 V).
+     - low
+     - The tester's pass band is 2%, what the trimmed-f0 budget's drift terms leave of 5%.
+     - ``tests/test_tester.py``; row ``trimmed_f0``; ``stress_yield_pct``

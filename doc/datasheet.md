@@ -23,7 +23,7 @@ registers the pins on the chip clock and drives the filter's switches and banks 
 | rst_n | hubiq_ctrl | input | asynchronous reset, active low, to low-pass with code 11 |
 | trim_in[4:0] | hubiq_ctrl | input | trim code, synchronous to clk |
 | mode_in | hubiq_ctrl | input | 0 low-pass, 1 band-pass, synchronous to clk |
-| test_en_in | hubiq_ctrl | input | oscillation test mode, asynchronous |
+| test_en_in | hubiq_ctrl | input | oscillation test mode, asynchronous; tie it or pull it low when unused, since a floating pin can start the oscillation |
 
 hubiq_ctrl's outputs s1 to s4 and trim[4:0] connect to the ports of the same names on hubiq and
 nowhere else. doc/ctrl.md describes the logic.

@@ -359,3 +359,14 @@ schematic runs in ngspice with the kit's models.
 - **The trim bench read counts that another run had made.** It kept each count in build/trim_counts
   under the deck's text, so every trim point of a corner read the one count of the first, and a
   later run in the same tree read the counts of an earlier one. Each trim now counts for itself.
+
+## Control logic with a reset synchroniser and a four-clock gap
+
+- **The mode bench stops with 'timestep too small' at vdd with the new logic.** A version of
+  hubiq_ctrl whose reset opens every switch, releases through a two-flop synchroniser and runs a
+  four-clock gap (80 ns at 50 MHz) passed its Icarus bench and the flow, but the mode bench
+  stopped at every corner on a fast edge of the clock or a pin, with each of four solver settings.
+  The bench at 10 MHz runs through with the logic that is in this release and stops at 1.20 us
+  with the new netlist; the logic alone on the fixture's 1 Ohm supply with 100 pF stops at
+  1.55 us, and runs through with 1 nF of decoupling or with 0.2 Ohm in series with the 100 pF.
+  The cause is not found, so that logic is not in this release and findings S8 to S11 stay open.
