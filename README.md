@@ -32,9 +32,9 @@ CDBA2's N transfer and W buffer sit inside the damping loop, where their lag wou
 Small phase-advance capacitors across R4a and R4b (in hubiq_rnet) cancel it.
 
 Below f0 the loop turns any current that the supply drives into CDBA1's Z node into vout through
-R3. The P copy's PMOS mirror has its input on a node that follows vdd, so two NMOS cascodes stand
-under it, and the PMOS gate biases are decoupled to vdd. The filter rejects supply ripple by
-47.8 dB or more up to 100 kHz, but only by about 31 dB near f0 (doc/attempts/psrr.md).
+R3, so the filter rejects supply ripple by only 34 dB below 100 kHz and 25 dB near f0 at the
+worst corner. A second cascode under the P copy's PMOS mirror reaches 47.8 dB below 100 kHz, but
+it is not in this release (doc/attempts/psrr.md); the rows psrr and psrr_lf are open.
 
 ## Results
 
@@ -105,11 +105,8 @@ worst figure is over the corners, points and samples that its row runs. The data
 | vout_offset | Output DC offset (vout minus vin) at the nominal code | at least -20, at most 20 | - | 20.95 | tt sample 6 | mV | transistors, extracted core | missed on the schematic (stretch) |
 <!-- end table -->
 
-The drawn core (146.7 um by 172.8 um, its MIM capacitors in two bands above the device rows), with
-zero DRC errors in the kit's deck and an LVS match, and these rows on the extracted hubiq_cdba
-alone. The kit's deck builds its nets through the active under each gate, so it sees every DTMOS
-well as one net; our rule script (hubiq/rules.py) cuts the nets at the channels and checks NW.b1,
-NBL.c and NBL.d there, with the DTMOS tie distance and the MIM cover of matched groups:
+The drawn core, with zero DRC errors in the kit's deck and an LVS match, and these rows on the
+extracted hubiq_cdba alone:
 
 <!-- table hubiq_core -->
 | row | about | limit | typical (tt) | worst | where | unit | from | status |
@@ -138,7 +135,8 @@ The planted faults, each a patch in tests/cases that signoff applies to a copy:
 | fault_layout | the input followers' n-well merged with the W follower's | LVS |
 | fault_logic | S4 closing while S3 is still closed on test-mode entry | ctrl_bench (Icarus) |
 
-`signoff/pending` would give the reason for every open row; it is empty.
+`signoff/pending` gives the reason for every open row: today psrr and psrr_lf, the supply
+rejection rows, which came after the run that these tables show.
 
 ### CI time
 

@@ -83,17 +83,16 @@ that needs code -0.55 gets code 0 and lands 1.8% low, so it passes, while one th
 
 Hubiq shares its supply with a switching converter, so the gain from vdd to vout matters from
 tens of kHz to a few MHz. Below f0 the loop turns any current that the supply drives into CDBA1's
-Z node into vout through R3. Each CDBA's P copy therefore has two cascodes under its PMOS mirror,
-and the decaps of the PMOS gate biases return to vdd. The table gives the low-pass gain from vdd
-to vout at code 11, from the psrr bench on the whole filter with the extracted core (`signoff sim
-signoff/hubiq.toml psrr --corner X` at the commit that drew the current core). Near f0 the
-filter rejects only about 31 dB, so ripple near 1 MHz must be filtered on the supply.
+Z node into vout through R3, and near f0 every error inside the loop reaches vout with a gain of
+about Q. The table gives the low-pass gain from vdd to vout at code 11, from the psrr bench on
+the whole filter with the extracted core (`signoff sim signoff/hubiq.toml psrr --corner X`, at
+the commit that added the bench to this release). Supply ripple must be filtered to suit.
 
 | corner | 10 kHz | 100 kHz | 1 MHz | 3 MHz | unit |
 |---|---|---|---|---|---|
-| tt | -53.8 | -50.2 | -31.1 | -27.9 | dB |
-| ss_cold | -54.6 | -49.9 | -31.6 | -28.2 | dB |
-| ff_hot | -49.3 | -47.8 | -31.1 | -27.2 | dB |
+| tt | -35.9 | -36.0 | -26.0 | -18.9 | dB |
+| ss_cold | -35.0 | -35.2 | -24.9 | -18.1 | dB |
+| ff_hot | -34.2 | -34.3 | -28.1 | -20.1 | dB |
 
 ## Electrical characteristics
 
@@ -176,8 +175,6 @@ The drawn core, hubiq_cdba alone, extracted from its layout:
 ![Test-mode entry and exit](plots/mode.png)
 
 ![Output noise density](plots/noise.png)
-
-![Supply rejection](plots/psrr.png)
 
 ![Layout of hubiq_cdba](plots/hubiq_cdba_layout.png)
 

@@ -27,13 +27,3 @@ capacitance at Z lowered f0 to 1.078 MHz before the fixed caps were set.
 
 The tester's pass window (TESTER_BAND_PCT, 2%) was set from no run. It is what the trimmed-f0
 budget leaves once its drift terms are taken from the 5% row, as doc/datasheet.md explains.
-
-## Check on the redrawn core with the second P-copy cascode
-
-After M37 and its bias vcs were added and hubiq_cdba was redrawn, the same tt runs were made
-again on the extracted core (`signoff sim signoff/hubiq.toml codes|bp|osc --corner tt --samples
-0`). A straight-line fit of 1/f0 over the 32 codes gives C_f/C_u = 30.78 (0.04% from the line),
-against 30.77. The osc bench gives K = 0.9493 (f_osc 0.9510 MHz, pole-pair f0 1.0018 MHz at code
-11), against 0.9499. The low-pass Q at code 11 is 0.711 and the worst Q error over the codes
-2.7%; the band-pass peak is +0.37 dB at 0.999 MHz. Every value moved by under 0.1%, well inside a
-trim step, so C_f, C_u, K_DESIGN, R4a, R4b and R2b are left as they are.

@@ -302,16 +302,20 @@ schematic runs in ngspice with the kit's models.
   through R3. The P copy's cascode M29 had its drain on pm, the PMOS mirror's input, which follows
   vdd by design; its short channel passed 2.6% of that swing to M12's drain, and M12 sits close to
   the edge of saturation, so the P copy carried 0.5 uA/V more ripple than the N copy. A second
-  cascode (M37 on the new bias vcs) now takes pm's swing: the vdd-to-Z path rose from 1.8 MOhm to
-  6.8 MOhm or more, and the figure below 100 kHz from -36 to -47.5 dB or better at every corner.
+  cascode (M37 on a new bias vcs) took pm's swing: the vdd-to-Z path rose from 1.8 MOhm to 6.8
+  MOhm or more, and the figure below 100 kHz from -36 to -47.5 dB or better at every corner. It
+  was withdrawn with the redrawn core (below).
 - **The PMOS bias decaps returned to vss** (XC7 on ib, XC5 on vcp), so ripple at high frequency
-  landed on the V_SG of every PMOS source and cascode. They now return to vdd, which took the
-  1 MHz figure from -26 to -31 dB at tt.
+  landed on the V_SG of every PMOS source and cascode. Returned to vdd they took the 1 MHz figure
+  from -26 to -31 dB at tt; that change was withdrawn with the redrawn core (below).
 - **Near f0 the figure stays near -31 dB.** Each block adds a term of -40 to -50 dB at 1 MHz,
   nearly in phase, and bias decaps, a faster P mirror and cascoded input-cell sources each moved
   it by under 0.5 dB. The row psrr stays open; doc/attempts/psrr.md has the runs.
 
 ## Drawn core: wells, ties, capacitors and ports
+
+The notes below are from a redrawn core that was withdrawn (next section).
+
 
 - **Three pairs of DTMOS wells sat 1.30 um apart** (pm and vcp, vg and z, z and va) against NW.b1's
   1.80 um, with the ntap buried layers 1.72 um apart (NBL.c, 3.2 um) and 1.36 um from the next well
@@ -370,3 +374,17 @@ schematic runs in ngspice with the kit's models.
   with the new netlist; the logic alone on the fixture's 1 Ohm supply with 100 pF stops at
   1.55 us, and runs through with 1 nF of decoupling or with 0.2 Ohm in series with the 100 pF.
   The cause is not found, so that logic is not in this release and findings S8 to S11 stay open.
+
+## The redrawn core and the second cascode withdrawn
+
+- **osc_amplitude_low missed with the redrawn core and the second P-copy cascode**: 0.187 Vpp at
+  ff_hot sample 1 against 0.20 (`.ci/run` in a fresh clone at 92f7fca; the other 29 runs 0.201 to
+  0.300 Vpp). The swings without mismatch fell about 5% (0.264, 0.242 and 0.220 Vpp at tt, ss_cold
+  and ff_hot against 0.279, 0.261 and 0.231), and the samples spread wider: from 0.187 to 0.300 Vpp,
+  a ratio of 1.60 against the row's 1.5. No clip level fits both ends, as in the attempts of
+  doc/attempts/osc_amplitude.md. The core's devices and their extracted order are new, so the
+  fixed-seed mismatch draws are new too, and the row had kept only 1.6% of margin at each end.
+  The drawn core, the rule script's new checks and the circuit changes for supply rejection were
+  therefore taken back to the signed-off core; they stay in the history (commits 33fed61,
+  0ec9753, faeaa76, 73b38eb, a41def1 and dafa9ed) until the test-mode swing is made to hold with
+  more margin.
