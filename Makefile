@@ -43,8 +43,12 @@ netlist: $(NETLISTS)
 # drawn core
 gds: $(GDS)
 
+# The kit's PCell library writes its preprocessed modules into the temporary folder under fixed
+# names and deletes them again, so builds that run side by side (the planted faults) each get
+# a folder of their own.
 $(GDS): layout/hubiq_cdba.py build/spice/hubiq_cdba.spice
-	$(KLAYOUT_PYTHON) layout/hubiq_cdba.py
+	@mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(KLAYOUT_PYTHON) layout/hubiq_cdba.py
 
 rules: gds
 	python3 -m hubiq.rules $(GDS) --cell hubiq_cdba

@@ -388,3 +388,12 @@ The notes below are from a redrawn core that was withdrawn (next section).
   therefore taken back to the signed-off core; they stay in the history (commits 33fed61,
   0ec9753, faeaa76, 73b38eb, a41def1 and dafa9ed) until the test-mode swing is made to hold with
   more margin.
+
+## Layout build
+
+- **Two planted faults failed to build in one sign-off run** (`.ci/run` at 967dd01): their copies
+  rebuilt the GDS at the same moment, and the kit's PCell library, which writes its preprocessed
+  modules to the temporary folder under fixed names (via_stack_code_pre.py) and deletes them
+  after loading, found its file already removed by the other build. A failed build is no catch,
+  so the faults check failed. The layout target now gives each build its own temporary folder
+  under build/tmp.
