@@ -494,12 +494,12 @@ def main():
         pool.shutdown(cancel_futures=True)
 
     f0_model = model.pole_pair(corner, result_tr.code).f0
-    k_model = osc.f_osc / pair.f0
+    k_model, k_err = measure.k_error_pct(osc.f_osc, pair.f0, design.K_DESIGN)
     show("yield_pct", yield_pct)
     show("stress_yield_pct", stress_pct)
     show("match_pct", percent_off(f0_model, f0_tr))
     show("code_diff", abs(result.code - result_tr.code))
-    show("k_err_pct", percent_off(k_model, design.K_DESIGN))
+    show("k_err_pct", abs(k_err))
     show("count_err_pct", percent_off(result.count_start, result_tr.count_start))
     show("noise_err_pct", percent_off(noise_model, noise_transistors))
     show("k_model", k_model)
