@@ -26,8 +26,8 @@ C {lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=ib}
 T {10 uA diode, 0.5 uA/um sets every PMOS source} 60 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=C7 w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 300 -630 0 1 {name=l5 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 300 -570 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {holds ib} 340 -620 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 -570 0 1 {name=l6 sig_type=std_logic lab=vdd}
+T {holds ib to vdd, where every source on ib sits} 340 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M2 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l7 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 -400 0 0 {name=l8 sig_type=std_logic lab=ib}
@@ -76,8 +76,8 @@ C {lab_pin.sym} 20 800 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {2 uA} 60 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C5 w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 300 570 0 1 {name=l37 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 300 630 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {holds vcp} 340 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 630 0 1 {name=l38 sig_type=std_logic lab=vdd}
+T {holds vcp to vdd, so rp and qp follow the supply} 340 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M35 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l39 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} -20 1000 0 0 {name=l40 sig_type=std_logic lab=ib}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1020 430 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 400 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {shunt, 22 uA standing} 1060 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=M29 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 1 {name=l85 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 1520 170 0 1 {name=l85 sig_type=std_logic lab=mq}
 C {lab_pin.sym} 1480 200 0 0 {name=l86 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1520 230 0 1 {name=l87 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 1520 200 0 1 {name=l88 sig_type=std_logic lab=vss}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 2280 400 0 0 {name=l124 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2320 430 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 400 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {Z sink, copy of shunt} 2360 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=M18 l=1u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=M18 l=1u w=25u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -570 0 1 {name=l127 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 2580 -600 0 0 {name=l128 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 2620 -630 0 1 {name=l129 sig_type=std_logic lab=vdd}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 2580 -400 0 0 {name=l132 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2620 -430 0 1 {name=l133 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 2620 -400 0 1 {name=l134 sig_type=std_logic lab=vcp}
 T {input cascode} 2660 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -600 0 0 {name=M19 l=1u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -600 0 0 {name=M19 l=1u w=25u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -570 0 1 {name=l135 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 2880 -600 0 0 {name=l136 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 2920 -630 0 1 {name=l137 sig_type=std_logic lab=vdd}
@@ -270,3 +270,30 @@ C {sg13g2_pr/rppd.sym} 4200 -200 0 0 {name=R1 w=1u l=36u m=1 b=0 model=rppd spic
 C {lab_pin.sym} 4200 -230 0 1 {name=l173 sig_type=std_logic lab=wc}
 C {lab_pin.sym} 4200 -170 0 1 {name=l174 sig_type=std_logic lab=w}
 T {9.6 kOhm, margin with both a light and a 2.5 pF load} 4240 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M37 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l175 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 1480 0 0 0 {name=l176 sig_type=std_logic lab=vcs}
+C {lab_pin.sym} 1520 30 0 1 {name=l177 sig_type=std_logic lab=mq}
+C {lab_pin.sym} 1520 0 0 1 {name=l178 sig_type=std_logic lab=vss}
+T {second cascode: pm follows vdd, and the copy's gds would carry the ripple into Z} 1560 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M38 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 1 {name=l179 sig_type=std_logic lab=vcs}
+C {lab_pin.sym} -20 1400 0 0 {name=l180 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 1370 0 1 {name=l181 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1400 0 1 {name=l182 sig_type=std_logic lab=ib}
+T {1 uA} 60 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M39 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l183 sig_type=std_logic lab=vcs}
+C {lab_pin.sym} -20 1600 0 0 {name=l184 sig_type=std_logic lab=vcs}
+C {lab_pin.sym} 20 1630 0 1 {name=l185 sig_type=std_logic lab=vcd}
+C {lab_pin.sym} 20 1600 0 1 {name=l186 sig_type=std_logic lab=vss}
+T {two diodes: vcs near 2 V_GS} 60 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M40 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l187 sig_type=std_logic lab=vcd}
+C {lab_pin.sym} -20 1800 0 0 {name=l188 sig_type=std_logic lab=vcd}
+C {lab_pin.sym} 20 1830 0 1 {name=l189 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1800 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 1600 0 0 {name=C9 w=15u l=15u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 300 1570 0 1 {name=l191 sig_type=std_logic lab=vcs}
+C {lab_pin.sym} 300 1630 0 1 {name=l192 sig_type=std_logic lab=vss}
+T {holds vcs} 340 1580 0 0 0.2 0.2 {}

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Draws hubiq_cdba with the SG13G2 PCells; devices and sizes are read from its schematic netlist."""
+import json
 import math
 import os
 import re
@@ -22,15 +23,22 @@ LOUD = {"w", "vdd", "vss"}
 
 # placement groups, rows from bottom to top; each group is interdigitated and ends in dummies
 ROWS = [
-    ["XM3 XM7 XM10 XM15 XM22 XM27", "XM5", "XM36", "XM23", "XM25", "XR1"],
-    ["XM11 XM12", "XM28 XM29"],
+    ["XM3 XM7 XM10 XM15 XM22 XM27", "XM5", "XM36", "XM39", "XM40", "XM23", "XM25", "XR1"],
+    ["XM11 XM12", "XM28 XM29 XM37"],
     ["XM16 XM17", "XM30 XM31"],
-    ["XM18 XM19", "XM32 XM33 XM34"],
-    ["XM6 XM9 XM14", "XM21", "XM26"],
-    ["XM1 XM2 XM4 XM35 XM8 XM13 XM20 XM24"],
+    ["XM34", "XM18 XM19", "XM32 XM33"],
+    ["XM26", "XM6 XM9 XM14", "XM21"],
+    ["XM1 XM2 XM4 XM35 XM38 XM8 XM13 XM20 XM24"],
 ]
-# capacitors over the devices, rows from the top down
-CAP_ROWS = [["XC4", "XC7", "XC5"], ["XC6", "XC8", "XC3", "XC1", "XC2"]]
+# pairs that carry the Z current or set the P and N copies must share a centroid
+MATCHED = ["XM11 XM12", "XM28 XM29", "XM16 XM17", "XM30 XM31", "XM18 XM19", "XM32 XM33",
+           "XM9 XM14", "XM10 XM15"]
+# capacitors in bands above the devices, from the bottom up; none lies over a device
+CAP_ROWS = [["XC6", "XC8", "XC3", "XC1", "XC2"], ["XC4", "XC7", "XC5", "XC9"]]
+# Metal4 lane right of the rows, from the rows outwards: the signal ports and the vss shields
+LANE = ["w", "vss", "p", "n", "vss", "z", "vss"]
+SHIELDED = "z"
+SIGNALS = set(LANE) - {"vss"}
 
 # GDS layer/datatype from the kit's layer table (IHP SG13G2 KLayout layer properties, sg13g2.lyp)
 LAYERS = {
@@ -43,10 +51,14 @@ LAYERS = {
 
 GRID = 0.005
 FINGER_GAP = 0.3      # PMOS pSD of neighbouring fingers must merge (pSD.b)
-# wells of different gate nets: the ntap1 buried layer needs 3.2 um to another net's (NBL.c)
-GROUP_GAP = {"nmos": 1.2, "pmos": 4.0, "res": 1.2}
+# PMOS groups are wells of different gate nets: 3 um between wells leaves room for a substrate tie
+# and keeps NW.b1 (1.8 um) and the ntap1 buried layer's NBL.c (3.2 um) and NBL.d (2.2 um)
+GROUP_GAP = {"nmos": 1.2, "pmos": 5.7, "res": 1.2}
+WELL_MARGIN = 0.6     # n-well beyond the fingers and the tap
 TAP_OFFSET = 0.8      # ntap1's buried layer keeps 0.5 um off the P+ below (NBL.f)
 TAP_WIDTH = 1.0       # an ntap1 narrower than 1 um breaks NBL.a
+TIE_CLEAR = 0.9       # substrate tie ring to n-well
+TIE_GAP = 0.4         # between the ring's strips, bridged on Metal1
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
 STRAP_WIDTH = 0.2
@@ -55,6 +67,8 @@ SPINE_WIDTH = 0.3
 VIA = 0.19
 MIN_CHANNEL = 3.6     # keeps wells and ntap buried layers of stacked rows apart
 CAP_MARGIN = 0.6      # Metal5 beyond MIM, drawn by the PCell
+CAP_GAP = 3.0
+EDGE = 3.0            # ports of the bias nets sit this far left of the rows
 
 
 def snap(value):
@@ -149,14 +163,28 @@ def finger_shape(drawing, kind, w, l):
                 gate=drawing.bounds(cell, "GatPoly")[0])
 
 
+def check_centroids(names, fingers, devices):
+    for pair in MATCHED:
+        first, second = pair.split()
+        if first not in names and second not in names:
+            continue
+        if first not in names or second not in names:
+            sys.exit(f"matched pair {pair} is split over two groups")
+        if any(devices[first][k] != devices[second][k] for k in ("w", "l", "ng")):
+            sys.exit(f"matched pair {pair} differs in size")
+        centres = [sum(f["centre"] for f in fingers if f["name"] == n) / devices[n]["ng"] for n in (first, second)]
+        if abs(centres[0] - centres[1]) > 0.001:
+            sys.exit(f"matched pair {pair}: centroids {centres[0]:.3f} and {centres[1]:.3f} um differ")
+
+
 def build_row(drawing, devices, groups):
-    """Fingers, straps and tap strips of one row in local coordinates (y = 0 at the active bottom)."""
+    """Fingers, straps, taps and substrate ties of one row in local coordinates (y = 0 at the active bottom)."""
     kinds = {devices[n]["kind"] for g in groups for n in g.split()}
     mos = "pmos" if "pmos" in kinds else "nmos"
     if mos == "pmos" and kinds != {"pmos"}:
         sys.exit(f"row {groups}: PMOS shares a row only with PMOS")
-    row = dict(kind=mos, fingers=[], resistors=[], straps=[], taps=[], wells=[])
-    x = 0.0
+    row = dict(kind=mos, fingers=[], resistors=[], straps=[], taps=[], wells=[], ties=[])
+    x = TIE_CLEAR + TAP_WIDTH + 1.5 + WELL_MARGIN if mos == "pmos" else 0.0
     for number, group in enumerate(groups):
         names = group.split()
         if devices[names[0]]["kind"] == "res":
@@ -180,6 +208,7 @@ def build_row(drawing, devices, groups):
         if ends:
             sequence = [None] + sequence + [None]
         start = x
+        fingers = []
         for position, name in enumerate(sequence):
             ref = devices[name or sequence[1 if position == 0 else -2]]
             w, l = ref["w"] / ref["ng"], ref["l"]
@@ -189,18 +218,43 @@ def build_row(drawing, devices, groups):
             shape = finger_shape(drawing, mos, w, l)
             nets = dict(d=tap_net, g=tap_net, s=tap_net) if name is None else \
                 {t: devices[name][t] for t in "dgs"}
-            row["fingers"].append(dict(name=name or "dummy", x=x, w=w, l=l, nets=nets,
-                                       shape=shape, tap=tap_net))
+            fingers.append(dict(name=name or "dummy", x=x, w=w, l=l, nets=nets, shape=shape, tap=tap_net,
+                                group=group if len(names) > 1 else None,
+                                centre=x + shape["gate"].center().x))
             x += shape["active"].width() + FINGER_GAP
-        row["taps"].append(dict(net=tap_net, x0=start - 1.5, x1=x - FINGER_GAP + 0.3))
+        check_centroids(names, fingers, devices)
+        row["fingers"] += fingers
+        end = x - FINGER_GAP
+        row["taps"].append(dict(net=tap_net, x0=start - 1.5, x1=x))
         if mos == "pmos":
-            row["wells"].append(dict(net=tap_net, x0=start - 1.5, x1=x - FINGER_GAP))
+            row["wells"].append(dict(net=tap_net, x0=start - 1.5 - WELL_MARGIN, x1=end + WELL_MARGIN))
         x += GROUP_GAP[mos] - FINGER_GAP
     if mos == "nmos":
         row["taps"] = [dict(net="vss", x0=row["taps"][0]["x0"], x1=x)]
-    row["width"] = x
+        row["width"] = x
+    else:
+        row["width"] = row["wells"][-1]["x1"] + TIE_CLEAR + TAP_WIDTH
     row["height"] = max([f["w"] for f in row["fingers"]] + [1.2])
     row["tap_y"] = row["height"] + TAP_OFFSET
+    row["top"] = row["tap_y"] + TAP_WIDTH
+    row["below"] = 0.0
+
+    # substrate ties around the DTMOS wells: strips below and above the row, and one beside every well
+    if mos == "pmos":
+        well_top = row["tap_y"] + TAP_WIDTH + WELL_MARGIN
+        low = -WELL_MARGIN - TIE_CLEAR - TAP_WIDTH
+        high = well_top + TIE_CLEAR
+        row["ties"] = [dict(x0=0.0, y0=low, x1=row["width"], y1=low + TAP_WIDTH),
+                       dict(x0=0.0, y0=high, x1=row["width"], y1=high + TAP_WIDTH)]
+        sides = [0.0] + [(a["x1"] + b["x0"] - TAP_WIDTH) / 2 for a, b in zip(row["wells"], row["wells"][1:])] \
+            + [row["width"] - TAP_WIDTH]
+        for side in sides:
+            row["ties"].append(dict(x0=side, y0=low + TAP_WIDTH + TIE_GAP, x1=side + TAP_WIDTH,
+                                    y1=high - TIE_GAP, bridge=(low, high)))
+        for x in (TAP_WIDTH / 2, row["width"] - TAP_WIDTH / 2):
+            row["straps"].append(dict(net="vss", x=x, y=high + TAP_WIDTH / 2))
+        row["top"] = high + TAP_WIDTH
+        row["below"] = -low
 
     # straps: every terminal off the tap net rises on Metal2 to its track
     for finger in row["fingers"]:
@@ -245,7 +299,16 @@ def draw_row(drawing, row, y0):
         cell = drawing.pcell("ptap1" if row["kind"] == "nmos" else "ntap1", w=um(TAP_WIDTH), l=um(snap(length)))
         drawing.place(cell, tap["x0"] + snap(length), tap_y, rotation=1)
     for well in row["wells"]:
-        drawing.box("NWell", well["x0"] - 0.6, y0 - 0.6, well["x1"] + 0.6, tap_y + TAP_WIDTH + 0.6)
+        drawing.box("NWell", well["x0"], y0 - WELL_MARGIN, well["x1"], tap_y + TAP_WIDTH + WELL_MARGIN)
+    for tie in row["ties"]:
+        width, length = snap(tie["x1"] - tie["x0"]), snap(tie["y1"] - tie["y0"])
+        if "bridge" in tie:
+            drawing.place(drawing.pcell("ptap1", w=um(width), l=um(length)), tie["x0"], y0 + tie["y0"])
+            low, high = tie["bridge"]
+            drawing.box("Metal1", tie["x0"] + 0.08, y0 + low + 0.08, tie["x1"] - 0.08, y0 + high + TAP_WIDTH - 0.08)
+        else:
+            drawing.place(drawing.pcell("ptap1", w=um(length), l=um(width)), tie["x0"] + width, y0 + tie["y0"],
+                          rotation=1)
     for strap in row["straps"]:
         x, y = strap["x"], y0 + strap["y"]
         drawing.box("Metal1", x - 0.13, y - 0.2, x + 0.13, y + 0.2)
@@ -303,6 +366,23 @@ class Spines:
         sys.exit(f"no room for a Metal4 spine of {net}")
 
 
+def exit_rows(row_nets):
+    """The row in which each lane net leaves for the cell edge: one that no spine further out spans."""
+    reach = {net: [r for r, nets in enumerate(row_nets) if net in nets] for net in set(LANE)}
+    exits = {}
+    for position, net in enumerate(LANE):
+        if net == "vss":
+            continue
+        if not reach[net]:
+            sys.exit(f"lane net {net} has no track")
+        outer = [reach[n] for n in LANE[position + 1:] if n != "vss"]
+        free = [r for r in reach[net] if not any(rows[0] <= r <= rows[-1] for rows in outer)]
+        if not free:
+            sys.exit(f"lane net {net} cannot reach the edge without crossing another port's spine")
+        exits[net] = free[0]
+    return exits
+
+
 def main(netlist=NETLIST, gds=GDS):
     devices = read_netlist(netlist)
     placed = [n for row in ROWS for g in row for n in g.split()] + [n for r in CAP_ROWS for n in r]
@@ -313,19 +393,27 @@ def main(netlist=NETLIST, gds=GDS):
         sys.exit(f"placement groups and netlist differ: not placed {missing}, not in the netlist {unknown}, "
                  f"placed twice {twice}")
 
+    # rows flush right against the port lane
     drawing = Drawing()
     rows = [build_row(drawing, devices, groups) for groups in ROWS]
     width = max(row["width"] for row in rows)
     for row in rows:
-        shift = (width - row["width"]) / 2
+        shift = width - row["width"]
         for item in row["fingers"] + row["resistors"] + row["straps"]:
             item["x"] += shift
-        for item in row["taps"] + row["wells"]:
+        for item in row["fingers"]:
+            item["centre"] += shift
+        for item in row["taps"] + row["wells"] + row["ties"]:
             item["x0"] += shift
             item["x1"] += shift
+    lane = [snap(width + 2.0 + i * SPINE_PITCH) for i in range(len(LANE))]
+    right = lane[-1] + 1.2
+    left = -EDGE
+    row_nets = [{s["net"] for s in row["straps"]} for row in rows]
+    exits = exit_rows(row_nets)
 
     # capacitors claim spines first: the bottom plate's under the plate, the top plate's beside it
-    spines = Spines(-2.0, width + 2.0)
+    spines = Spines(-2.0, width)
     caps = []
     for cap_row in CAP_ROWS:
         x = 0.0
@@ -335,35 +423,61 @@ def main(netlist=NETLIST, gds=GDS):
             cap["top_x"] = spines.claim(cap["top"], x + cap["w"] + 2 * CAP_MARGIN + 1.0, rightwards=True)
             caps.append(cap)
             x = cap["top_x"] + 2.5
-    row_nets = [{s["net"] for s in row["straps"]} for row in rows]
     cap_nets = {c["top"] for c in caps} | {c["bottom"] for c in caps}
-    for net in sorted(set.union(*row_nets)):
+    for net in sorted(set.union(*row_nets) - set(LANE)):
         if net not in spines.nets and (net in cap_nets or sum(net in n for n in row_nets) > 1):
             xs = sorted(s["x"] for row in rows for s in row["straps"] if s["net"] == net)
             spines.claim(net, xs[len(xs) // 2])
 
-    # tracks, then rows stacked with their channels
-    y = 0.0
-    tracks = {}
-    for row in rows:
+    # spans: lane nets run right to their lane spine, and reach a capacitor spine only from their top row;
+    # ports leave on their exit row's track, the bias ports at the left edge
+    port_rows = {net: min(r for r, nets in enumerate(row_nets) if net in nets)
+                 for net in PORTS if net not in SIGNALS}
+    for number, row in enumerate(rows):
         spans = {}
         for strap in row["straps"]:
             x0, x1 = spans.get(strap["net"], (strap["x"], strap["x"]))
             spans[strap["net"]] = (min(x0, strap["x"]), max(x1, strap["x"]))
         for net in spans:
-            for x in spines.nets.get(net, []):
+            xs = spines.nets.get(net, [])
+            if net in LANE and number != max(r for r, nets in enumerate(row_nets) if net in nets):
+                xs = []
+            xs = xs + [x for x, n in zip(lane, LANE) if n == net]
+            for x in xs:
                 spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
         spans = {net: (x0 - 0.3, x1 + 0.3) for net, (x0, x1) in spans.items()}
+        for net, exit_row in list(exits.items()) + list(port_rows.items()):
+            if exit_row == number:
+                x0, x1 = spans[net]
+                spans[net] = (x0, right) if net in SIGNALS else (left, x1)
+        row["spans"] = spans
+
+    # tracks, the shielded net on top between two vss tracks, then rows stacked with their channels
+    y = 0.0
+    tracks, shields = {}, []
+    for row in rows:
+        spans = dict(row["spans"])
+        shielded = spans.pop(SHIELDED, None)
         index, count = pack_tracks(spans)
+        if shielded:
+            index[SHIELDED] = count + 1
+            spans[SHIELDED] = shielded
+            count += 3
         channel = max(count * TRACK_PITCH + 0.6, MIN_CHANNEL)
-        bottom = row["tap_y"] + TAP_WIDTH + 0.9
-        row["y0"] = y + 0.6
+        bottom = row["top"] + 0.9
+        row["y0"] = y + 0.6 + row["below"]
+        first = row["y0"] + bottom + 0.3
         for net, (x0, x1) in spans.items():
-            track_y = row["y0"] + bottom + 0.3 + index[net] * TRACK_PITCH
+            track_y = first + index[net] * TRACK_PITCH
             tracks.setdefault(net, []).append((x0, x1, track_y))
             for strap in row["straps"]:
                 if strap["net"] == net:
                     strap["track_y"] = track_y
+        if shielded:
+            x0, x1 = shielded
+            for side in (-1, 1):
+                shields.append((x0 - 0.6, max(x1, lane[-1] + 0.3),
+                                first + (index[SHIELDED] + side) * TRACK_PITCH))
         y = row["y0"] + bottom + channel
     height = y
 
@@ -372,15 +486,16 @@ def main(netlist=NETLIST, gds=GDS):
     for net, pieces in tracks.items():
         for x0, x1, track_y in pieces:
             drawing.box("Metal3", x0, track_y - TRACK_WIDTH / 2, x1, track_y + TRACK_WIDTH / 2)
+    for x0, x1, track_y in shields:
+        drawing.box("Metal3", x0, track_y - TRACK_WIDTH / 2, x1, track_y + TRACK_WIDTH / 2)
 
-    # capacitors, the top plate reached through a TopMetal1 tab
-    cap_y = height
+    # capacitors in bands above the rows, the top plate reached through a TopMetal1 tab
+    cap_y = height + 1.0
     for cap_row in CAP_ROWS:
-        size = max(devices[n]["w"] for n in cap_row)
-        cap_y -= size + 2 * CAP_MARGIN + 3.0
         for cap in caps:
             if cap["name"] in cap_row:
                 cap["y"] = cap_y
+        cap_y += max(devices[n]["w"] for n in cap_row) + 2 * CAP_MARGIN + CAP_GAP
     joins = {}
     for cap in caps:
         x0, y0 = cap["x"] + CAP_MARGIN, cap["y"] + CAP_MARGIN
@@ -396,30 +511,51 @@ def main(netlist=NETLIST, gds=GDS):
         drawing.square("Via4", cap["top_x"], tab_y, VIA)
         joins.setdefault((cap["top"], cap["top_x"]), []).append(tab_y)
 
-    for net, xs in spines.nets.items():
-        for x in xs:
-            ys = list(joins.get((net, x), []))
-            for x0, x1, track_y in tracks.get(net, []):
-                if x0 <= x <= x1:
-                    drawing.square("Via3", x, track_y, VIA)
-                    ys.append(track_y)
-            if len(ys) < 2 and not joins.get((net, x)):
-                continue
-            drawing.box("Metal4", x - SPINE_WIDTH / 2, min(ys) - 0.15, x + SPINE_WIDTH / 2, max(ys) + 0.15)
+    # spines, then the lane
+    verticals = [(net, x) for net, xs in spines.nets.items() for x in xs] + list(zip(LANE, lane))
+    for net, x in verticals:
+        ys = list(joins.get((net, x), []))
+        pieces = tracks.get(net, []) + (shields if net == "vss" else [])
+        for x0, x1, track_y in pieces:
+            if x0 <= x <= x1:
+                drawing.square("Via3", x, track_y, VIA)
+                ys.append(track_y)
+        if len(ys) < 2 and not joins.get((net, x)):
+            if x in lane:
+                sys.exit(f"lane spine of {net} joins nothing")
+            continue
+        drawing.box("Metal4", x - SPINE_WIDTH / 2, min(ys) - 0.15, x + SPINE_WIDTH / 2, max(ys) + 0.15)
 
-    # ports on their Metal3 tracks, in the schematic's order
+    # ports on the cell edge, in the schematic's order
     for port in PORTS:
-        if port not in tracks:
-            sys.exit(f"port {port} has no track")
-        x0, x1, track_y = min(tracks[port], key=lambda t: t[0])
+        edge = right if port in SIGNALS else left
+        ends = [t for t in tracks.get(port, []) if edge in (t[0], t[1])]
+        if len(ends) != 1:
+            sys.exit(f"port {port} has no track to the cell edge")
+        track_y = ends[0][2]
+        x0 = edge - 1.0 if edge == right else edge
         drawing.box("Metal3.pin", x0, track_y - TRACK_WIDTH / 2, x0 + 1.0, track_y + TRACK_WIDTH / 2)
         drawing.text("Metal3.text", port, x0 + 0.5, track_y)
 
+    # matched groups and their gate boxes, for the rule script's MIM cover
+    groups = {}
+    for row in rows:
+        for finger in row["fingers"]:
+            if finger["group"] and finger["name"] != "dummy":
+                gate = finger["shape"]["gate"]
+                box = [round(v, 4) for v in (finger["x"] + gate.left, row["y0"],
+                                             finger["x"] + gate.right, row["y0"] + finger["w"])]
+                groups.setdefault(finger["group"], {}).setdefault(finger["name"], []).append(box)
+
     os.makedirs(os.path.dirname(gds) or ".", exist_ok=True)
     drawing.layout.write(gds)
+    with open(os.path.splitext(gds)[0] + ".groups.json", "w") as stream:
+        json.dump(dict(cell=CELL, source=os.path.basename(__file__),
+                       groups=[dict(name=name, devices=members) for name, members in groups.items()]),
+                  stream, indent=1)
     bbox = drawing.top.dbbox()
     print(f"{gds}: {bbox.width():.1f} x {bbox.height():.1f} um, "
-          f"{sum(len(r['fingers']) for r in rows)} fingers, {len(caps)} capacitors")
+          f"{sum(len(r['fingers']) for r in rows)} fingers, {len(caps)} capacitors, {len(groups)} matched groups")
 
 
 if __name__ == "__main__":

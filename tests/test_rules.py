@@ -1,4 +1,5 @@
 import glob
+import json
 import os
 
 import pytest
@@ -55,9 +56,76 @@ def test_worst_does_not_depend_on_order(tmp_path, capsys):
     assert results[0]["metal2_wide_space_um"] == results[1]["metal2_wide_space_um"] == pytest.approx(0.25)
 
 
-def test_garbled_case_fails():
+def test_well_worsts_do_not_depend_on_order(tmp_path, capsys):
+    results = []
+    for name in ("rules_dtmos_order_a", "rules_dtmos_order_b"):
+        gds, cell = case_gds(tmp_path, name)
+        results.append(run(capsys, gds, "--cell", cell)[1])
+    assert results[0]["dtmos_tie_worst_um"] == results[1]["dtmos_tie_worst_um"] == pytest.approx(7.0, abs=1e-3)
+    assert results[0]["nw_b1_space_um"] == results[1]["nw_b1_space_um"] == pytest.approx(1.4)
+    assert results[0]["nw_b1_violations"] == results[1]["nw_b1_violations"] == 2
+
+
+def test_mim_spread_does_not_depend_on_order(tmp_path, capsys):
+    results = []
+    for name in ("rules_mim_order_a", "rules_mim_order_b"):
+        gds, cell = case_gds(tmp_path, name)
+        results.append(run(capsys, gds, "--cell", cell)[1])
+    assert results[0]["mim_cover_diff_pct"] == results[1]["mim_cover_diff_pct"] == pytest.approx(50.0)
+
+
+def test_wells_joined_only_through_a_channel_are_two_nets(tmp_path, capsys):
+    gds, cell = case_gds(tmp_path, "rules_wells_fail")
+    status, figures = run(capsys, gds, "--cell", cell)
+    assert status == 0 and figures["nw_b1_violations"] == 1
+
+
+def test_no_dtmos_well_gives_no_tie_figure(tmp_path, capsys):
+    gds, cell = case_gds(tmp_path, "rules_wells_fail")
+    _, figures = run(capsys, gds, "--cell", cell)
+    assert "dtmos_tie_worst_um" not in figures
+
+
+@pytest.mark.parametrize("name", ["rules_garbled", "rules_garbled_gate"])
+def test_garbled_case_fails(name):
     with pytest.raises(RuleError):
-        rules.read_case(os.path.join(CASES, "rules_garbled.txt"))
+        rules.read_case(os.path.join(CASES, f"{name}.txt"))
+
+
+def rewrite_groups(gds, change):
+    path = os.path.splitext(gds)[0] + ".groups.json"
+    data = json.load(open(path))
+    change(data)
+    with open(path, "w") as stream:
+        json.dump(data, stream)
+
+
+def test_missing_groups_file_fails(tmp_path, capsys):
+    gds, cell = case_gds(tmp_path, "rules_mim_inside")
+    os.remove(os.path.splitext(gds)[0] + ".groups.json")
+    status, figures = run(capsys, gds, "--cell", cell)
+    assert status != 0 and not figures
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.update(cell="other_cell"),
+    lambda data: data["groups"][0]["devices"].pop("XB"),
+    lambda data: data["groups"][0]["devices"].update(XB=[[5, 5, 6, 6]]),
+    lambda data: data["groups"][0]["devices"].update(XB=[[3, 0, "three", 2]]),
+    lambda data: data.pop("groups"),
+], ids=["other cell", "one device", "box off the gates", "garbled box", "no groups"])
+def test_bad_groups_file_fails(tmp_path, capsys, change):
+    gds, cell = case_gds(tmp_path, "rules_mim_inside")
+    rewrite_groups(gds, change)
+    status, figures = run(capsys, gds, "--cell", cell)
+    assert status != 0 and not figures
+
+
+def test_empty_groups_give_no_cover_figure(tmp_path, capsys):
+    gds, cell = case_gds(tmp_path, "rules_mim_inside")
+    rewrite_groups(gds, lambda data: data.update(groups=[]))
+    status, figures = run(capsys, gds, "--cell", cell)
+    assert status == 0 and "mim_cover_diff_pct" not in figures
 
 
 def test_missing_gds_fails(tmp_path, capsys):

@@ -134,8 +134,22 @@ def mode_change(run, out, source):
     finish(fig, out, "Test-mode entry and exit under hubiq_ctrl's gate-level netlist", source)
 
 
+def supply_rejection(run, out, source):
+    fig, ax = plt.subplots(figsize=FIGSIZE)
+    for corner in CORNERS:
+        f, (h,) = wrdata.read(need(run / "spec" / "psrr" / corner / "psrr_ac.txt"), 1, is_complex=True)
+        ax.semilogx(f, 20 * np.log10(np.abs(h)), color=COLOURS[corner], lw=0.8, label=corner)
+    ax.axhline(-40, color="grey", lw=0.8, ls="--")
+    ax.axvspan(1e4, 1e6, color="grey", alpha=0.08)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("vout / vdd (dB)")
+    ax.legend(fontsize=7)
+    ax.grid(True, which="both", lw=0.3)
+    finish(fig, out, "Supply rejection, low-pass, code 11", source)
+
+
 PLOTS = {"lp_codes": lowpass_codes, "trimmed_f0": trimmed_f0, "test_start": test_start,
-         "noise": noise_spectrum, "mode": mode_change}
+         "noise": noise_spectrum, "mode": mode_change, "psrr": supply_rejection}
 
 
 def main(argv=None):
