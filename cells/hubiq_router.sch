@@ -252,61 +252,61 @@ C {lab_pin.sym} 2920 1130 0 1 {name=l314 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2880 1100 0 0 {name=l315 sig_type=std_logic lab=na}
 C {lab_pin.sym} 2920 1100 0 1 {name=l316 sig_type=std_logic lab=vss}
 T {takes M1A from M2A at nb, so nb holds no tail current} 2990 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 1500 0 0 {name=MCI l=2u w=5.43u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 1500 0 0 {name=MCI l=4u w=8.56u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 1470 0 1 {name=l317 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 1530 0 1 {name=l318 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -620 1500 0 0 {name=l319 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -580 1500 0 1 {name=l320 sig_type=std_logic lab=vdd}
-T {I_c = 2.715 uA, the lower clip (0.905 um fingers of the 1 um, 0.5 uA unit)} -510 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1500 0 0 {name=MCB l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {V/R part of I_c, 2.14 uA; the 4 um length halves the mismatch of the 2 um copy} -510 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1500 0 0 {name=MCB l=2u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 1470 0 1 {name=l321 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -80 1530 0 1 {name=l322 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -120 1500 0 0 {name=l323 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -80 1500 0 1 {name=l324 sig_type=std_logic lab=vss}
 T {nb diode cuts off below zero} -10 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MKB l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MKB l=2u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 1 {name=l325 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 420 1530 0 1 {name=l326 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 1500 0 0 {name=l327 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 1500 0 1 {name=l328 sig_type=std_logic lab=vss}
 T {copy of nb into nc} 490 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MC2 l=2u w=10.86u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MC2 l=4u w=17.12u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=l329 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1530 0 1 {name=l330 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 880 1500 0 0 {name=l331 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 920 1500 0 1 {name=l332 sig_type=std_logic lab=vdd}
-T {2 I_c, the upper clip} 990 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=MCC l=1u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {V/R part of the upper clip, 2 x MCI} 990 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=MCC l=2u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1470 0 1 {name=l333 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1420 1530 0 1 {name=l334 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 1500 0 0 {name=l335 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1420 1500 0 1 {name=l336 sig_type=std_logic lab=vss}
 T {nc diode carries 2 I_c - nb, cut off at zero} 1490 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1500 0 0 {name=ML1 l=1u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1500 0 0 {name=ML1 l=2u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 1470 0 1 {name=l337 sig_type=std_logic lab=nl1}
 C {lab_pin.sym} 1920 1530 0 1 {name=l338 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1880 1500 0 0 {name=l339 sig_type=std_logic lab=nl1}
 C {lab_pin.sym} 1920 1500 0 1 {name=l340 sig_type=std_logic lab=vss}
 T {linear diode for M1B} 1990 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=ML2 l=1u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=ML2 l=2u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1470 0 1 {name=l341 sig_type=std_logic lab=nl2}
 C {lab_pin.sym} 2420 1530 0 1 {name=l342 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 1500 0 0 {name=l343 sig_type=std_logic lab=nl2}
 C {lab_pin.sym} 2420 1500 0 1 {name=l344 sig_type=std_logic lab=vss}
 T {linear diode for M2B} 2490 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1500 0 0 {name=MOC l=1u w=4.22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1500 0 0 {name=MOC l=2u w=8.44u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 1470 0 1 {name=l345 sig_type=std_logic lab=kp}
 C {lab_pin.sym} 2920 1530 0 1 {name=l346 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2880 1500 0 0 {name=l347 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 2920 1500 0 1 {name=l348 sig_type=std_logic lab=vss}
-T {clip part into p2, 1.41 x nc: with I_c 8% under 2.95 uA, swing at ff_hot 0.83 of tt} 2990 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 1900 0 0 {name=MOL l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clip part into p2, 1.41 x nc} 2990 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 1900 0 0 {name=MOL l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 1870 0 1 {name=l349 sig_type=std_logic lab=kp}
 C {lab_pin.sym} -580 1930 0 1 {name=l350 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -620 1900 0 0 {name=l351 sig_type=std_logic lab=nl2}
 C {lab_pin.sym} -580 1900 0 1 {name=l352 sig_type=std_logic lab=vss}
 T {fold-back, 1.6 x M2B} -510 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1900 0 0 {name=MO1 l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1900 0 0 {name=MO1 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 1870 0 1 {name=l353 sig_type=std_logic lab=kn}
 C {lab_pin.sym} -80 1930 0 1 {name=l354 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -120 1900 0 0 {name=l355 sig_type=std_logic lab=nl1}
@@ -323,13 +323,13 @@ C {lab_pin.sym} 920 1870 0 1 {name=l361 sig_type=std_logic lab=on}
 C {lab_pin.sym} 920 1930 0 1 {name=l362 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 880 1900 0 0 {name=l363 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 920 1900 0 1 {name=l364 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1900 0 0 {name=MDP l=2u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1900 0 0 {name=MDP l=4u w=48u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1870 0 1 {name=l365 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 1930 0 1 {name=l366 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1380 1900 0 0 {name=l367 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1420 1900 0 1 {name=l368 sig_type=std_logic lab=vdd}
 T {DC of the p2 sinks, 12 uA} 1490 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1900 0 0 {name=MDN l=2u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1900 0 0 {name=MDN l=4u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 1870 0 1 {name=l369 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 1930 0 1 {name=l370 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1880 1900 0 0 {name=l371 sig_type=std_logic lab=pg}
@@ -404,3 +404,15 @@ T {Test-mode transconductor from vout into p2 and n2, normalised to w0 C (63 uS 
 Small signal: clip part about 0.77, fold-back -0.34, net about 0.43 at tt against the test-mode damping of 0.19
 Clip at nb and nc: I_c = 2.715 uA; MKA and MNA are cascoded so the clip path keeps its gain as nb swings
 Settled swing 0.279 Vpp at tt, 0.261 at ss_cold and 0.231 at ff_hot} -600 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 3100 0 0 {name=MPI l=4u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 3070 0 1 {name=l951 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -580 3130 0 1 {name=l952 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -620 3100 0 0 {name=l953 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -580 3100 0 1 {name=l954 sig_type=std_logic lab=vdd}
+T {constant-gm part of I_c, 1.5 units of ib (0.6 uA): it rises hot and with low R, where the swing sags} -510 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3100 0 0 {name=MP2 l=4u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 3070 0 1 {name=l955 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 3130 0 1 {name=l956 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 880 3100 0 0 {name=l957 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 920 3100 0 1 {name=l958 sig_type=std_logic lab=vdd}
+T {constant-gm part of the upper clip, 2 x MPI} 990 3080 0 0 0.2 0.2 {}

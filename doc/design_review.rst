@@ -249,59 +249,68 @@ and gap, the model's own test-mode figures, and the tester at the ends of the tr
      - Fix, or reason for none
      - Covered by
    * - S1
-     - DTMOS wells of different gate nets sit 1.30 um apart against NW.b1's 1.80 um, and their
+     - DTMOS wells of different gate nets sat 1.30 um apart against NW.b1's 1.80 um, and their
        taps' buried layer 1.72 um apart (NBL.c 3.2 um) and 1.36 um from the next well (NBL.d
        2.2 um). The kit's deck builds its nets through the active under each gate, so every DTMOS
        well reads as one net and its different-net rules never fire.
      - high
-     - Open. A redrawn core with the wells 3.0 um apart, and a rule script that cuts the nets at
-       the channels, were built and passed the core's sign-off, but the redrawn core reshuffled
-       the test-mode swing so that osc_amplitude_low missed (0.187 V at ff_hot sample 1), and it
-       is not in this release (doc/failures.md, the drawn core withdrawn).
-     - none yet
+     - PMOS groups are 3.0 um apart (3.0, 3.42 and 3.06 um measured). hubiq/rules.py cuts the
+       nets at the channels and checks NW.b1, NBL.c and NBL.d, standing in for the deck there; the
+       blind spot is written beside that check.
+     - our rows ``nw_b1``, ``nbl_c`` and ``nbl_d`` in ``signoff/hubiq_core.toml``;
+       ``tests/test_rules.py`` with ``rules_wells_fail`` (1.3 um gap joined through a channel,
+       one violation), ``rules_wells_inside`` and ``rules_nbl_fail``
    * - S2
-     - No substrate tie near the forward-biased DTMOS sources (farthest P+ in a DTMOS well 39.1 um
-       from a vss tie).
+     - No substrate tie near the forward-biased DTMOS sources: the farthest P+ in a DTMOS well
+       lay 39.1 um from a vss tie.
      - high
-     - Open, with S1: the redrawn core had vss tie rings round every PMOS row (5.5 um at most).
-     - none yet
+     - A vss ptap ring around every PMOS row, below, above, between and beside the wells. The
+       largest distance is now 5.5 um.
+     - our row ``dtmos_tie`` (at most 10 um); ``rules_dtmos_order_a`` and ``_b``
    * - S3
-     - The MIM decaps cover matched mirrors unevenly (M11/M12 83% against 72%).
+     - The MIM decaps covered matched mirrors unevenly (M11/M12 83% against 72%).
      - medium
-     - Open, with S1: the redrawn core had its capacitors in bands over no device.
-     - none yet
+     - The capacitors sit in two bands above the device rows, over no device. The cell grew to
+       146.7 um by 172.8 um.
+     - our row ``mim_cover_diff`` (at most 2 points), read from the matched groups that the
+       layout script writes beside the GDS; a missing groups file fails
    * - S4
-     - The ports are buried and Z reaches them over 120 um of Metal3, coupled to n, xn and w.
+     - The ports were buried and Z reached them over 120 um of Metal3, coupled to n, xn and w.
      - medium
-     - Open, with S1: the redrawn core had its ports on the edge and z between vss shields.
-     - none yet
+     - Ports on the cell's edge. p, n, w and z leave through a Metal4 lane on the right edge, z on
+       its own track and spine between vss shields. Z no longer couples to n or xn; 10.6 fF to sn
+       and 12.5 fF to qp remain where the drain straps cross.
+     - ``cdba_lag`` and ``cdba_rz`` on the extracted core; every whole-filter row
    * - S5
      - The wide-metal row cannot fail on this cell.
      - low
-     - Kept for the wide supply lines of the blocks still to be drawn.
-     - row ``wide_metal_spacing``
+     - Kept for the wide supply lines of the blocks still to be drawn, with the S1 to S3 checks
+       beside it.
+     - the S1 to S3 rows
    * - S6
-     - M18/M19 have five fingers each, with centroids 0.40 um apart, and M34 sits inside the
-       M32/M33 array.
+     - M18/M19 had five fingers each, with centroids 0.40 um apart, and M34 sat inside the M32/M33
+       array.
      - low
-     - Open, with S1: the redrawn core gave M18/M19 four fingers and M34 its own group.
-     - none yet
+     - M18/M19 have four fingers; M34 has its own group; every matched pair uses one finger
+       width, and the layout script stops when a matched pair's centroids differ by more than
+       1 nm. The ib and vbn mirrors keep mixed finger widths, and M8/M13 (nine fingers each) are
+       not common-centroid; they are left out of the checked pairs.
+     - ``tests/test_layout.py`` (an odd matched pair stops the script)
    * - S7
-     - The PMOS bias decaps XC7 (ib) and XC5 (vcp) return to vss, so supply ripple lands on the
+     - The PMOS bias decaps XC7 (ib) and XC5 (vcp) returned to vss, so supply ripple landed on the
        V_SG of the sources and cascodes.
      - low
-     - Open. Returned to vdd they take the 1 MHz supply rejection from -26 to -31 dB at tt, but
-       that change went with the core that is not in this release.
+     - Both return to vdd. The 1 MHz supply rejection went from -26 to -31 dB.
      - the psrr bench (doc/attempts/psrr.md)
    * - M2
      - Moving the decaps does not lift the supply-rejection floor below f0, which is R3 times
        Z1's conductance to vdd (-36 dB).
      - high
-     - Open. The P copy's cascode has its drain on pm, which follows vdd, so the copy carries the
-       ripple. A second cascode (M37 on a bias vcs) took the vdd-to-Z path to 6.8 MOhm or more and
-       the figure below 100 kHz to -47.8 dB; it is not in this release, with S1. The 1 MHz figure
-       stayed near -31 dB after three attempts.
-     - our rows ``psrr_lf`` and ``psrr``, both pending; the cdba bench prints ``vdd_rz_mohm``
+     - The P copy's cascode had its drain on pm, which follows vdd, so the copy carried the
+       ripple. A second cascode (M37 on bias vcs) takes pm's swing. The vdd-to-Z path is 6.8 MOhm
+       or more, and below 100 kHz the rejection is -47.8 dB or better. At 1 MHz it is -31.1 dB,
+       and the row stays open after three attempts.
+     - our rows ``psrr_lf`` (met) and ``psrr`` (pending); the cdba bench prints ``vdd_rz_mohm``
    * - S8
      - rst_n sets s1 to s4 straight to 1010 from any state, so a reset in test routing closes S3
        as S4 opens; the control bench clears its break-before-make history on reset and expects
@@ -310,7 +319,10 @@ and gap, the model's own test-mode figures, and the tester at the ends of the tr
      - Open. Reset is to open every switch and release through a synchroniser into a whole gap,
        with an event-driven monitor that keeps its history across reset. That logic was built and
        passes its own bench, but the mode bench stops ('timestep too small' at vdd) at every
-       corner with its gate-level netlist, so it is not in this release (doc/failures.md).
+       corner with its gate-level netlist. ngspice's Newton iteration runs away from the first
+       clock edge on which a flop takes new data, because the kit's PSP103 limits no terminal
+       voltage and each retry starts from the last iterate, so that logic is not in this release
+       (doc/failures.md).
      - none yet; row ``ctrl_bench`` covers the logic as it stands
    * - S9
      - The gap is one clock, 20 ns at the 50 MHz that the SDC times; mode_gap is met only

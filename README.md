@@ -25,16 +25,18 @@ R_B = R2 = R2b = R4a || R4b. The switch enables s1 to s4 select low-pass (s1, s3
 the loop oscillates and settles at 0.2 to 0.3 Vpp. The transconductor sees vout through a 6 pF
 capacitor and a 2 MOhm resistor, so an output offset of tens of millivolts does not reach it. Its
 currents are copies of VCM across an rppd resistor, so its gain follows the filter's resistors,
-and a two-sided current clip sets the amplitude. The tester counts the oscillation, which runs at
-K = 0.950 times the low-pass f0, and writes the code (see hubiq/tester.py).
+and a two-sided current clip sets the amplitude. Most of the clip current is V/R too, and a fifth
+of it comes from the bias block's constant-gm current, which makes up the swing that the clip
+loses when hot. The tester counts the oscillation, which runs at K = 0.944 times the low-pass f0,
+and writes the code (see hubiq/tester.py).
 
 CDBA2's N transfer and W buffer sit inside the damping loop, where their lag would move Q and f0.
 Small phase-advance capacitors across R4a and R4b (in hubiq_rnet) cancel it.
 
 Below f0 the loop turns any current that the supply drives into CDBA1's Z node into vout through
-R3, so the filter rejects supply ripple by only 34 dB below 100 kHz and 25 dB near f0 at the
-worst corner. A second cascode under the P copy's PMOS mirror reaches 47.8 dB below 100 kHz, but
-it is not in this release (doc/attempts/psrr.md); the rows psrr and psrr_lf are open.
+R3. The P copy's PMOS mirror has its input on a node that follows vdd, so two NMOS cascodes stand
+under it, and the PMOS gate biases are decoupled to vdd. The filter rejects supply ripple by
+47.8 dB or more up to 100 kHz, but only by about 31 dB near f0 (doc/attempts/psrr.md).
 
 ## Results
 
@@ -42,7 +44,9 @@ The tables below are written by `make datasheet` (tools/datasheet_table.py) from
 sign-off runs, `signoff run signoff/hubiq.toml` and `signoff run signoff/hubiq_core.toml`, whose
 commit, verdicts and wall time are given here:
 
-commit 73a0d5d, run by `.ci/run` in a fresh clone with an empty HOME on 8 cores. Both
+commit 73a0d5d, run by `.ci/run` in a fresh clone with an empty HOME on 8 cores. That run predates
+the redrawn core, the second P-copy cascode and the test-mode clip of today, whose figures from
+single-bench runs are in doc/design_values.md and doc/attempts/osc_amplitude.md. Both
 configurations ended SIGNOFF PASS, with signoff/pending empty: every binding row met at every
 corner and sample, and all four planted faults of the filter and the core's layout fault caught.
 Of the stretch rows, which gate nothing, vout_offset is missed on one sample (20.95 mV at tt
@@ -105,8 +109,11 @@ worst figure is over the corners, points and samples that its row runs. The data
 | vout_offset | Output DC offset (vout minus vin) at the nominal code | at least -20, at most 20 | - | 20.95 | tt sample 6 | mV | transistors, extracted core | missed on the schematic (stretch) |
 <!-- end table -->
 
-The drawn core, with zero DRC errors in the kit's deck and an LVS match, and these rows on the
-extracted hubiq_cdba alone:
+The drawn core (146.7 um by 172.8 um, its MIM capacitors in two bands above the device rows), with
+zero DRC errors in the kit's deck and an LVS match, and these rows on the extracted hubiq_cdba
+alone. The kit's deck builds its nets through the active under each gate, so it sees every DTMOS
+well as one net; our rule script (hubiq/rules.py) cuts the nets at the channels and checks NW.b1,
+NBL.c and NBL.d there, with the DTMOS tie distance and the MIM cover of matched groups:
 
 <!-- table hubiq_core -->
 | row | about | limit | typical (tt) | worst | where | unit | from | status |
@@ -135,8 +142,8 @@ The planted faults, each a patch in tests/cases that signoff applies to a copy:
 | fault_layout | the input followers' n-well merged with the W follower's | LVS |
 | fault_logic | S4 closing while S3 is still closed on test-mode entry | ctrl_bench (Icarus) |
 
-`signoff/pending` gives the reason for every open row: today psrr and psrr_lf, the supply
-rejection rows, which came after the run that these tables show.
+`signoff/pending` gives the reason for every open row: today psrr, the supply rejection near f0,
+which came after the run that these tables show.
 
 ### CI time
 

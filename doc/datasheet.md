@@ -42,7 +42,7 @@ are never closed together. Exit runs the same way in reverse. In test mode the i
 disconnected, R4b moves from CDBA2's N input to its P input, and a transconductor adds negative
 damping that outweighs the resistors' positive damping. The oscillation reaches 100 mVpp within 6 us in every run of
 the last sign-off (4 us from test_en_in at the pin under hubiq_ctrl) and is limited softly in the transconductor, so its frequency stays a fixed fraction
-K = 0.950 of the low-pass f0. On exit the oscillation decays with the normal Q.
+K = 0.944 of the low-pass f0. On exit the oscillation decays with the normal Q.
 
 ## VCM source
 
@@ -66,7 +66,7 @@ that the model and the trim bench run):
 4. Write the code and count again. The part passes if N / (1000 K) is within 2% of 1.00 MHz.
 5. Drop test_en_in.
 
-K is 0.9499. The 2% window is a guard band, narrower than the 3% that the yield counts. The
+K is 0.9438. The 2% window is a guard band, narrower than the 3% that the yield counts. The
 trimmed_f0 row allows 5% over supply and temperature, and the drift terms of that budget
 (temperature 1.6%, K 0.5%, CDBA 0.5%, supply 0.3%) leave about 2% for the trim itself. A part whose
 code needs no clamping lands within half a step of an ideal bank (at most 1.6%, at code 0), so the
@@ -83,16 +83,17 @@ that needs code -0.55 gets code 0 and lands 1.8% low, so it passes, while one th
 
 Hubiq shares its supply with a switching converter, so the gain from vdd to vout matters from
 tens of kHz to a few MHz. Below f0 the loop turns any current that the supply drives into CDBA1's
-Z node into vout through R3, and near f0 every error inside the loop reaches vout with a gain of
-about Q. The table gives the low-pass gain from vdd to vout at code 11, from the psrr bench on
-the whole filter with the extracted core (`signoff sim signoff/hubiq.toml psrr --corner X`, at
-the commit that added the bench to this release). Supply ripple must be filtered to suit.
+Z node into vout through R3. Each CDBA's P copy therefore has two cascodes under its PMOS mirror,
+and the decaps of the PMOS gate biases return to vdd. The table gives the low-pass gain from vdd
+to vout at code 11, from the psrr bench on the whole filter with the extracted core (`signoff sim
+signoff/hubiq.toml psrr --corner X` at the commit that drew the current core). Near f0 the
+filter rejects only about 31 dB, so ripple near 1 MHz must be filtered on the supply.
 
 | corner | 10 kHz | 100 kHz | 1 MHz | 3 MHz | unit |
 |---|---|---|---|---|---|
-| tt | -35.9 | -36.0 | -26.0 | -18.9 | dB |
-| ss_cold | -35.0 | -35.2 | -24.9 | -18.1 | dB |
-| ff_hot | -34.2 | -34.3 | -28.1 | -20.1 | dB |
+| tt | -53.8 | -50.2 | -31.1 | -27.9 | dB |
+| ss_cold | -54.6 | -49.9 | -31.6 | -28.2 | dB |
+| ff_hot | -49.3 | -47.8 | -31.1 | -27.2 | dB |
 
 ## Electrical characteristics
 
@@ -175,6 +176,8 @@ The drawn core, hubiq_cdba alone, extracted from its layout:
 ![Test-mode entry and exit](plots/mode.png)
 
 ![Output noise density](plots/noise.png)
+
+![Supply rejection](plots/psrr.png)
 
 ![Layout of hubiq_cdba](plots/hubiq_cdba_layout.png)
 

@@ -13,8 +13,8 @@ tester procedure reads.
 | fixed bank capacitance | four cap_cmim of 34.2 um x 34.2 um | codes at tt | f0 = 1.0122 and 0.9886 MHz at codes 11 and 12 |
 | C_u | one cap_cmim of 12.5 um x 12.5 um, 0.2352 pF | bank bench at tt | |
 | C_f (tester) | 7.237 pF | codes at tt | 1/f0 is linear in the code within 0.04%, with C_f/C_u = 30.77; f0 = 1.373 and 0.684 MHz at codes 0 and 31 |
-| test-mode clip | I_c = 2.715 uA (MCI 5.43 um), clip output 1.41 times nc (MOC 4.22 um) | osc at tt, ss_cold and ff_hot with ten samples each | settled swing 0.203 to 0.295 Vpp over the 30 runs (0.279, 0.261 and 0.231 Vpp without mismatch) |
-| K (tester) | 0.9499 | osc at tt, no mismatch, extracted core, with that clip | f_osc = 0.9638 MHz against a pole-pair f0 of 1.0147 MHz at code 11; 0.9467 at ss_cold and 0.9496 at ff_hot |
+| test-mode clip | I_c = 2.74 uA at tt, 2.14 uA of it V/R (MCI 8.56 um by 4 um) and 0.6 uA from ib (MPI), clip output 1.41 times nc (MOC 8.44 um by 2 um) | osc at tt, ss_cold and ff_hot with ten samples each, redrawn core | settled swing 0.2095 to 0.2875 Vpp over the 30 runs (0.274, 0.237 and 0.240 Vpp without mismatch) |
+| K (tester) | 0.9438 | osc at tt, no mismatch, extracted redrawn core, with that clip | f_osc = 0.9455 MHz against a pole-pair f0 of 1.0018 MHz at code 11; 0.9421 at ss_cold and 0.9445 at ff_hot |
 
 Only the ratio C_f/C_u enters the tester's mapping, so C_f is 30.77 times the drawn C_u. f0 at a
 code follows 1/(C_f + code C_u) because both banks move together.
@@ -27,3 +27,14 @@ capacitance at Z lowered f0 to 1.078 MHz before the fixed caps were set.
 
 The tester's pass window (TESTER_BAND_PCT, 2%) was set from no run. It is what the trimmed-f0
 budget leaves once its drift terms are taken from the 5% row, as doc/datasheet.md explains.
+
+## Check on the redrawn core with the second P-copy cascode
+
+After M37 and its bias vcs were added and hubiq_cdba was redrawn, the same tt runs were made
+again on the extracted core (`signoff sim signoff/hubiq.toml codes|bp|osc --corner tt --samples
+0`). A straight-line fit of 1/f0 over the 32 codes gives C_f/C_u = 30.78 (0.04% from the line),
+against 30.77. The osc bench gives K = 0.9493 (f_osc 0.9510 MHz, pole-pair f0 1.0018 MHz at code
+11), against 0.9499. The low-pass Q at code 11 is 0.711 and the worst Q error over the codes
+2.7%; the band-pass peak is +0.37 dB at 0.999 MHz. Every value moved by under 0.1%, well inside a
+trim step, so C_f, C_u, R4a, R4b and R2b are left as they are. K was set again after the
+test-mode clip changed (doc/attempts/osc_amplitude.md, attempt 5).

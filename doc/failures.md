@@ -302,20 +302,16 @@ schematic runs in ngspice with the kit's models.
   through R3. The P copy's cascode M29 had its drain on pm, the PMOS mirror's input, which follows
   vdd by design; its short channel passed 2.6% of that swing to M12's drain, and M12 sits close to
   the edge of saturation, so the P copy carried 0.5 uA/V more ripple than the N copy. A second
-  cascode (M37 on a new bias vcs) took pm's swing: the vdd-to-Z path rose from 1.8 MOhm to 6.8
-  MOhm or more, and the figure below 100 kHz from -36 to -47.5 dB or better at every corner. It
-  was withdrawn with the redrawn core (below).
+  cascode (M37 on the new bias vcs) now takes pm's swing: the vdd-to-Z path rose from 1.8 MOhm to
+  6.8 MOhm or more, and the figure below 100 kHz from -36 to -47.5 dB or better at every corner.
 - **The PMOS bias decaps returned to vss** (XC7 on ib, XC5 on vcp), so ripple at high frequency
-  landed on the V_SG of every PMOS source and cascode. Returned to vdd they took the 1 MHz figure
-  from -26 to -31 dB at tt; that change was withdrawn with the redrawn core (below).
+  landed on the V_SG of every PMOS source and cascode. They now return to vdd, which took the
+  1 MHz figure from -26 to -31 dB at tt.
 - **Near f0 the figure stays near -31 dB.** Each block adds a term of -40 to -50 dB at 1 MHz,
   nearly in phase, and bias decaps, a faster P mirror and cascoded input-cell sources each moved
   it by under 0.5 dB. The row psrr stays open; doc/attempts/psrr.md has the runs.
 
 ## Drawn core: wells, ties, capacitors and ports
-
-The notes below are from a redrawn core that was withdrawn (next section).
-
 
 - **Three pairs of DTMOS wells sat 1.30 um apart** (pm and vcp, vg and z, z and va) against NW.b1's
   1.80 um, with the ntap buried layers 1.72 um apart (NBL.c, 3.2 um) and 1.36 um from the next well
@@ -374,8 +370,17 @@ The notes below are from a redrawn core that was withdrawn (next section).
   with the new netlist; the logic alone on the fixture's 1 Ohm supply with 100 pF stops at
   1.55 us, and runs through with 1 nF of decoupling or with 0.2 Ohm in series with the 100 pF.
   The cause is not found, so that logic is not in this release and findings S8 to S11 stay open.
+- **The step collapse is a runaway Newton iteration, not a short step.** On the first clock edge
+  on which a flop takes new data, the first iterate puts the clock root's output at 2.2 V and a
+  buffer's inner node at -3.1 V, and the next iterates reach hundreds of volts in every flop until
+  a junction current overflows to NaN. The kit's PSP103 limits no terminal voltage, and every
+  retry at a smaller step starts from the last iterate, so every retry fails too. The netlist
+  writer was checked (pin order of all 19 cell types, one driver and at least one load on every
+  net), and 300 decap_8 cells beside the flops, a buffer ahead of the clock root and the solver
+  options tried earlier did not help. With every cell but the clock tree on an ideal supply the
+  logic runs. No fix is in this release.
 
-## The redrawn core and the second cascode withdrawn
+## The redrawn core and the second cascode, withdrawn and brought back
 
 - **osc_amplitude_low missed with the redrawn core and the second P-copy cascode**: 0.187 Vpp at
   ff_hot sample 1 against 0.20 (`.ci/run` in a fresh clone at 92f7fca; the other 29 runs 0.201 to
@@ -388,6 +393,13 @@ The notes below are from a redrawn core that was withdrawn (next section).
   therefore taken back to the signed-off core; they stay in the history (commits 33fed61,
   0ec9753, faeaa76, 73b38eb, a41def1 and dafa9ed) until the test-mode swing is made to hold with
   more margin.
+- **The spread came from the router's small clip mirrors and from CDBA2's current gains.** With
+  mismatch left out of one group at a time, the router's clip and output mirrors alone gave a
+  sigma of 8.6 and 10.6 mV over the ten tt samples, the rest of the router under 2 mV, and the
+  CDBAs about as much as the router. The mirrors (1.5 um by 1 um at the smallest) now have four
+  times the area, and 22% of I_c comes from the bias block's constant-gm current, which makes up
+  the swing lost when hot. The thirty runs now give 0.2095 to 0.2875 Vpp on the redrawn core, and
+  the redrawn core and the second cascode are back (doc/attempts/osc_amplitude.md, attempt 5).
 
 ## Layout build
 

@@ -105,8 +105,8 @@ bench at every corner and must miss model_k.
 
 ## Figures
 
-From `signoff sim signoff/hubiq.toml model --corner CORNER -j 1` at commit c774c2d, on the
-extracted hubiq_cdba:
+From `signoff sim signoff/hubiq.toml model --corner CORNER -j 3`, on the extracted redrawn
+hubiq_cdba with the test-mode clip of doc/attempts/osc_amplitude.md (attempt 5):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -114,8 +114,8 @@ extracted hubiq_cdba:
 | match_pct | 0.211 | 0.402 | 0.193 |
 | code_tr, code_model | 11, 11 | 4, 4 | 21, 21 |
 | f0_tr_hz, f0_model_hz | 1001.8 k, 1003.9 k | 1000.1 k, 1004.1 k | 980.4 k, 982.3 k |
-| k_model (K_DESIGN 0.9499), k_err_pct | 0.9511, 0.128 | 0.9522, 0.237 | 0.9495, 0.039 |
-| count_tr, count_model, count_err_pct | 950, 954, 0.421 | 788, 791, 0.381 | 1168, 1174, 0.514 |
+| k_model (K_DESIGN 0.9438), k_err_pct | 0.9454, 0.171 | 0.9462, 0.258 | 0.9440, 0.023 |
+| count_tr, count_model, count_err_pct | 945, 949, 0.423 | 784, 786, 0.255 | 1161, 1167, 0.517 |
 | noise_model_uv, noise_tr_uv, noise_err_pct | 236.3, 232.3, 1.71 | 202.1, 198.1, 2.06 | 277.4, 273.3, 1.49 |
 
 At ss_cold the tester refused one stress part of 31. At an RC of 1.28 times typical it took code 2
@@ -125,9 +125,13 @@ unclamped part can land beyond half a step. The 200 samples, which need codes 6 
 reach that end.
 
 The same bench on a copy with tests/cases/fault_circuit_model_no_phase_advance.patch applied read
-k_model = 0.9355 at tt (k_err_pct 1.52) and 0.9365 at ss_cold (1.41), so model_k missed at both,
-while match_pct (0.23 and 0.43), code_diff (0) and model_count stayed met. ff_hot was not run
-under the patch. At ss_cold the fault also took yield_pct to 76.5.
+k_model = 0.9298 at tt (k_err_pct 1.48), so model_k missed, while match_pct (0.23), code_diff (0)
+and model_count stayed met. With the earlier clip and K_DESIGN 0.9499 it read 1.52% at tt and
+1.41% at ss_cold, where the fault also took yield_pct to 76.5. ff_hot was not run under the patch;
+the sign-off run's faults check runs it at every corner.
+
+The model's f_osc and f0 figures below, and the paragraph after them, were measured with the
+earlier clip.
 
 The model's f_osc at code 11 is 0.34% above the transistors' at tt (967.1 kHz against
 963.8 kHz in the osc bench), and its f0 at code 11 0.19% (1.0166 against 1.0147 MHz).

@@ -83,3 +83,51 @@ is 0.34% at ss_cold against 0.31% before (limit 1%; 0.45% against the old K_DESI
 The sign-off run at commit 73a0d5d (`.ci/run` in a fresh clone) gives the same figures: 0.2032 Vpp
 at ff_hot sample 4 and 0.2953 Vpp at tt sample 8, k_spread 0.34% at ss_cold, and every row of the
 filter met.
+
+## Attempt 5: larger clip mirrors and a constant-gm part in the clip current
+
+The redrawn core with its second P-copy cascode moved the swings without mismatch down by about
+5% (0.264, 0.242 and 0.220 Vpp at tt, ss_cold and ff_hot), and the thirty runs spread from 0.187 to
+0.300 Vpp, wider than the row's ratio of 1.5. So we first looked at where the spread comes from.
+
+The kit's mismatch model takes `mm_ok=0` per instance, and its draws keep their order when an
+instance is left out, so we ran the osc bench at tt with the ten samples and mismatch taken out of
+one group of devices at a time (`signoff sim signoff/hubiq.toml osc --corner tt --schematic` on
+patched copies of the netlists). The sigma of the swing over the ten samples was:
+
+| mismatch in | sigma (mV) |
+|---|---|
+| every block | 24.9 |
+| every block but hubiq_router | 14.1 |
+| every block but hubiq_cdba | 10.7 |
+| the router's reference (vr amplifier, RT, cascode biases) alone | 1.9 |
+| the router's input pair and degeneration alone | 1.3 |
+| the router's clip mirrors (MCI, MCB, MKB, MC2, MCC and cascodes) alone | 8.6 |
+| the router's output mirrors (ML1, ML2, MOC, MOL, MO1, MDP, MDN and cascodes) alone | 10.6 |
+
+The clip and output mirrors were small (MCB and MKB 1.5 um by 1 um, ML1 and ML2 2.5 by 1 um) and
+run in weak inversion, where a few millivolts of threshold mismatch is a few percent of current.
+Doubling the width and the length of MCI, MCB, MKB, MC2, MCC, ML1, ML2, MOC, MOL, MO1, MDP and MDN
+(four times the area at the same current density) took the tt sigma from 24.9 to 16.0 mV on the
+schematic and to 11.5 mV on the extracted core.
+
+With the larger mirrors the samples fit, but the corners spread more: 0.274, 0.254 and 0.211 Vpp
+at tt, ss_cold and ff_hot. Runs of the osc bench with one corner setting changed at a time give
+0.271 Vpp at tt and -40 C, 0.235 at tt and 105 C, 0.286 at ff and 27 C, 0.259 at ss and 27 C, and
+0.273 at tt with 1.32 V, so the loss at ff_hot is mostly temperature. We then took part of I_c from
+the bias block's constant-gm current ib, which rises with temperature and with a low rppd corner,
+in place of the same part of the V/R current. Without mismatch, on the extracted core:
+
+| constant-gm part of I_c at tt | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| none (larger mirrors only) | 0.274 | 0.254 | 0.211 |
+| 31% (0.8 uA of 2.61 uA) | 0.261 | 0.220 | 0.239 |
+| 50% (1.2 uA of 2.56 uA) | 0.255 | 0.203 | 0.252 |
+| 22% (0.6 uA of 2.74 uA), kept | 0.274 | 0.237 | 0.240 |
+
+Run: `signoff sim signoff/hubiq.toml osc --corner tt,ss_cold,ff_hot` (ten samples at each
+corner) on the extracted redrawn core with the kept router. The thirty runs give 0.2095 to
+0.2875 Vpp: 0.249 to 0.287 at tt, 0.210 to 0.257 at ss_cold and 0.221 to 0.251 at ff_hot, with
+4.8% to spare at the low end and 4.2% at the high end. The mirrors' larger gate capacitance moves
+K to 0.9438 at tt (f_osc 0.9455 MHz against a pole-pair f0 of 1.0018 MHz), so K_DESIGN was set
+again; k_spread is then 0.18% at ss_cold.

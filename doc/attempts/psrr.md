@@ -75,11 +75,8 @@ capacitance, which spread differently over process, so it was not adopted.
 
 ## Where it stands
 
-With attempt 2, psrr_lf held with 7.8 dB of margin at the worst corner and psrr missed by 8.9 dB
-at 1 MHz (-31.1 dB at tt and ff_hot). Attempts 1 and 2 went with the redrawn core, which moved the
-test-mode swing out of osc_amplitude_low, so neither is in this release (doc/failures.md). With
-the signed-off core the bench gives -35.9, -35.0 and -34.2 dB below 100 kHz and -26.0, -24.9 and
--28.1 dB at 1 MHz at tt, ss_cold and ff_hot, and both rows stay on the pending list. Meeting it needs the CDBA's
+psrr_lf holds with 7.8 dB of margin at the worst corner. psrr misses by 8.9 dB at 1 MHz
+(-31.1 dB at tt and ff_hot), and stays on the pending list. Meeting it needs the CDBA's
 rejection of common-mode ripple in the P and N cells, and of the bias nodes' ripple, to improve
 together by about 10 dB near f0. That is a change of the cells' topology (supply-independent
 input-cell sources, for example), not of a device size.
