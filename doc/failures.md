@@ -398,7 +398,7 @@ schematic runs in ngspice with the kit's models.
   sigma of 8.6 and 10.6 mV over the ten tt samples, the rest of the router under 2 mV, and the
   CDBAs about as much as the router. The mirrors (1.5 um by 1 um at the smallest) now have four
   times the area, and 22% of I_c comes from the bias block's constant-gm current, which makes up
-  the swing lost when hot. The thirty runs now give 0.2095 to 0.2875 Vpp on the redrawn core, and
+  the swing lost when hot. The thirty runs now give 0.2051 to 0.2820 Vpp on the redrawn core, and
   the redrawn core and the second cascode are back (doc/attempts/osc_amplitude.md, attempt 5).
 
 ## Layout build

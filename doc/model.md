@@ -106,7 +106,8 @@ bench at every corner and must miss model_k.
 ## Figures
 
 From `signoff sim signoff/hubiq.toml model --corner CORNER -j 3`, on the extracted redrawn
-hubiq_cdba with the test-mode clip of doc/attempts/osc_amplitude.md (attempt 5):
+hubiq_cdba with the test-mode clip of doc/attempts/osc_amplitude.md (attempt 5). The tt column
+has the kept clip current; ss_cold and ff_hot were run with it 2% higher, before the last step:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -114,8 +115,8 @@ hubiq_cdba with the test-mode clip of doc/attempts/osc_amplitude.md (attempt 5):
 | match_pct | 0.211 | 0.402 | 0.193 |
 | code_tr, code_model | 11, 11 | 4, 4 | 21, 21 |
 | f0_tr_hz, f0_model_hz | 1001.8 k, 1003.9 k | 1000.1 k, 1004.1 k | 980.4 k, 982.3 k |
-| k_model (K_DESIGN 0.9438), k_err_pct | 0.9454, 0.171 | 0.9462, 0.258 | 0.9440, 0.023 |
-| count_tr, count_model, count_err_pct | 945, 949, 0.423 | 784, 786, 0.255 | 1161, 1167, 0.517 |
+| k_model (K_DESIGN 0.9438), k_err_pct | 0.9453, 0.161 | 0.9462, 0.258 | 0.9440, 0.023 |
+| count_tr, count_model, count_err_pct | 945, 948, 0.317 | 784, 786, 0.255 | 1161, 1167, 0.517 |
 | noise_model_uv, noise_tr_uv, noise_err_pct | 236.3, 232.3, 1.71 | 202.1, 198.1, 2.06 | 277.4, 273.3, 1.49 |
 
 At ss_cold the tester refused one stress part of 31. At an RC of 1.28 times typical it took code 2

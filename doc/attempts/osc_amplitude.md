@@ -123,11 +123,19 @@ in place of the same part of the V/R current. Without mismatch, on the extracted
 | none (larger mirrors only) | 0.274 | 0.254 | 0.211 |
 | 31% (0.8 uA of 2.61 uA) | 0.261 | 0.220 | 0.239 |
 | 50% (1.2 uA of 2.56 uA) | 0.255 | 0.203 | 0.252 |
-| 22% (0.6 uA of 2.74 uA), kept | 0.274 | 0.237 | 0.240 |
+| 22% (0.6 uA of 2.74 uA) | 0.274 | 0.237 | 0.240 |
+| 22% (0.59 uA of 2.68 uA), kept | 0.268 | 0.232 | 0.235 |
 
 Run: `signoff sim signoff/hubiq.toml osc --corner tt,ss_cold,ff_hot` (ten samples at each
-corner) on the extracted redrawn core with the kept router. The thirty runs give 0.2095 to
-0.2875 Vpp: 0.249 to 0.287 at tt, 0.210 to 0.257 at ss_cold and 0.221 to 0.251 at ff_hot, with
-4.8% to spare at the low end and 4.2% at the high end. The mirrors' larger gate capacitance moves
-K to 0.9438 at tt (f_osc 0.9455 MHz against a pole-pair f0 of 1.0018 MHz), so K_DESIGN was set
-again; k_spread is then 0.18% at ss_cold.
+corner) on the extracted redrawn core. With 2.74 uA the thirty runs gave 0.2095 to 0.2875 Vpp,
+but a second draw of samples (`--seed 7`) reached 0.2984 Vpp at tt, so the clip current was set
+2% lower to share the margin between the two draws. With the kept 2.68 uA the thirty runs give
+0.2051 to 0.2820 Vpp (lowest at ss_cold sample 8, highest at tt sample 10), and with `--seed 7`
+0.2184 to 0.2927 Vpp, so about 2.5% is left at each end over the two draws. The mirrors' larger
+gate capacitance moves K to 0.9438 at tt (f_osc 0.9455 MHz against a pole-pair f0 of 1.0018 MHz),
+so K_DESIGN was set again; k_spread is then 0.16% at ss_cold.
+
+The swing peaks near 27 C and falls toward both ends of the temperature range, so a current
+that rises or falls with temperature alone cannot flatten it. tt therefore sits about 15% above
+ss_cold and ff_hot, and that, with the mismatch of the CDBAs' current gains (about 5% sigma), is
+what is left of the window.
