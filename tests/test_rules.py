@@ -47,30 +47,29 @@ def test_violations_are_counted_once_per_pair(tmp_path, capsys):
         assert figures["spacing_violations"] == 1, name
 
 
-def test_worst_does_not_depend_on_order(tmp_path, capsys):
-    results = []
-    for name in ("rules_order_a", "rules_order_b"):
+def run_cases(tmp_path, capsys, names):
+    figures = []
+    for name in names:
         gds, cell = case_gds(tmp_path, name)
-        results.append(run(capsys, gds, "--cell", cell)[1])
+        figures.append(run(capsys, gds, "--cell", cell)[1])
+    return figures
+
+
+def test_worst_does_not_depend_on_order(tmp_path, capsys):
+    results = run_cases(tmp_path, capsys, ("rules_order_a", "rules_order_b"))
     assert results[0]["lub_worst_um"] == results[1]["lub_worst_um"] == pytest.approx(18.0, abs=1e-3)
     assert results[0]["metal2_wide_space_um"] == results[1]["metal2_wide_space_um"] == pytest.approx(0.25)
 
 
 def test_well_worsts_do_not_depend_on_order(tmp_path, capsys):
-    results = []
-    for name in ("rules_dtmos_order_a", "rules_dtmos_order_b"):
-        gds, cell = case_gds(tmp_path, name)
-        results.append(run(capsys, gds, "--cell", cell)[1])
+    results = run_cases(tmp_path, capsys, ("rules_dtmos_order_a", "rules_dtmos_order_b"))
     assert results[0]["dtmos_tie_worst_um"] == results[1]["dtmos_tie_worst_um"] == pytest.approx(7.0, abs=1e-3)
     assert results[0]["nw_b1_space_um"] == results[1]["nw_b1_space_um"] == pytest.approx(1.4)
     assert results[0]["nw_b1_violations"] == results[1]["nw_b1_violations"] == 2
 
 
 def test_mim_spread_does_not_depend_on_order(tmp_path, capsys):
-    results = []
-    for name in ("rules_mim_order_a", "rules_mim_order_b"):
-        gds, cell = case_gds(tmp_path, name)
-        results.append(run(capsys, gds, "--cell", cell)[1])
+    results = run_cases(tmp_path, capsys, ("rules_mim_order_a", "rules_mim_order_b"))
     assert results[0]["mim_cover_diff_pct"] == results[1]["mim_cover_diff_pct"] == pytest.approx(50.0)
 
 
