@@ -282,13 +282,13 @@ C {lab_pin.sym} -20 1400 0 0 {name=l180 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 1370 0 1 {name=l181 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1400 0 1 {name=l182 sig_type=std_logic lab=ib}
 T {1 uA} 60 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M39 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M39 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l183 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} -20 1600 0 0 {name=l184 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 20 1630 0 1 {name=l185 sig_type=std_logic lab=vcd}
 C {lab_pin.sym} 20 1600 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {two diodes: vcs near 2 V_GS} 60 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M40 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two narrow diodes: vcs near 2 V_GS, high enough that M37 leaves M29 its V_DS at full swing, slow and cold} 60 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M40 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l187 sig_type=std_logic lab=vcd}
 C {lab_pin.sym} -20 1800 0 0 {name=l188 sig_type=std_logic lab=vcd}
 C {lab_pin.sym} 20 1830 0 1 {name=l189 sig_type=std_logic lab=vss}

@@ -252,12 +252,12 @@ C {lab_pin.sym} 2920 1130 0 1 {name=l314 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2880 1100 0 0 {name=l315 sig_type=std_logic lab=na}
 C {lab_pin.sym} 2920 1100 0 1 {name=l316 sig_type=std_logic lab=vss}
 T {takes M1A from M2A at nb, so nb holds no tail current} 2990 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 1500 0 0 {name=MCI l=4u w=8.37u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 1500 0 0 {name=MCI l=4u w=8.01u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 1470 0 1 {name=l317 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 1530 0 1 {name=l318 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -620 1500 0 0 {name=l319 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -580 1500 0 1 {name=l320 sig_type=std_logic lab=vdd}
-T {V/R part of I_c, 2.09 uA; the 4 um length halves the mismatch of the 2 um copy} -510 1480 0 0 0.2 0.2 {}
+T {V/R part of I_c, 2.00 uA; the 4 um length halves the mismatch of the 2 um copy} -510 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 1500 0 0 {name=MCB l=2u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 1470 0 1 {name=l321 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -80 1530 0 1 {name=l322 sig_type=std_logic lab=vss}
@@ -270,7 +270,7 @@ C {lab_pin.sym} 420 1530 0 1 {name=l326 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 1500 0 0 {name=l327 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 1500 0 1 {name=l328 sig_type=std_logic lab=vss}
 T {copy of nb into nc} 490 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MC2 l=4u w=16.74u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MC2 l=4u w=16.02u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=l329 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1530 0 1 {name=l330 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 880 1500 0 0 {name=l331 sig_type=std_logic lab=pg}
@@ -404,13 +404,13 @@ T {Test-mode transconductor from vout into p2 and n2, normalised to w0 C (63 uS 
 Small signal: clip part about 0.77, fold-back -0.34, net about 0.43 at tt against the test-mode damping of 0.19
 Clip at nb and nc: I_c = 2.715 uA; MKA and MNA are cascoded so the clip path keeps its gain as nb swings
 Settled swing 0.279 Vpp at tt, 0.261 at ss_cold and 0.231 at ff_hot} -600 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 3100 0 0 {name=MPI l=4u w=5.88u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 3100 0 0 {name=MPI l=4u w=5.64u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 3070 0 1 {name=l951 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 3130 0 1 {name=l952 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -620 3100 0 0 {name=l953 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -580 3100 0 1 {name=l954 sig_type=std_logic lab=vdd}
-T {constant-gm part of I_c, 1.47 units of ib (0.59 uA): it rises hot and with low R, where the swing sags} -510 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3100 0 0 {name=MP2 l=4u w=11.76u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {constant-gm part of I_c, 1.41 units of ib (0.56 uA): it rises hot and with low R, where the swing sags} -510 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3100 0 0 {name=MP2 l=4u w=11.28u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 3070 0 1 {name=l955 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 3130 0 1 {name=l956 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 880 3100 0 0 {name=l957 sig_type=std_logic lab=ib}

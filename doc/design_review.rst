@@ -271,7 +271,7 @@ and gap, the model's own test-mode figures, and the tester at the ends of the tr
      - The MIM decaps covered matched mirrors unevenly (M11/M12 83% against 72%).
      - medium
      - The capacitors sit in two bands above the device rows, over no device. The cell grew to
-       146.7 um by 172.8 um.
+       150.7 um by 172.8 um.
      - our row ``mim_cover_diff`` (at most 2 points), read from the matched groups that the
        layout script writes beside the GDS; a missing groups file fails
    * - S4
@@ -308,7 +308,7 @@ and gap, the model's own test-mode figures, and the tester at the ends of the tr
      - high
      - The P copy's cascode had its drain on pm, which follows vdd, so the copy carried the
        ripple. A second cascode (M37 on bias vcs) takes pm's swing. The vdd-to-Z path is 6.8 MOhm
-       or more, and below 100 kHz the rejection is -47.8 dB or better. At 1 MHz it is -31.1 dB,
+       or more, and below 100 kHz the rejection is -45.3 dB or better. At 1 MHz it is -30.8 dB,
        and the row stays open after three attempts.
      - our rows ``psrr_lf`` (met) and ``psrr`` (pending); the cdba bench prints ``vdd_rz_mohm``
    * - S8

@@ -36,7 +36,7 @@ Small phase-advance capacitors across R4a and R4b (in hubiq_rnet) cancel it.
 Below f0 the loop turns any current that the supply drives into CDBA1's Z node into vout through
 R3. The P copy's PMOS mirror has its input on a node that follows vdd, so two NMOS cascodes stand
 under it, and the PMOS gate biases are decoupled to vdd. The filter rejects supply ripple by
-47.8 dB or more up to 100 kHz, but only by about 31 dB near f0 (doc/attempts/psrr.md).
+45.3 dB or more up to 100 kHz, but only by about 31 dB near f0 (doc/attempts/psrr.md).
 
 ## Results
 
@@ -109,7 +109,7 @@ worst figure is over the corners, points and samples that its row runs. The data
 | vout_offset | Output DC offset (vout minus vin) at the nominal code | at least -20, at most 20 | - | 20.95 | tt sample 6 | mV | transistors, extracted core | missed on the schematic (stretch) |
 <!-- end table -->
 
-The drawn core (146.7 um by 172.8 um, its MIM capacitors in two bands above the device rows), with
+The drawn core (150.7 um by 172.8 um, its MIM capacitors in two bands above the device rows), with
 zero DRC errors in the kit's deck and an LVS match, and these rows on the extracted hubiq_cdba
 alone. The kit's deck builds its nets through the active under each gate, so it sees every DTMOS
 well as one net; our rule script (hubiq/rules.py) cuts the nets at the channels and checks NW.b1,

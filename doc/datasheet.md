@@ -70,8 +70,8 @@ K is 0.9438. The 2% window is a guard band, narrower than the 3% that the yield 
 trimmed_f0 row allows 5% over supply and temperature, and the drift terms of that budget
 (temperature 1.6%, K 0.5%, CDBA 0.5%, supply 0.3%) leave about 2% for the trim itself. A part whose
 code needs no clamping lands within half a step of an ideal bank (at most 1.6%, at code 0), so the
-window mostly decides parts clamped at an end. In the model at ss_cold one part at code 2 still
-read 2.09% off and was refused (doc/model.md).
+window mostly decides parts clamped at an end. In the model at ff_hot two of the 31 stress parts
+(RC 0.70 to 1.30) were refused (doc/model.md).
 
 For example, a part whose RC product runs 10% high oscillates at about 0.864 MHz at code 11,
 counts 863, and gets code 7. One whose RC runs 10% low counts about 1055 and gets code 16. A part
@@ -91,9 +91,9 @@ filter rejects only about 31 dB, so ripple near 1 MHz must be filtered on the su
 
 | corner | 10 kHz | 100 kHz | 1 MHz | 3 MHz | unit |
 |---|---|---|---|---|---|
-| tt | -53.8 | -50.2 | -31.1 | -27.9 | dB |
-| ss_cold | -54.6 | -49.9 | -31.6 | -28.2 | dB |
-| ff_hot | -49.3 | -47.8 | -31.1 | -27.2 | dB |
+| tt | -50.5 | -48.3 | -30.8 | -27.8 | dB |
+| ss_cold | -48.9 | -47.2 | -31.4 | -28.0 | dB |
+| ff_hot | -46.2 | -45.3 | -30.9 | -27.1 | dB |
 
 ## Electrical characteristics
 

@@ -13,7 +13,7 @@ tester procedure reads.
 | fixed bank capacitance | four cap_cmim of 34.2 um x 34.2 um | codes at tt | f0 = 1.0122 and 0.9886 MHz at codes 11 and 12 |
 | C_u | one cap_cmim of 12.5 um x 12.5 um, 0.2352 pF | bank bench at tt | |
 | C_f (tester) | 7.237 pF | codes at tt | 1/f0 is linear in the code within 0.04%, with C_f/C_u = 30.77; f0 = 1.373 and 0.684 MHz at codes 0 and 31 |
-| test-mode clip | I_c = 2.68 uA at tt, 2.09 uA of it V/R (MCI 8.37 um by 4 um) and 0.59 uA from ib (MPI), clip output 1.41 times nc (MOC 8.44 um by 2 um) | osc at tt, ss_cold and ff_hot with ten samples each, redrawn core | settled swing 0.2051 to 0.2820 Vpp over the 30 runs (0.268, 0.232 and 0.235 Vpp without mismatch) |
+| test-mode clip | I_c = 2.57 uA at tt, 2.00 uA of it V/R (MCI 8.01 um by 4 um) and 0.56 uA from ib (MPI), clip output 1.41 times nc (MOC 8.44 um by 2 um) | osc at tt, ss_cold and ff_hot with ten samples each, redrawn core | settled swing 0.2171 to 0.2837 Vpp over the 30 runs (0.267, 0.233 and 0.233 Vpp without mismatch) |
 | K (tester) | 0.9438 | osc at tt, no mismatch, extracted redrawn core, with that clip | f_osc = 0.9455 MHz against a pole-pair f0 of 1.0018 MHz at code 11; 0.9421 at ss_cold and 0.9445 at ff_hot |
 
 Only the ratio C_f/C_u enters the tester's mapping, so C_f is 30.77 times the drawn C_u. f0 at a

@@ -311,6 +311,16 @@ schematic runs in ngspice with the kit's models.
   nearly in phase, and bias decaps, a faster P mirror and cascoded input-cell sources each moved
   it by under 0.5 dB. The row psrr stays open; doc/attempts/psrr.md has the runs.
 
+- **The second cascode cost the low-pass path 10 dB of THD when slow and cold**: -42.6 dBc at
+  ss_cold against -52.2 before (thd bench, schematic and extracted alike). Its gate bias vcs sat
+  at 0.81 V at ss_cold, which held M29's drain (M37's source) at 0.41 V. Sweeping vcs showed THD
+  improving as vcs rose, so the P copy's cascode stack is short of room at the peaks of a
+  200 mVpp output when slow and cold, and
+  psrr_lf falling once M37 leaves saturation (-36 dB with vcs about 0.95 V). The vcs diodes M39
+  and M40 went from 1 um by 2 um to 0.5 um by 4 um, which gives -47.6 dBc at ss_cold and keeps
+  psrr_lf at -45.3 dB or better. Four times the vcs current (M38 at 8 um) did as well but took
+  the core's supply to 172 uA, over cdba_supply's 170 uA.
+
 ## Drawn core: wells, ties, capacitors and ports
 
 - **Three pairs of DTMOS wells sat 1.30 um apart** (pm and vcp, vg and z, z and va) against NW.b1's
@@ -330,7 +340,7 @@ schematic runs in ngspice with the kit's models.
   NBL.c.
 - **The MIM decaps covered matched mirrors unevenly** (M11/M12 83% against 72%). The capacitors
   now sit in two bands above the rows and cover no device, at a price in area: with M37 to M40
-  and C9 in, the cell is 146.7 x 172.8 um, where the old floorplan gave 137.3 x 85.1 um.
+  and C9 in, the cell is 150.7 x 172.8 um, where the old floorplan gave 137.3 x 85.1 um.
 - **M18/M19 had five fingers each**, so their odd fingers sat side by side at the centre and the
   centroids differed by 0.40 um. They now have four fingers of 6.25 um, and the layout script stops
   when the centroids of a matched pair differ by more than 1 nm.
@@ -398,7 +408,7 @@ schematic runs in ngspice with the kit's models.
   sigma of 8.6 and 10.6 mV over the ten tt samples, the rest of the router under 2 mV, and the
   CDBAs about as much as the router. The mirrors (1.5 um by 1 um at the smallest) now have four
   times the area, and 22% of I_c comes from the bias block's constant-gm current, which makes up
-  the swing lost when hot. The thirty runs now give 0.2051 to 0.2820 Vpp on the redrawn core, and
+  the swing lost when hot. The thirty runs now give 0.2171 to 0.2837 Vpp on the redrawn core, and
   the redrawn core and the second cascode are back (doc/attempts/osc_amplitude.md, attempt 5).
 
 ## Layout build

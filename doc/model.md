@@ -106,24 +106,24 @@ bench at every corner and must miss model_k.
 ## Figures
 
 From `signoff sim signoff/hubiq.toml model --corner CORNER -j 3`, on the extracted redrawn
-hubiq_cdba with the test-mode clip of doc/attempts/osc_amplitude.md (attempt 5). The tt column
-has the kept clip current; ss_cold and ff_hot were run with it 2% higher, before the last step:
+hubiq_cdba with the test-mode clip of doc/attempts/osc_amplitude.md (attempt 5):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| yield_pct, stress_yield_pct | 100, 100 | 100, 96.8 | 100, 100 |
-| match_pct | 0.211 | 0.402 | 0.193 |
+| yield_pct, stress_yield_pct | 100, 100 | 100, 100 | 100, 93.5 |
+| match_pct | 0.209 | 0.424 | 0.190 |
 | code_tr, code_model | 11, 11 | 4, 4 | 21, 21 |
-| f0_tr_hz, f0_model_hz | 1001.8 k, 1003.9 k | 1000.1 k, 1004.1 k | 980.4 k, 982.3 k |
-| k_model (K_DESIGN 0.9438), k_err_pct | 0.9453, 0.161 | 0.9462, 0.258 | 0.9440, 0.023 |
-| count_tr, count_model, count_err_pct | 945, 948, 0.317 | 784, 786, 0.255 | 1161, 1167, 0.517 |
-| noise_model_uv, noise_tr_uv, noise_err_pct | 236.3, 232.3, 1.71 | 202.1, 198.1, 2.06 | 277.4, 273.3, 1.49 |
+| f0_tr_hz, f0_model_hz | 1007.8 k, 1009.9 k | 1009.5 k, 1013.8 k | 985.2 k, 987.1 k |
+| k_model (K_DESIGN 0.9438), k_err_pct | 0.9451, 0.136 | 0.9457, 0.206 | 0.9438, 0.001 |
+| count_tr, count_model, count_err_pct | 951, 954, 0.315 | 790, 791, 0.127 | 1168, 1173, 0.428 |
+| noise_model_uv, noise_tr_uv, noise_err_pct | 238.2, 234.3, 1.68 | 204.8, 200.7, 2.05 | 279.2, 275.2, 1.45 |
 
-At ss_cold the tester refused one stress part of 31. At an RC of 1.28 times typical it took code 2
-and its recount read 2.09% low, so its pole-pair f0 (1.59% low) would have counted as landed. At
-the low codes the model's bank and Z node at ss_cold depart from C_f + code C_u enough that an
-unclamped part can land beyond half a step. The 200 samples, which need codes 6 to 18 at tt, never
-reach that end.
+At ff_hot the tester refused two of the 31 stress parts (RC 0.70 to 1.30), and none of the 200
+samples. The bench prints the count only, so which stress parts they were was not read out. With
+the earlier clip it refused one part at ss_cold instead: at an RC of 1.28 times typical it took
+code 2 and its recount read 2.09% low. At the low codes the model's bank and Z node depart from
+C_f + code C_u enough that an unclamped part can land beyond half a step. The 200 samples, which
+need codes 6 to 18 at tt, never reach that end.
 
 The same bench on a copy with tests/cases/fault_circuit_model_no_phase_advance.patch applied read
 k_model = 0.9298 at tt (k_err_pct 1.48), so model_k missed, while match_pct (0.23), code_diff (0)

@@ -124,16 +124,26 @@ in place of the same part of the V/R current. Without mismatch, on the extracted
 | 31% (0.8 uA of 2.61 uA) | 0.261 | 0.220 | 0.239 |
 | 50% (1.2 uA of 2.56 uA) | 0.255 | 0.203 | 0.252 |
 | 22% (0.6 uA of 2.74 uA) | 0.274 | 0.237 | 0.240 |
-| 22% (0.59 uA of 2.68 uA), kept | 0.268 | 0.232 | 0.235 |
+| 22% (0.59 uA of 2.68 uA) | 0.268 | 0.232 | 0.235 |
 
 Run: `signoff sim signoff/hubiq.toml osc --corner tt,ss_cold,ff_hot` (ten samples at each
 corner) on the extracted redrawn core. With 2.74 uA the thirty runs gave 0.2095 to 0.2875 Vpp,
-but a second draw of samples (`--seed 7`) reached 0.2984 Vpp at tt, so the clip current was set
-2% lower to share the margin between the two draws. With the kept 2.68 uA the thirty runs give
-0.2051 to 0.2820 Vpp (lowest at ss_cold sample 8, highest at tt sample 10), and with `--seed 7`
-0.2184 to 0.2927 Vpp, so about 2.5% is left at each end over the two draws. The mirrors' larger
-gate capacitance moves K to 0.9438 at tt (f_osc 0.9455 MHz against a pole-pair f0 of 1.0018 MHz),
-so K_DESIGN was set again; k_spread is then 0.16% at ss_cold.
+but a second draw of samples (`--seed 7`) reached 0.2984 Vpp at tt, and with 2.68 uA the two
+draws gave 0.2051 to 0.2820 and 0.2184 to 0.2927 Vpp.
+
+The second cascode's bias vcs was then raised for the low-pass THD (doc/failures.md), which
+raised the P copy's gain a little and every swing by about 3% (0.2262 to 0.2948 Vpp, and 0.2274
+to 0.2968 Vpp with `--seed 7`), so the clip current was set again:
+
+| constant-gm part of I_c at tt | tt | ss_cold | ff_hot | 30 runs | 30 runs, `--seed 7` |
+|---|---|---|---|---|---|
+| 22% (0.56 uA of 2.57 uA), kept | 0.267 | 0.233 | 0.233 | 0.2171 to 0.2837 | 0.2177 to 0.2857 |
+
+With the kept 2.57 uA (MCI 8.01 um, MPI 5.64 um) the lowest run is ss_cold sample 7 and the
+highest tt sample 2, so 8.5% is left at the low end and 4.8% at the high end over the two draws.
+The mirrors' larger gate capacitance moved K to 0.9438 at tt (f_osc 0.9455 MHz against a
+pole-pair f0 of 1.0018 MHz before vcs was raised, 0.9442 after), so K_DESIGN was set again;
+k_spread is 0.17% at ss_cold.
 
 The swing peaks near 27 C and falls toward both ends of the temperature range, so a current
 that rises or falls with temperature alone cannot flatten it. tt therefore sits about 15% above

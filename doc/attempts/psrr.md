@@ -75,8 +75,12 @@ capacitance, which spread differently over process, so it was not adopted.
 
 ## Where it stands
 
-psrr_lf holds with 7.8 dB of margin at the worst corner. psrr misses by 8.9 dB at 1 MHz
-(-31.1 dB at tt and ff_hot), and stays on the pending list. Meeting it needs the CDBA's
+The second cascode's gate bias vcs was later raised (narrower diodes M39 and M40), because with
+vcs at 0.81 V at ss_cold it cost the low-pass path 10 dB of THD (doc/failures.md). With it the
+psrr bench gives -50.5, -48.3 and -30.8 dB at 10 kHz, 100 kHz and 1 MHz at tt, -48.9, -47.2 and
+-31.4 dB at ss_cold, and -46.2, -45.3 and -30.9 dB at ff_hot (`signoff sim signoff/hubiq.toml
+psrr --corner tt,ss_cold,ff_hot`, extracted core). psrr_lf holds with 5.3 dB of margin at the
+worst corner. psrr misses by 9.2 dB at 1 MHz (-30.8 dB at tt), and stays on the pending list. Meeting it needs the CDBA's
 rejection of common-mode ripple in the P and N cells, and of the bias nodes' ripple, to improve
 together by about 10 dB near f0. That is a change of the cells' topology (supply-independent
 input-cell sources, for example), not of a device size.
