@@ -1,6 +1,7 @@
 """Mode bench: hubiq_ctrl's gate-level netlist clocks the filter into test mode and out again."""
 
 import math
+import re
 from pathlib import Path
 
 from hubiq import deck, measure, wrdata
@@ -29,14 +30,22 @@ FIT_DELAY = 0.1e-6
 FIT_SPAN = 1.5e-6
 FIT_STEP = 5e-9
 
-# vntol 10 uV in place of 1 uV: with 1 uV the step collapsed ('timestep too small' at vdd) on the
-# test_en_in edge or a clock edge at three of the four crossing corners, with 10 uV at two of them
-# (doc/failures.md, doc/crossings.md); the sign-off corners run either way, with the same figures
-BODY = f"""vin vin_src 0 dc 0.70
-.option vntol=1e-5
+# The whole filter with the gate-level logic now and then stops with 'timestep too small' at vdd,
+# about 0.3 ns into an edge of the clock or a tester pin: the Newton iterate runs away, since the
+# kit's PSP103 limits no terminal voltage, and which edge it hits moves with every solver setting
+# and every circuit change (doc/failures.md). A run whose step collapses runs again with the next
+# of these settings (options, largest step). vntol is 10 uV in place of 1 uV in each.
+SOLVER = (
+    ("vntol=1e-5", 10e-9),
+    ("vntol=1e-5", 5e-9),
+    ("vntol=1e-5 trtol=3", 10e-9),
+)
+
+BODY = """vin vin_src 0 dc 0.70
+.option {solver}
 .control
 set num_threads=1
-tran 5n {T_STOP} 0 10n
+tran 5n {stop} 0 {max_step}
 wrdata mode.txt v(vout) v(s3) v(s4)
 .endc"""
 
@@ -64,10 +73,40 @@ def ctrl_netlist():
     return f".include {cells}\n{CTRL.read_text()}"
 
 
-def build():
-    return deck.build("Hubiq test-mode entry and exit under hubiq_ctrl", clock_source() + "\n" + BODY, CODE,
+def build(solver=SOLVER[0]):
+    options, max_step = solver
+    body = clock_source() + "\n" + BODY.format(solver=options, stop=T_STOP, max_step=f"{max_step:.3g}")
+    return deck.build("Hubiq test-mode entry and exit under hubiq_ctrl", body, CODE,
                       fixture_name="mode_fixture.spice", extra=ctrl_netlist(),
                       params=f"t_reset={T_RESET} t_enter={T_ENTER} t_leave={T_LEAVE}")
+
+
+def collapse_time(log_text):
+    """Time (s) at which ngspice's step collapsed, from its log, or None for a run that did not."""
+    if re.search(r"Timestep too small; initial timepoint", log_text):
+        return 0.0
+    found = re.findall(r"Timestep too small; time = ([-+0-9.eE]+)", log_text)
+    if not found:
+        return None
+    try:
+        return float(found[0])
+    except ValueError as e:
+        raise deck.SimError(f"unreadable collapse time {found[0]}") from e
+
+
+def run_mode():
+    """Run the deck with each solver setting in turn until one gets through; the folder it wrote."""
+    for number, solver in enumerate(SOLVER, 1):
+        try:
+            return deck.run("mode", build(solver), ["mode.txt"])
+        except deck.SimError:
+            log = Path(deck.env("SIGNOFF_DIR")) / "mode" / "mode.log"
+            at = collapse_time(log.read_text(errors="replace")) if log.is_file() else None
+            if at is None:
+                raise
+            print(f"# the step collapsed at {1e6 * at:.4f} us with solver setting {number} ({solver[0]}, "
+                  f"largest step {1e9 * solver[1]:g} ns)")
+    raise deck.SimError("the step collapsed with every solver setting")
 
 
 def show(name, value):
@@ -78,7 +117,7 @@ def show(name, value):
 
 def main():
     vdd = float(deck.env("SIGNOFF_VDD"))
-    folder = deck.run("mode", build(), ["mode.txt"])
+    folder = run_mode()
     t, (vout, s3, s4) = wrdata.read(folder / "mode.txt", 3)
 
     entry, leave = measure.break_before_make(t, s3, s4, vdd / 2, T_ENTER, T_LEAVE)

@@ -389,6 +389,13 @@ schematic runs in ngspice with the kit's models.
   net), and 300 decap_8 cells beside the flops, a buffer ahead of the clock root and the solver
   options tried earlier did not help. With every cell but the clock tree on an ideal supply the
   logic runs. No fix is in this release.
+- **The mode bench stopped at ss_cold with this release's logic** once vcs was raised: 'timestep
+  too small' at vdd at 43.18 us, on a clock edge of the exit window (`.ci/run` in a fresh clone
+  at d4e8309), the runaway above on the old netlist. The same deck ran through with a largest
+  step of 5 ns in place of 10 ns, with trtol 1 or 3, and gave the same figures (gap 99.98 ns,
+  start 2.49 us, decay Q error 1.32% to 1.42%), while a 10 GOhm shunt or reltol 5e-4 failed its
+  operating point. A run whose step collapses now runs again with a 5 ns step, then with trtol 3,
+  and the bench prints each collapse.
 
 ## The redrawn core and the second cascode, withdrawn and brought back
 
