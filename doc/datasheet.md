@@ -85,8 +85,8 @@ Hubiq shares its supply with a switching converter, so the gain from vdd to vout
 tens of kHz to a few MHz. Below f0 the loop turns any current that the supply drives into CDBA1's
 Z node into vout through R3. Each CDBA's P copy therefore has two cascodes under its PMOS mirror,
 and the decaps of the PMOS gate biases return to vdd. The table gives the low-pass gain from vdd
-to vout at code 11, from the psrr bench on the whole filter with the extracted core (`signoff sim
-signoff/hubiq.toml psrr --corner X` at the commit that drew the current core). Near f0 the
+to vout at code 11, from the psrr bench on the whole filter with the extracted core, in the
+sign-off run at commit c7775fd. Near f0 the
 filter rejects only about 31 dB, so ripple near 1 MHz must be filtered on the supply.
 
 | corner | 10 kHz | 100 kHz | 1 MHz | 3 MHz | unit |
@@ -97,7 +97,7 @@ filter rejects only about 31 dB, so ripple near 1 MHz must be filtered on the su
 
 ## Electrical characteristics
 
-The tables come from the last full sign-off runs, at commit 73a0d5d, named in the README. Each figure is the worst
+The tables come from the last full sign-off runs, at commit c7775fd, named in the README. Each figure is the worst
 over the corners tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff,
 1.32 V, 105 C, fast passives), over the supply and temperature points that its row runs, and over
 ten fixed-seed mismatch samples where the row asks for them. The typical value is tt without
@@ -110,47 +110,52 @@ parameters from block benches at the same corner. Stretch rows are printed and g
 <!-- table hubiq -->
 | row | about | limit | typical (tt) | worst | where | unit | from | status |
 |---|---|---|---|---|---|---|---|---|
-| main_tt | Low-pass f0 at the nominal trim code, typical corner (design centre) | at least 950000, at most 1050000 | 1.015e+06 | 1.015e+06 | tt | Hz | transistors, extracted core | met on the schematic |
-| main_corners | Low-pass attenuation at 10 MHz against 10 kHz, nominal code | at least 30 | 40.05 | 36.48 | ff_hot | dB | transistors, extracted core | met on the schematic |
-| trimmed_f0 | Low-pass f0 error with the code that the tester procedure picks at 27 C, at each supply and temperature | at most 5 | - | 3.068 | tt temp=105 vdd=1.08 | % | transistors, extracted core | met on the schematic |
-| trimmed_f0_mc | Trimmed low-pass f0 error over mismatch | at most 5 | - | 1.401 | tt sample 5 | % | transistors, extracted core | met on the schematic |
-| lp_q | Worst low-pass Q error against 0.707 over all 32 trim codes | at most 15 | 3.761 | 4.437 | ss_cold | % | transistors, extracted core | met on the schematic |
-| lp_q_mc | Worst low-pass Q error over all trim codes, over mismatch | at most 15 | - | 5.245 | tt sample 3 | % | transistors, extracted core | met on the schematic |
-| trim_span_fast | f0 at trim code 0 (least C): covers RC 30% above nominal | at least 1300000 | 1.378e+06 | 1.378e+06 | tt | Hz | transistors, extracted core | met on the schematic |
-| trim_span_slow | f0 at trim code 31 (most C): covers RC 30% below nominal | at most 700000 | 6.855e+05 | 6.855e+05 | tt | Hz | transistors, extracted core | met on the schematic |
-| thd | THD at 100 kHz for a 200 mVpp low-pass output | at most -40 | -60.31 | -52.15 | ss_cold | dBc | transistors, extracted core | met on the schematic |
-| osc_start | Test mode: time from enable until the oscillation reaches 100 mVpp | at most 40 | 1.761 | 3.326 | ff_hot | us | transistors, extracted core | met on the schematic |
-| osc_start_mc | Test-mode start-up time over mismatch, at every corner | at most 40 | - | 4.258 | tt sample 6 | us | transistors, extracted core | met on the schematic |
-| bulk_current | Total DTMOS bulk current at 105 C as a share of supply current | at most 2 | - | 0.1644 | ss_cold temp=105 | % | transistors, extracted core | met on the schematic |
-| supply_current | Supply current at typical | at most 500 | 397.4 | 397.4 | tt | uA | transistors, extracted core | met on the schematic |
+| main_tt | Low-pass f0 at the nominal trim code, typical corner (design centre) | at least 950000, at most 1050000 | 1.008e+06 | 1.008e+06 | tt | Hz | transistors, extracted core | met on the schematic |
+| main_corners | Low-pass attenuation at 10 MHz against 10 kHz, nominal code | at least 30 | 40.1 | 36.54 | ff_hot | dB | transistors, extracted core | met on the schematic |
+| trimmed_f0 | Low-pass f0 error with the code that the tester procedure picks at 27 C, at each supply and temperature | at most 5 | - | 1.722 | ss_cold temp=105 vdd=1.08 | % | transistors, extracted core | met on the schematic |
+| trimmed_f0_mc | Trimmed low-pass f0 error over mismatch | at most 5 | - | 1.099 | tt sample 1 | % | transistors, extracted core | met on the schematic |
+| lp_q | Worst low-pass Q error against 0.707 over all 32 trim codes | at most 15 | 3.373 | 3.808 | ss_cold | % | transistors, extracted core | met on the schematic |
+| lp_q_mc | Worst low-pass Q error over all trim codes, over mismatch | at most 15 | - | 5.498 | tt sample 2 | % | transistors, extracted core | met on the schematic |
+| trim_span_fast | f0 at trim code 0 (least C): covers RC 30% above nominal | at least 1300000 | 1.367e+06 | 1.367e+06 | tt | Hz | transistors, extracted core | met on the schematic |
+| trim_span_slow | f0 at trim code 31 (most C): covers RC 30% below nominal | at most 700000 | 6.814e+05 | 6.814e+05 | tt | Hz | transistors, extracted core | met on the schematic |
+| thd | THD at 100 kHz for a 200 mVpp low-pass output | at most -40 | -57.15 | -47.6 | ss_cold | dBc | transistors, extracted core | met on the schematic |
+| osc_start | Test mode: time from enable until the oscillation reaches 100 mVpp | at most 40 | 1.47 | 2.276 | ss_cold | us | transistors, extracted core | met on the schematic |
+| osc_start_mc | Test-mode start-up time over mismatch, at every corner | at most 40 | - | 2.935 | ss_cold sample 9 | us | transistors, extracted core | met on the schematic |
+| bulk_current | Total DTMOS bulk current at 105 C as a share of supply current | at most 2 | - | 0.1648 | ss_cold temp=105 | % | transistors, extracted core | met on the schematic |
+| supply_current | Supply current at typical | at most 500 | 398.3 | 398.3 | tt | uA | transistors, extracted core | met on the schematic |
 | router_ron | Largest router switch resistance as a share of the resistor that it carries, slow and cold | at most 1 | - | 0.8103 | ss_cold | % | transistors, extracted core | met on the schematic |
-| stability | Low-pass step response overshoot (the biquad loop is stable and damped) | at most 10 | 4.766 | 4.825 | ss_cold | % | transistors, extracted core | met on the schematic |
-| cdba_loop | Phase margin of the worst local feedback loop inside a CDBA (input cells and buffer) | at least 45 | 62 | 60.45 | ff_hot | deg | transistors, extracted core | met on the schematic |
+| stability | Low-pass step response overshoot (the biquad loop is stable and damped) | at most 10 | 4.633 | 4.633 | tt | % | transistors, extracted core | met on the schematic |
+| cdba_loop | Phase margin of the worst local feedback loop inside a CDBA (input cells and buffer) | at least 45 | 60.19 | 58.64 | ff_hot | deg | transistors, extracted core | met on the schematic |
 | bias_startup | Beta-multiplier start-up: supply settled to bias current within 5% of final | at most 20 | 0.0419 | 1.488 | ss_cold | us | transistors, extracted core | met on the schematic |
 | model_yield | Model: share of 200 samples within 3% of 1.00 MHz at 27 C after one trim pass | at least 99 | 100 | 100 | tt | % | model | met on the schematic |
-| model_match | Model against transistors: trimmed low-pass f0 difference | at most 2 | 0.1748 | 0.4213 | ss_cold | % | model | met on the schematic |
+| model_match | Model against transistors: trimmed low-pass f0 difference | at most 2 | 0.2085 | 0.4236 | ss_cold | % | model | met on the schematic |
 | ctrl_bench | Control logic: failures of its self-checking bench and reset test (Icarus) | at most 0 | 0 | 0 | tt |  | RTL (Icarus) | met |
 | ctrl_setup | Control logic: worst setup slack at the flow's slow and fast corners, 5% derate | at least 0 | 14.81 | 14.81 | tt | ns | routed logic (OpenROAD) | met |
 | ctrl_hold | Control logic: worst hold slack at the flow's slow and fast corners, 5% derate | at least 0 | 0.1489 | 0.1489 | tt | ns | routed logic (OpenROAD) | met |
 | ctrl_route | Control logic: routing and DRC violations after the flow | at most 0 | 0 | 0 | tt |  | routed logic (OpenROAD) | met |
-| noise | Output noise 10 kHz to 1 MHz (.noise estimate on transistors) | at most 300 | 235.8 | 276.2 | ff_hot | uV | transistors, extracted core | met on the schematic (stretch) |
-| dc_gain | Untrimmed low-pass DC gain error from 0 dB | at most 0.5 | 0.05364 | 0.05669 | ss_cold | dB | transistors, extracted core | met on the schematic (stretch) |
+| noise | Output noise 10 kHz to 1 MHz (.noise estimate on transistors) | at most 300 | 234.3 | 275.2 | ff_hot | uV | transistors, extracted core | met on the schematic (stretch) |
+| dc_gain | Untrimmed low-pass DC gain error from 0 dB | at most 0.5 | 0.01523 | 0.07724 | ff_hot | dB | transistors, extracted core | met on the schematic (stretch) |
 | code_agree | Model against transistors: difference of the trim codes that the tester procedure picks at 27 C | at most 1 | 0 | 0 | tt |  | model | met on the schematic |
-| k_spread | Test mode: measured f_osc/f0 against the design K | at most 1 | 0.002743 | 0.337 | ss_cold | % | transistors, extracted core | met on the schematic |
-| osc_amplitude_low | Test mode: settled oscillation at the output, at least 0.20 Vpp | at least 0.2 | - | 0.2032 | ff_hot sample 4 | V | transistors, extracted core | met on the schematic |
-| osc_amplitude_high | Test mode: settled oscillation at the output, at most 0.30 Vpp | at most 0.3 | - | 0.2954 | tt sample 8 | V | transistors, extracted core | met on the schematic |
+| model_k | Model: f_osc/f0 at code 11, 27 C and 1.20 V against the design K | at most 1 | 0.1358 | 0.2057 | ss_cold | % | model | met on the schematic |
+| model_count | Model against transistors: the tester's count at code 11 at 27 C | at most 1 | 0.3155 | 0.4281 | ff_hot | % | model | met on the schematic |
+| model_noise | Model against transistors: output noise 10 kHz to 1 MHz at code 11 | at most 20 | 1.68 | 2.046 | ss_cold | % | model | met on the schematic |
+| k_spread | Test mode: measured f_osc/f0 against the design K | at most 1 | 0.04232 | 0.1728 | ss_cold | % | transistors, extracted core | met on the schematic |
+| osc_amplitude_low | Test mode: settled oscillation at the output, at least 0.20 Vpp | at least 0.2 | - | 0.217 | ss_cold sample 7 | V | transistors, extracted core | met on the schematic |
+| osc_amplitude_high | Test mode: settled oscillation at the output, at most 0.30 Vpp | at most 0.3 | - | 0.2837 | tt sample 2 | V | transistors, extracted core | met on the schematic |
 | mode_gap | Test-mode entry and exit under hubiq_ctrl's gate-level netlist: shorter time with S3 and S4 both open | at least 50 | 99.99 | 99.99 | ss_cold | ns | transistors, extracted core | met on the schematic |
-| mode_start | Test-mode entry under hubiq_ctrl: time from test_en_in at the pin until the oscillation reaches 100 mVpp | at most 40 | 1.983 | 3.539 | ff_hot | us | transistors, extracted core | met on the schematic |
-| mode_exit_q | Test-mode exit under hubiq_ctrl: Q of the decay against 0.707 | at most 15 | 0.8308 | 3.75 | ss_cold | % | transistors, extracted core | met on the schematic |
-| osc_offset_start | Test mode with the output held 60 mV above and below VCM: longest time from enable until the oscillation reaches 100 mVpp | at most 40 | 0.8029 | 1.113 | ff_hot | us | transistors, extracted core | met on the schematic |
-| osc_offset_amplitude | Test mode with the output held 60 mV above and below VCM: settled oscillation, at least 0.20 Vpp | at least 0.2 | 0.2826 | 0.2272 | ff_hot | V | transistors, extracted core | met on the schematic |
-| osc_offset_amplitude_high | Test mode with the output held 60 mV above and below VCM: settled oscillation, at most 0.30 Vpp | at most 0.3 | 0.2829 | 0.2829 | tt | V | transistors, extracted core | met on the schematic |
+| mode_start | Test-mode entry under hubiq_ctrl: time from test_en_in at the pin until the oscillation reaches 100 mVpp | at most 40 | 1.693 | 2.49 | ss_cold | us | transistors, extracted core | met on the schematic |
+| mode_exit_q | Test-mode exit under hubiq_ctrl: Q of the decay against 0.707 | at most 15 | 2.593 | 2.593 | tt | % | transistors, extracted core | met on the schematic |
+| osc_offset_start | Test mode with the output held 60 mV above and below VCM: longest time from enable until the oscillation reaches 100 mVpp | at most 40 | 1.692 | 2.147 | ss_cold | us | transistors, extracted core | met on the schematic |
+| osc_offset_amplitude | Test mode with the output held 60 mV above and below VCM: settled oscillation, at least 0.20 Vpp | at least 0.2 | 0.269 | 0.2274 | ff_hot | V | transistors, extracted core | met on the schematic |
+| osc_offset_amplitude_high | Test mode with the output held 60 mV above and below VCM: settled oscillation, at most 0.30 Vpp | at most 0.3 | 0.2711 | 0.2711 | tt | V | transistors, extracted core | met on the schematic |
 | vcm_current | Current drawn from the VCM pin, which a 1 kOhm reference must supply | at most 10 | 5.551 | 9.489 | ff_hot | uA | transistors, extracted core | met on the schematic |
-| bp_centre | Band-pass centre frequency at the nominal code | at least 900000, at most 1100000 | 1.011e+06 | 1.011e+06 | tt | Hz | transistors, extracted core | met on the schematic |
-| bp_peak | Band-pass gain at its centre, 0 dB by design | at least -1, at most 1 | 0.5455 | 0.6504 | ss_cold | dB | transistors, extracted core | met on the schematic |
-| thd_sink_headroom | Least Z-node sink V_DS during the THD tone | at least 0.15 | 0.2997 | 0.2409 | ss_cold | V | transistors, extracted core | met on the schematic |
-| trim_step | Largest f0 step between adjacent trim codes | at most 4 | 3.249 | 3.276 | ss_cold | % | transistors, extracted core | met on the schematic |
-| vout_offset | Output DC offset (vout minus vin) at the nominal code | at least -20, at most 20 | - | 20.95 | tt sample 6 | mV | transistors, extracted core | missed on the schematic (stretch) |
+| bp_centre | Band-pass centre frequency at the nominal code | at least 900000, at most 1100000 | 1.004e+06 | 1.004e+06 | tt | Hz | transistors, extracted core | met on the schematic |
+| bp_peak | Band-pass gain at its centre, 0 dB by design | at least -1, at most 1 | 0.4734 | 0.545 | ss_cold | dB | transistors, extracted core | met on the schematic |
+| thd_sink_headroom | Least Z-node sink V_DS during the THD tone | at least 0.15 | 0.2979 | 0.24 | ss_cold | V | transistors, extracted core | met on the schematic |
+| trim_step | Largest f0 step between adjacent trim codes | at most 4 | 3.239 | 3.239 | tt | % | transistors, extracted core | met on the schematic |
+| vout_offset | Output DC offset (vout minus vin) at the nominal code | at least -20, at most 20 | - | 16.04 | tt sample 8 | mV | transistors, extracted core | met on the schematic (stretch) |
+| psrr | Supply rejection: largest gain from vdd to vout from 10 kHz to 1 MHz, nominal code | at most -40 | -30.85 | -30.85 | tt | dB | transistors, extracted core | missed on the schematic |
+| psrr_lf | Supply rejection below f0: largest gain from vdd to vout from 10 kHz to 100 kHz, nominal code | at most -40 | -48.33 | -45.33 | ff_hot | dB | transistors, extracted core | met on the schematic |
 <!-- end table -->
 
 The drawn core, hubiq_cdba alone, extracted from its layout:
@@ -158,10 +163,15 @@ The drawn core, hubiq_cdba alone, extracted from its layout:
 <!-- table hubiq_core -->
 | row | about | limit | typical (tt) | worst | where | unit | from | status |
 |---|---|---|---|---|---|---|---|---|
-| cdba_supply | CDBA supply current | at most 170 | 168.5 | 168.5 | tt | uA | extracted core | met |
-| cdba_lag | Largest phase lag at 1 MHz of the P and N current transfers and the W buffer | at most 2 | 1.241 | 1.349 | ss_cold | deg | extracted core | met |
-| cdba_rz | Z-node resistance at 10 kHz | at least 1 | 1.454 | 1.093 | ff_hot | MOhm | extracted core | met |
+| cdba_supply | CDBA supply current | at most 170 | 169.2 | 169.2 | tt | uA | extracted core | met |
+| cdba_lag | Largest phase lag at 1 MHz of the P and N current transfers and the W buffer | at most 2 | 1.334 | 1.458 | ss_cold | deg | extracted core | met |
+| cdba_rz | Z-node resistance at 10 kHz | at least 1 | 1.46 | 1.094 | ff_hot | MOhm | extracted core | met |
 | lub_worst | Largest distance from any N+ area outside an n-well to a substrate tie (LU.b) | at most 20 | 5.8 | 5.8 | tt | um | drawn layout | met |
+| nw_b1 | n-wells of different nets closer than 1.80 um (NW.b1), with nets cut at the channels | at most 0 | 0 | 0 | tt | count | drawn layout | met |
+| nbl_c | Buried layers of different nets closer than 3.20 um (NBL.c), with nets cut at the channels | at most 0 | 0 | 0 | tt | count | drawn layout | met |
+| nbl_d | Buried layer closer than 2.20 um to an n-well of another net (NBL.d), with nets cut at the channels | at most 0 | 0 | 0 | tt | count | drawn layout | met |
+| dtmos_tie | Largest distance from P+ inside a DTMOS well to a substrate tie | at most 10 | 5.5 | 5.5 | tt | um | drawn layout | met |
+| mim_cover_diff | Largest difference in the share of gate area under MIM between the devices of one matched group | at most 2 | 0 | 0 | tt | % | drawn layout | met |
 | wide_metal_spacing | Spaces beside wide Metal1 to Metal5 and TopMetal2 lines under their wide-line rules | at most 0 | 0 | 0 | tt | count | drawn layout | met |
 <!-- end table -->
 
