@@ -30,35 +30,31 @@ def test_each_setting_reaches_the_deck():
         assert f" 0 {max_step:.3g}\n" in body
 
 
-def test_every_setting_collapsing_fails(tmp_path, monkeypatch):
+def failing_runs(tmp_path, monkeypatch, log_text):
+    """Make every deck fail with this log; the list of runs tried."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(mode_bench, "build", lambda solver=None: "deck")
     tries = []
 
-    def collapse(name, text, outputs):
+    def fail(name, text, outputs):
         tries.append(name)
         (tmp_path / "mode").mkdir(exist_ok=True)
-        (tmp_path / "mode" / "mode.log").write_text("Timestep too small; time = 1.2e-06, timestep = 1e-20\n")
+        (tmp_path / "mode" / "mode.log").write_text(log_text)
         raise deck.SimError("ngspice failed")
 
-    monkeypatch.setattr(deck, "run", collapse)
+    monkeypatch.setattr(deck, "run", fail)
+    return tries
+
+
+def test_every_setting_collapsing_fails(tmp_path, monkeypatch):
+    tries = failing_runs(tmp_path, monkeypatch, "Timestep too small; time = 1.2e-06, timestep = 1e-20\n")
     with pytest.raises(deck.SimError, match="every solver setting"):
         mode_bench.run_mode()
     assert len(tries) == len(mode_bench.SOLVER)
 
 
 def test_a_failure_other_than_a_collapse_is_not_retried(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(mode_bench, "build", lambda solver=None: "deck")
-    tries = []
-
-    def broken(name, text, outputs):
-        tries.append(name)
-        (tmp_path / "mode").mkdir(exist_ok=True)
-        (tmp_path / "mode" / "mode.log").write_text("Error: unknown subckt\n")
-        raise deck.SimError("ngspice failed")
-
-    monkeypatch.setattr(deck, "run", broken)
+    tries = failing_runs(tmp_path, monkeypatch, "Error: unknown subckt\n")
     with pytest.raises(deck.SimError, match="ngspice failed"):
         mode_bench.run_mode()
     assert len(tries) == 1
