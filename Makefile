@@ -16,7 +16,7 @@ export KLAYOUT_PATH
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS      := build/gds/hubiq_cdba.gds
 
-.PHONY: all setup netlist lp test pytest signoff datasheet gds rules core layout_plot crossings ctrl ctrl_check clean
+.PHONY: all setup netlist lp test pytest signoff datasheet gds rules core layout_plot crossings ctrl ctrl_check mode_full clean
 all: netlist
 
 setup:
@@ -68,6 +68,10 @@ $(CTRL_SPICE): rtl/hubiq_ctrl.sv flow/config.mk flow/constraint.sdc flow/make_tr
 # the gate-level netlist alone in ngspice at tt: reset values, test-mode entry and exit
 ctrl_check: $(CTRL_SPICE)
 	python3 tools/ctrl_gate_check.py --netlist $(CTRL_SPICE)
+
+# the mode bench at tt with the clock at 50 MHz all through, outside CI: about two hours on one core
+mode_full: setup netlist gds ctrl
+	signoff sim signoff/mode_full.toml mode_full --corner tt --out build/mode_full
 
 # crossing runs, outside CI: each block's shortest bench once at every corner of crossings/corners.toml
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml)

@@ -1,6 +1,7 @@
 # hubiq_ctrl timing
 current_design hubiq_ctrl
 
+# 50 MHz, the highest clock in the datasheet
 set period 20.0
 set io_delay [expr {0.2 * $period}]
 
@@ -9,8 +10,10 @@ set_clock_uncertainty 0.2 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# test_en_in is asynchronous and meets the synchroniser, and rst_n is expected to be released
-# synchronously. Both keep the plain input delay so that their first flops stay timed.
+# trim_in and mode_in are synchronous to clk. test_en_in is asynchronous and meets its
+# synchroniser, and rst_n reaches only the clear pins of its own. Both keep the plain input delay
+# so that their first flops stay timed. The reset synchroniser's output clears every other flop,
+# so their recovery and removal are timed against clk.
 set inputs [delete_from_list [all_inputs] [get_ports clk]]
 set_input_delay $io_delay -clock clk $inputs
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X $inputs

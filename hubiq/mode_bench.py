@@ -1,55 +1,129 @@
 """Mode bench: hubiq_ctrl's gate-level netlist clocks the filter into test mode and out again."""
 
+import argparse
 import math
+import sys
 from pathlib import Path
+from typing import NamedTuple
 
-from hubiq import deck, measure, wrdata
+from hubiq import deck, design, measure, wrdata
 
 CTRL = deck.ROOT / "build" / "ctrl" / "hubiq_ctrl.spice"
 CODE = 11
 Q_TARGET = 1 / math.sqrt(2)
 
-# reset, then the tester raises test_en_in, and drops it after the 40 us that a start may take;
-# its edges fall between clock edges
-T_RESET = 0.325e-6
-T_ENTER = 1.025e-6
-T_LEAVE = 43.025e-6
-T_STOP = 45.25e-6
-
-# The 10 MHz clock runs through reset and entry, and from just before exit until 1 us after it. It
-# is held low while the part oscillates and while it settles, as a tester may hold it, because each
-# clock edge costs the transistor-level cells about half a second of simulation. The oscillation
-# itself, and its count, are the osc and trim benches'.
-CLK_PERIOD = 100e-9
+# 50 MHz, the highest clock that the datasheet allows, over reset, entry and exit
+CLK_PERIOD = 20e-9
 CLK_EDGE = 1e-9
-CLK_WINDOWS = [(0.0, T_ENTER + 0.8e-6), (T_LEAVE - 0.2e-6, T_LEAVE + 1.0e-6)]
+# Each window starts on this grid and its clock rises half a period in, so every tester edge at
+# 15 ns past a grid point falls 5 ns after a rising edge at 50 MHz.
+GRID = 20e-9
+PIN_CLEARANCE = 3e-9
 
 # the decay is fitted from 100 ns after S3 closes, over about one and a half periods at 1 MHz
 FIT_DELAY = 0.1e-6
 FIT_SPAN = 1.5e-6
 FIT_STEP = 5e-9
 
+# f_osc is taken over GATE_CROSSINGS periods, from half a microsecond into the clocked stretch
+F_OSC_DELAY = 0.5e-6
+
+
+class Pass(NamedTuple):
+    """One run of the bench: the tester's times, the mode pin, and the stretches (start, stop,
+    period) in which the clock runs."""
+    name: str
+    mode: int
+    t_reset: float
+    t_enter: float
+    t_leave: float
+    t_stop: float
+    windows: tuple
+    f_osc_from: float = None
+
+
+T_RESET = 0.315e-6
+T_ENTER = 1.015e-6
+T_LEAVE = 43.015e-6
+T_STOP = 45.2e-6
+RESET_WINDOW = (0.24e-6, 0.50e-6, CLK_PERIOD)
+ENTRY_WINDOW = (0.96e-6, 1.22e-6, CLK_PERIOD)
+EXIT_WINDOW = (42.96e-6, 43.22e-6, CLK_PERIOD)
+
+# Each clock edge costs the transistor-level cells about 1.6 s of simulation, so the clock is held
+# low between the windows, as a tester may hold it.
+LOWPASS = Pass("lp", 0, T_RESET, T_ENTER, T_LEAVE, T_STOP, (RESET_WINDOW, ENTRY_WINDOW, EXIT_WINDOW))
+
+# At tt the clock also runs at 10 MHz for 26 us before exit, twenty settled periods for f_osc
+# down to 0.79 MHz. Twenty periods at 50 MHz would take about an hour (make mode_full).
+STRETCH = (16.9e-6, 42.9e-6, 100e-9)
+LOWPASS_CLOCKED = LOWPASS._replace(windows=(RESET_WINDOW, ENTRY_WINDOW, STRETCH, EXIT_WINDOW),
+                                   f_osc_from=STRETCH[0] + F_OSC_DELAY)
+
+# band-pass entry and exit at tt
+BANDPASS = Pass("bp", 1, T_RESET, T_ENTER, 13.015e-6, 15.2e-6,
+                (RESET_WINDOW, ENTRY_WINDOW, (12.96e-6, 13.22e-6, CLK_PERIOD)))
+
+# the clock running at 50 MHz all through (make mode_full, outside CI)
+FULL = Pass("full", 0, T_RESET, T_ENTER, T_LEAVE, T_STOP, ((0.0, T_STOP, CLK_PERIOD),),
+            f_osc_from=STRETCH[0] + F_OSC_DELAY)
+
 # vntol 10 uV in place of 1 uV: with 1 uV the step collapsed ('timestep too small' at vdd) on the
 # test_en_in edge or a clock edge at three of the four crossing corners, with 10 uV at two of them
-# (doc/failures.md, doc/crossings.md); the sign-off corners run either way, with the same figures
-BODY = f"""vin vin_src 0 dc 0.70
-.option vntol=1e-5
+# (doc/failures.md, doc/crossings.md). reltol 5e-4 in place of 1e-3: with the reset synchroniser
+# the step collapsed at vdd at tt on the clock edge that releases the logic from reset.
+BODY = """vin vin_src 0 dc 0.70
+.option vntol=1e-5 reltol=5e-4
 .control
 set num_threads=1
-tran 5n {T_STOP} 0 10n
-wrdata mode.txt v(vout) v(s3) v(s4)
+tran 5n {stop} 0 10n
+wrdata mode_{name}.txt v(vout) v(s3) v(s4)
+.endc"""
+
+# the low-pass pole pair of the same part, for K
+AC_BODY = """vin vin_src 0 dc 0.70 ac 1
+.control
+set num_threads=1
+ac dec 40 10k 10meg
+wrdata mode_ac.txt v(vout)
 .endc"""
 
 
-def clock_source():
-    """The clock as a PWL source, rising at half a period into each window."""
+def clock_edges(windows):
+    """Rising edges of the clock as (time, period): from half a period into each window, whole
+    periods that end inside it. Windows must start on the grid, in order and apart."""
+    rises = []
+    last_stop = -math.inf
+    for start, stop, period in windows:
+        if not stop > start or not period > 0 or start < last_stop:
+            raise ValueError(f"clock window {start} to {stop} s is empty or overlaps the one before")
+        if abs(start / GRID - round(start / GRID)) > 1e-6:
+            raise ValueError(f"clock window at {start} s does not start on the {GRID * 1e9:.0f} ns grid")
+        rise = start + period / 2
+        while rise + period / 2 + CLK_EDGE <= stop * (1 + 1e-12):
+            rises.append((rise, period))
+            rise += period
+        last_stop = stop
+    return rises
+
+
+def check_pins(rises, pins):
+    """Every tester edge must keep clear of both clock edges, or the logic may take it either side."""
+    for pin in pins:
+        for rise, period in rises:
+            for edge in (rise, rise + period / 2):
+                if -PIN_CLEARANCE < pin - edge < CLK_EDGE + PIN_CLEARANCE:
+                    raise ValueError(f"tester edge at {pin * 1e9:.1f} ns lies on the clock edge at {edge * 1e9:.1f} ns")
+
+
+def clock_source(run):
+    """The clock as a PWL source through 1 kOhm."""
+    rises = clock_edges(run.windows)
+    check_pins(rises, (run.t_reset, run.t_enter, run.t_leave))
     points = [(0.0, 0.0)]
-    for start, stop in CLK_WINDOWS:
-        rise = start + CLK_PERIOD / 2
-        while rise + CLK_PERIOD / 2 + CLK_EDGE <= stop:
-            fall = rise + CLK_PERIOD / 2
-            points += [(rise, 0.0), (rise + CLK_EDGE, 1.0), (fall, 1.0), (fall + CLK_EDGE, 0.0)]
-            rise += CLK_PERIOD
+    for rise, period in rises:
+        fall = rise + period / 2
+        points += [(rise, 0.0), (rise + CLK_EDGE, 1.0), (fall, 1.0), (fall + CLK_EDGE, 0.0)]
     pairs = [f"{t:.7e} {'{vdd}' if level else '0'}" for t, level in points]
     lines = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
     return "vclk clk_src 0 pwl(" + "\n+ ".join(lines) + ")\nrclk clk_src clk 1k"
@@ -64,10 +138,11 @@ def ctrl_netlist():
     return f".include {cells}\n{CTRL.read_text()}"
 
 
-def build():
-    return deck.build("Hubiq test-mode entry and exit under hubiq_ctrl", clock_source() + "\n" + BODY, CODE,
+def build(run):
+    body = clock_source(run) + "\n" + BODY.format(stop=run.t_stop, name=run.name)
+    return deck.build(f"Hubiq test-mode entry and exit under hubiq_ctrl ({run.name})", body, CODE,
                       fixture_name="mode_fixture.spice", extra=ctrl_netlist(),
-                      params=f"t_reset={T_RESET} t_enter={T_ENTER} t_leave={T_LEAVE}")
+                      params=f"mode={run.mode} t_reset={run.t_reset} t_enter={run.t_enter} t_leave={run.t_leave}")
 
 
 def show(name, value):
@@ -76,29 +151,100 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def main():
-    vdd = float(deck.env("SIGNOFF_VDD"))
-    folder = deck.run("mode", build(), ["mode.txt"])
-    t, (vout, s3, s4) = wrdata.read(folder / "mode.txt", 3)
+class Figures(NamedTuple):
+    gap_ns: float
+    t_osc_us: float
+    decay_q_err_pct: float
 
-    entry, leave = measure.break_before_make(t, s3, s4, vdd / 2, T_ENTER, T_LEAVE)
-    show("entry_gap_ns", 1e9 * entry)
-    show("exit_gap_ns", 1e9 * leave)
-    show("gap_ns", 1e9 * min(entry, leave))
 
-    show("t_osc_us", 1e6 * measure.start_time(t, vout, T_ENTER, 0.1, 1.5e-6))
-    settled = (t >= T_LEAVE - 5e-6) & (t < T_LEAVE)
-    show("vpp_test_v", float(vout[settled].max() - vout[settled].min()))
+def measure_pass(run, folder, vdd):
+    """A pass's figures, each printed with the pass's name in front."""
+    t, (vout, s3, s4) = wrdata.read(folder / f"mode_{run.name}.txt", 3)
+    entry, leave = measure.break_before_make(t, s3, s4, vdd / 2, run.t_enter, run.t_leave)
+    show(f"{run.name}_entry_gap_ns", 1e9 * entry)
+    show(f"{run.name}_exit_gap_ns", 1e9 * leave)
+    t_osc = 1e6 * measure.start_time(t, vout, run.t_enter, 0.1, 1.5e-6)
+    show(f"{run.name}_t_osc_us", t_osc)
+    settled = (t >= run.t_leave - 5e-6) & (t < run.t_leave)
+    show(f"{run.name}_vpp_test_v", float(vout[settled].max() - vout[settled].min()))
 
-    closed = measure.edge_time(t, s3, vdd / 2, T_LEAVE, rising=True)
+    f_osc = None
+    if run.f_osc_from is not None:
+        f_osc = 1 / measure.period_after(t, vout, run.f_osc_from, design.GATE_CROSSINGS)
+        crossings, _ = measure.mean_crossings(t, vout, run.f_osc_from, design.GATE_CROSSINGS)
+        if not clocked(run.windows, crossings[0], crossings[-1]) or crossings[-1] >= run.t_leave:
+            raise measure.MeasureError(f"{run.name}: the f_osc crossings leave the clocked stretch before exit")
+        show(f"{run.name}_f_osc_hz", f_osc)
+
+    closed = measure.edge_time(t, s3, vdd / 2, run.t_leave, rising=True)
     decay = measure.decay_pole_pair(t, vout, closed + FIT_DELAY, closed + FIT_DELAY + FIT_SPAN, FIT_STEP)
-    show("decay_f0_hz", decay.f0)
-    show("decay_q", decay.q)
-    show("decay_q_err_pct", 100 * abs(decay.q / Q_TARGET - 1))
+    show(f"{run.name}_decay_f0_hz", decay.f0)
+    show(f"{run.name}_decay_q", decay.q)
+    q_err = 100 * abs(decay.q / Q_TARGET - 1)
+    show(f"{run.name}_decay_q_err_pct", q_err)
+    return Figures(1e9 * min(entry, leave), t_osc, q_err), f_osc
+
+
+def clocked(windows, start, stop):
+    """Whether one clock window covers start to stop."""
+    return any(a <= start and stop <= b for a, b, _ in windows)
+
+
+def combine(figures):
+    """The worst of the passes' figures, given as {pass: Figures}: the shortest gap, the slowest
+    start and the largest Q error."""
+    if not figures:
+        raise measure.MeasureError("combine: no passes")
+    gap = {name: -f.gap_ns for name, f in figures.items()}
+    start = {name: f.t_osc_us for name, f in figures.items()}
+    q_err = {name: f.decay_q_err_pct for name, f in figures.items()}
+    return Figures(-measure.worst(gap)[1], measure.worst(start)[1], measure.worst(q_err)[1])
+
+
+def pole_pair_f0():
+    """Low-pass f0 from the AC response of the same part under the standard fixture."""
+    folder = deck.run("mode_ac", deck.build("Hubiq low-pass AC for the mode bench's K", AC_BODY, CODE),
+                      ["mode_ac.txt"])
+    f, (h,) = wrdata.read(folder / "mode_ac.txt", 1, is_complex=True)
+    return measure.lowpass_pole_pair(f, h).f0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full", action="store_true", help="one low-pass pass with the clock running all through")
+    args = parser.parse_args(argv)
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    if args.full:
+        runs = [FULL]
+    elif deck.env("SIGNOFF_CORNER") == "tt":
+        runs = [LOWPASS_CLOCKED, BANDPASS]
+    else:
+        runs = [LOWPASS]
+
+    figures = {}
+    f_osc = None
+    for run in runs:
+        folder = deck.run(f"mode_{run.name}", build(run), [f"mode_{run.name}.txt"])
+        figures[run.name], found = measure_pass(run, folder, vdd)
+        f_osc = found if found is not None else f_osc
+
+    # K with the clock running, against the pole pair of the same part
+    if f_osc is not None:
+        f0 = pole_pair_f0()
+        k, k_err = measure.k_error_pct(f_osc, f0, design.K_DESIGN)
+        show("f0_hz", f0)
+        show("f_osc_hz", f_osc)
+        show("k", k)
+        show("k_err_pct", abs(k_err))
+
+    worst = combine(figures)
+    show("gap_ns", worst.gap_ns)
+    show("t_osc_us", worst.t_osc_us)
+    show("decay_q_err_pct", worst.decay_q_err_pct)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, deck.SimError) as e:
-        raise SystemExit(f"mode: {e}")
+    except (measure.MeasureError, deck.SimError, ValueError) as e:
+        sys.exit(f"mode: {e}")

@@ -5,9 +5,14 @@
 
 module hubiq_ctrl_tb;
 
+    // 50 MHz, the highest clock that the datasheet allows
     localparam real PERIOD = 20.0;
+    localparam integer GAP_CLOCKS = 4;
+    localparam real GAP_NS = GAP_CLOCKS * PERIOD;
+    localparam integer SETTLE = 3 + GAP_CLOCKS + 3;
     localparam integer RANDOM_CYCLES = 20000;
     localparam integer REPORT_LIMIT = 20;
+    localparam integer LEAST_SWITCH_EVENTS = 200;
 
     reg        clk = 1'b0;
     reg        rst_n;
@@ -37,14 +42,18 @@ module hubiq_ctrl_tb;
 
     // cycle model
     localparam integer NORMAL = 0, GAP = 1, TEST = 2;
-    integer    route;
+    integer    route, gap_left;
+    reg  [1:0] model_reset_sync;
     reg  [4:0] model_trim;
-    reg        model_mode, model_sync_first, model_sync_second;
+    reg        model_mode;
+    reg        model_sync_first, model_sync_second;
     reg        want_s1, want_s2, want_s3, want_s4;
 
     task automatic model_reset;
         begin
-            route = NORMAL;
+            route = GAP;
+            gap_left = GAP_CLOCKS - 1;
+            model_reset_sync = 2'b00;
             model_trim = 5'd11;
             model_mode = 1'b0;
             model_sync_first = 1'b0;
@@ -66,33 +75,63 @@ module hubiq_ctrl_tb;
         model_outputs(1'b0);
     end
 
-    // s1 and s2 take the mode register as it stood before the edge
-    always @(posedge clk or negedge rst_n) begin
+    always @(negedge rst_n) begin
         if (!rst_n) begin
             model_reset;
             model_outputs(1'b0);
-        end else begin
-            case (route)
-                GAP:     route = model_sync_second ? TEST : NORMAL;
-                NORMAL:  route = model_sync_second ? GAP : NORMAL;
-                default: route = model_sync_second ? TEST : GAP;
-            endcase
-            model_outputs(model_mode);
-            model_trim = trim_in;
-            model_mode = mode_in;
-            model_sync_second = model_sync_first;
-            model_sync_first = test_en_in;
         end
     end
 
-    // compare at mid-cycle, away from every input change
+    // Everything reads the state from before the edge. An unknown enable is taken as the if
+    // statements of the RTL take it, and the checks on the outputs alone do not lean on that.
+    always @(posedge clk) begin
+        if (!rst_n) begin
+        end else begin
+            if (model_reset_sync[1]) begin
+                case (route)
+                    NORMAL: begin
+                        if (model_sync_second) begin
+                            route = GAP;
+                            gap_left = GAP_CLOCKS - 1;
+                        end
+                    end
+                    TEST: begin
+                        if (!model_sync_second) begin
+                            route = GAP;
+                            gap_left = GAP_CLOCKS - 1;
+                        end
+                    end
+                    default: begin
+                        if (gap_left != 0)
+                            gap_left = gap_left - 1;
+                        else if (model_sync_second)
+                            route = TEST;
+                        else
+                            route = NORMAL;
+                    end
+                endcase
+                model_outputs(model_mode);
+                model_trim = trim_in;
+                model_mode = mode_in;
+                model_sync_second = model_sync_first;
+                model_sync_first = test_en_in;
+            end
+            model_reset_sync = {model_reset_sync[0], 1'b1};
+        end
+    end
+
+    // Compare at mid-cycle, away from every input change. Outside the phase with unknown inputs
+    // every output must be known; inside it the model says which outputs may follow an unknown pin,
+    // and X and Z count alike (the XOR with 0 turns Z into X).
+    reg unknown_phase = 1'b0;
+
     task automatic compare;
         begin
-            if ((^{s1, s2, s3, s4, trim}) === 1'bx)
+            if (!unknown_phase && (^{s1, s2, s3, s4, trim}) === 1'bx)
                 fail("unknown output");
-            else if ({s1, s2, s3, s4} !== {want_s1, want_s2, want_s3, want_s4})
+            else if (({s1, s2, s3, s4} ^ 4'b0) !== ({want_s1, want_s2, want_s3, want_s4} ^ 4'b0))
                 fail("switches differ from the model");
-            else if (trim !== model_trim)
+            else if ((trim ^ 5'b0) !== (model_trim ^ 5'b0))
                 fail("trim differs from the model");
         end
     endtask
@@ -100,34 +139,41 @@ module hubiq_ctrl_tb;
     always @(negedge clk)
         compare;
 
-    // break-before-make, watched on the outputs alone
-    reg     last_s3 = 1'b1, last_s4 = 1'b0;
-    integer gap_cycles = 0;
+    // Break-before-make on the outputs alone, at every change of s3 or s4. The history is kept
+    // across reset, and a switch counts as open only from the moment that it is known to be 0.
+    realtime s3_open_at = 0.0, s4_open_at = 0.0;
+    reg      last_s3 = 1'bx, last_s4 = 1'bx;
+    integer  switch_events = 0;
+
+    always @(s3 or s4) begin
+        switch_events = switch_events + 1;
+        if (s3 === 1'b0 && last_s3 !== 1'b0)
+            s3_open_at = $realtime;
+        if (s4 === 1'b0 && last_s4 !== 1'b0)
+            s4_open_at = $realtime;
+        if (s3 === 1'b1 && s4 === 1'b1)
+            fail("S3 and S4 closed together");
+        if (s4 === 1'b1 && last_s4 !== 1'b1) begin
+            if (s3 !== 1'b0)
+                fail("S4 closed while S3 was not open");
+            else if ($realtime - s3_open_at < GAP_NS)
+                fail("S4 closed less than the gap after S3 opened");
+        end
+        if (s3 === 1'b1 && last_s3 !== 1'b1) begin
+            if (s4 !== 1'b0)
+                fail("S3 closed while S4 was not open");
+            else if ($realtime - s4_open_at < GAP_NS)
+                fail("S3 closed less than the gap after S4 opened");
+        end
+        last_s3 = s3;
+        last_s4 = s4;
+    end
 
     always @(negedge clk) begin
-        if (!rst_n) begin
-            last_s3 = 1'b1;
-            last_s4 = 1'b0;
-            gap_cycles = 0;
-        end else begin
-            if (s3 === 1'b1 && s4 === 1'b1)
-                fail("S3 and S4 closed together");
-            if (s4 === 1'b1 && last_s3 === 1'b1)
-                fail("S4 closed with no gap after S3");
-            if (s3 === 1'b1 && last_s4 === 1'b1)
-                fail("S3 closed with no gap after S4");
-            if ((s1 === 1'b1 || s2 === 1'b1) && s3 !== 1'b1)
-                fail("S1 or S2 closed outside normal routing");
-            if (s3 === 1'b0 && s4 === 1'b0) begin
-                gap_cycles = gap_cycles + 1;
-                if (gap_cycles == 2)
-                    fail("S3 and S4 open for more than one clock");
-            end else begin
-                gap_cycles = 0;
-            end
-            last_s3 = s3;
-            last_s4 = s4;
-        end
+        if ((s1 === 1'b1 || s2 === 1'b1) && s3 !== 1'b1)
+            fail("S1 or S2 closed outside normal routing");
+        if (s1 === 1'b1 && s2 === 1'b1)
+            fail("S1 and S2 closed together");
     end
 
     // stimulus helpers: inputs change a quarter period after the rising edge
@@ -153,7 +199,20 @@ module hubiq_ctrl_tb;
         end
     endtask
 
-    // reset values with every input unknown, then an asynchronous reset in mid-cycle
+    task automatic expect_gap(input [8*64-1:0] what);
+        repeat (GAP_CLOCKS)
+            expect_routing(4'b0000, what);
+    endtask
+
+    task automatic expect_reset(input [8*64-1:0] what);
+        begin
+            #1;
+            if ({s1, s2, s3, s4} !== 4'b0000 || trim !== 5'd11)
+                fail(what);
+        end
+    endtask
+
+    // reset values with every input unknown, the gap after release, then a reset in mid-cycle
     task automatic reset_test;
         begin
             rst_n = 1'b0;
@@ -162,29 +221,51 @@ module hubiq_ctrl_tb;
                 fail("unknown output in reset");
             cycles(3);
             @(negedge clk);
-            if ({s1, s2, s3, s4} !== 4'b1010 || trim !== 5'd11)
+            if ({s1, s2, s3, s4} !== 4'b0000 || trim !== 5'd11)
                 fail("wrong reset values");
             #(PERIOD / 4);
             trim_in = 5'd11;
             mode_in = 1'b0;
             test_en_in = 1'b0;
             rst_n = 1'b1;
-            cycles(3);
+            repeat (1 + GAP_CLOCKS)
+                expect_routing(4'b0000, "release: normal routing before the synchroniser and the gap");
+            expect_routing(4'b1010, "release: normal routing not closed after the gap");
 
-            drive(5'd30, 1'b1, 1'b1);
-            cycles(6);
+            drive(5'd30, 1'b1, 1'b0);
+            cycles(SETTLE);
             #(PERIOD / 3);
             rst_n = 1'b0;
-            #1;
-            if ({s1, s2, s3, s4} !== 4'b1010 || trim !== 5'd11)
-                fail("asynchronous reset did not take effect at once");
+            expect_reset("asynchronous reset did not take effect at once");
             #(PERIOD);
             trim_in = 5'd11;
             mode_in = 1'b0;
             test_en_in = 1'b0;
             #(PERIOD / 2);
             rst_n = 1'b1;
-            cycles(2);
+            cycles(SETTLE);
+        end
+    endtask
+
+    // A reset in test routing opens S4 at once, and S3 closes only after the whole gap. With the
+    // enable held through reset, test routing comes back after the gap.
+    task automatic reset_in_test(input hold_enable);
+        begin
+            drive(5'd19, 1'b0, 1'b1);
+            cycles(SETTLE);
+            expect_routing(4'b0001, "reset in test: not in test routing");
+            #(PERIOD / 3);
+            rst_n = 1'b0;
+            expect_reset("reset in test: S4 not opened at once");
+            #(PERIOD);
+            test_en_in = hold_enable;
+            #(PERIOD);
+            rst_n = 1'b1;
+            repeat (1 + GAP_CLOCKS)
+                expect_routing(4'b0000, "reset in test: a switch closed before the gap ended");
+            expect_routing(hold_enable ? 4'b0001 : 4'b1010, "reset in test: wrong routing after the gap");
+            drive(5'd11, 1'b0, 1'b0);
+            cycles(SETTLE);
         end
     endtask
 
@@ -192,19 +273,19 @@ module hubiq_ctrl_tb;
     task automatic entry_exit(input mode);
         begin
             drive(5'd11, mode, 1'b0);
-            cycles(3);
+            cycles(SETTLE);
             drive(5'd11, mode, 1'b1);
             expect_routing(mode ? 4'b0110 : 4'b1010, "entry: routing changed before the next edge");
             expect_routing(mode ? 4'b0110 : 4'b1010, "entry: routing changed after one synchroniser stage");
             expect_routing(mode ? 4'b0110 : 4'b1010, "entry: routing changed after two synchroniser stages");
-            expect_routing(4'b0000, "entry: no gap");
+            expect_gap("entry: gap shorter than its clocks");
             expect_routing(4'b0001, "entry: S4 not closed after the gap");
             cycles(5);
             drive(5'd11, mode, 1'b0);
             expect_routing(4'b0001, "exit: routing changed before the next edge");
             expect_routing(4'b0001, "exit: routing changed after one synchroniser stage");
             expect_routing(4'b0001, "exit: routing changed after two synchroniser stages");
-            expect_routing(4'b0000, "exit: no gap");
+            expect_gap("exit: gap shorter than its clocks");
             expect_routing(mode ? 4'b0110 : 4'b1010, "exit: normal routing not restored");
             cycles(3);
         end
@@ -229,42 +310,102 @@ module hubiq_ctrl_tb;
 
             entry_exit(1'b0);
             entry_exit(1'b1);
+            reset_in_test(1'b0);
+            reset_in_test(1'b1);
 
             // mode and code changes while in test, exit into the last mode
             drive(5'd11, 1'b0, 1'b1);
-            cycles(6);
+            cycles(SETTLE);
             drive(5'd3, 1'b1, 1'b1);
             drive(5'd28, 1'b0, 1'b1);
             drive(5'd17, 1'b1, 1'b1);
             cycles(4);
             drive(5'd31, 1'b1, 1'b0);
-            cycles(6);
+            cycles(SETTLE);
 
             // mode change on the exit edge
             drive(5'd11, 1'b1, 1'b1);
-            cycles(6);
+            cycles(SETTLE);
             drive(5'd11, 1'b0, 1'b0);
-            cycles(6);
+            cycles(SETTLE);
 
             // short enable pulses, including ones that end inside the gap
-            for (length = 1; length <= 4; length = length + 1) begin
+            for (length = 1; length <= GAP_CLOCKS + 3; length = length + 1) begin
                 drive(5'd11, 1'b0, 1'b1);
                 cycles(length - 1);
                 drive(5'd11, 1'b0, 1'b0);
-                cycles(6);
+                cycles(SETTLE);
             end
 
             // short drops of the enable while in test
             drive(5'd11, 1'b1, 1'b1);
-            cycles(6);
-            for (length = 1; length <= 3; length = length + 1) begin
+            cycles(SETTLE);
+            for (length = 1; length <= GAP_CLOCKS + 2; length = length + 1) begin
                 drive(5'd11, 1'b1, 1'b0);
                 cycles(length - 1);
                 drive(5'd11, 1'b1, 1'b1);
-                cycles(6);
+                cycles(SETTLE);
             end
             drive(5'd11, 1'b0, 1'b0);
-            cycles(6);
+            cycles(SETTLE);
+        end
+    endtask
+
+    // X, then Z, on one input at a time after reset (each trim_in bit, mode_in, test_en_in, rst_n),
+    // in normal and in test routing. An unknown code or mode bit may reach only the output that it
+    // is registered into (trim[k], or s1 and s2 in normal routing), an unknown enable or reset
+    // reaches nothing, and every output is known again two clocks after the pin is driven.
+    task automatic set_unknown(input integer which, input unknown);
+        begin
+            case (which)
+                0, 1, 2, 3, 4: trim_in[which] = unknown;
+                5:             mode_in = unknown;
+                6:             test_en_in = unknown;
+                default:       rst_n = unknown;
+            endcase
+        end
+    endtask
+
+    task automatic unknown_inputs;
+        integer kind, which, in_test, watch;
+        reg       unknown;
+        reg [8:0] held, reach, seen;
+        begin
+            for (kind = 0; kind < 2; kind = kind + 1) begin
+                unknown = kind ? 1'bz : 1'bx;
+                for (in_test = 0; in_test < 2; in_test = in_test + 1) begin
+                    for (which = 0; which < 8; which = which + 1) begin
+                        drive(5'd21, 1'b0, in_test[0]);
+                        cycles(SETTLE);
+                        @(negedge clk);
+                        held = {s1, s2, s3, s4, trim};
+                        if (which < 5)
+                            reach = 9'b1 << which;
+                        else if (which == 5 && !in_test)
+                            reach = 9'b110000000;
+                        else
+                            reach = 9'b0;
+                        @(posedge clk);
+                        #(PERIOD / 4);
+                        unknown_phase = 1'b1;
+                        set_unknown(which, unknown);
+                        for (watch = 0; watch < 8; watch = watch + 1) begin
+                            @(negedge clk);
+                            seen = {s1, s2, s3, s4, trim};
+                            if ((seen & ~reach) !== (held & ~reach))
+                                fail("an unknown input reached an output that it does not drive");
+                        end
+                        rst_n = 1'b1;
+                        drive(5'd21, 1'b0, in_test[0]);
+                        cycles(2);
+                        @(negedge clk);
+                        unknown_phase = 1'b0;
+                        if ((^{s1, s2, s3, s4, trim}) === 1'bx)
+                            fail("output still unknown two clocks after the pins were driven");
+                        cycles(SETTLE);
+                    end
+                end
+            end
         end
     endtask
 
@@ -291,9 +432,7 @@ module hubiq_ctrl_tb;
                 test_en_in = test;
                 if ($unsigned($random(seed)) % 2500 == 0) begin
                     rst_n = 1'b0;
-                    #1;
-                    if ({s1, s2, s3, s4} !== 4'b1010 || trim !== 5'd11)
-                        fail("asynchronous reset did not take effect at once");
+                    expect_reset("asynchronous reset did not take effect at once");
                     @(negedge clk);
                     #(PERIOD / 4);
                     rst_n = 1'b1;
@@ -306,8 +445,11 @@ module hubiq_ctrl_tb;
         $timeformat(-9, 1, " ns", 1);
         reset_test;
         directed;
+        unknown_inputs;
         random_run;
         cycles(4);
+        if (switch_events < LEAST_SWITCH_EVENTS)
+            fail("the switch monitor saw too few changes");
         $display("failures = %0d", failures);
         $finish;
     end

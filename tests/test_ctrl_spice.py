@@ -66,7 +66,8 @@ def gate_values(**changes):
     for probe, (_, bits) in gate_check.PROBES.items():
         for name, bit in zip(gate_check.OUTPUTS, bits):
             values[f"{probe}_{name}"] = 1.19 if bit == "1" else 0.01
-    values.update(t_s3_open=851e-9, t_s4_close=951e-9, t_s4_open=1651e-9, t_s3_close=1751e-9, overlap_v=1e-4)
+    values.update(t_s3_close_release=331e-9, t_s3_open=671e-9, t_s4_close=751e-9, t_s4_open_reset=906e-9,
+                  t_s4_open=1371e-9, t_s3_close=1451e-9, overlap_v=1e-4)
     values.update(changes)
     return values
 
@@ -76,11 +77,16 @@ def test_gate_check_passes_a_clean_run():
 
 
 @pytest.mark.parametrize("changes", [
-    {"t_s4_close": 851e-9},
-    {"t_s3_close": 1651e-9 + 200e-9},
-    {"t_s4_close": 851e-9 - 100e-9},
+    {"t_s4_close": 671e-9},
+    {"t_s3_close": 1451e-9 + 80e-9},
+    {"t_s4_close": 671e-9 - 80e-9},
+    {"t_s4_close": 671e-9 + 40e-9},
+    {"t_s3_close_release": 215e-9 + 60e-9},
+    {"t_s4_open_reset": 931e-9},
     {"overlap_v": 0.6},
-    {"reset_s3": 0.01},
+    {"reset_s3": 1.19},
+    {"reset_in_test_s4": 1.19},
+    {"release_gap_s1": 1.19},
     {"code_trim4": 0.6},
 ])
 def test_gate_check_fails(changes):

@@ -124,7 +124,7 @@ def noise_spectrum(run, out, source):
 def mode_change(run, out, source):
     fig, ax = plt.subplots(figsize=FIGSIZE)
     for k, corner in enumerate(CORNERS):
-        t, (v, _, _) = wrdata.read(need(run / "spec" / "mode" / corner / "mode" / "mode.txt"), 3)
+        t, (v, _, _) = wrdata.read(need(run / "spec" / "mode" / corner / "mode_lp" / "mode_lp.txt"), 3)
         ax.plot(1e6 * t, v + 0.4 * (1 - k), color=COLOURS[corner], lw=0.6,
                 label=f"{corner} (offset {0.4 * (1 - k):+.1f} V)")
     ax.set_xlabel("time (us)")

@@ -1,0 +1,137 @@
+import math
+
+import numpy as np
+import pytest
+
+from hubiq import mode_bench
+from hubiq.measure import MeasureError
+from hubiq.mode_bench import Figures, Pass
+
+VDD = 1.2
+F_OSC = 0.95e6
+F0 = 1.0e6
+Q = 0.75
+RUN = Pass("lp", 0, 0.315e-6, 1.015e-6, 43.015e-6, 45.2e-6,
+           ((0.0, 1.42e-6, 20e-9), (16.6e-6, 42.9e-6, 100e-9), (42.96e-6, 43.22e-6, 20e-9)), f_osc_from=17.1e-6)
+
+
+def logic(time, edges):
+    """A logic level from (time, level) edges with 1 ns ramps."""
+    t, v = [time[0]], [edges[0][1] * VDD]
+    for at, level in edges[1:]:
+        t += [at, at + 1e-9]
+        v += [v[-1], level * VDD]
+    t.append(time[-1])
+    v.append(v[-1])
+    return np.interp(time, t, v)
+
+
+def record(path, entry_gap=80e-9, exit_gap=80e-9, start=2.0e-6):
+    """A test-mode record with known figures: the gaps, a swing of 0.25 Vpp from `start` after
+    entry at F_OSC, and a decay at F0 and Q after S3 closes."""
+    time = np.arange(0, RUN.t_stop, 2e-9)
+    s3_open = RUN.t_enter + 60e-9
+    s4_open = RUN.t_leave + 60e-9
+    s3_close = s4_open + exit_gap
+    s3 = logic(time, [(0, 1), (s3_open, 0), (s3_close, 1)])
+    s4 = logic(time, [(0, 0), (s3_open + entry_gap, 1), (s4_open, 0)])
+    vout = np.full(time.size, 0.7)
+    on = (time >= RUN.t_enter + start) & (time < s3_close)
+    vout[on] = 0.7 - 0.125 * np.cos(2 * math.pi * F_OSC * (time[on] - RUN.t_enter - start))
+    after = time >= s3_close
+    w0 = 2 * math.pi * F0
+    wd = w0 * math.sqrt(1 - 1 / (4 * Q * Q))
+    tau = time[after] - s3_close
+    vout[after] = 0.7 + 0.1 * np.exp(-w0 / (2 * Q) * tau) * np.cos(wd * tau)
+    columns = np.column_stack([time, vout, time, s3, time, s4])
+    np.savetxt(path / "mode_lp.txt", columns, fmt="%.9e")
+
+
+def test_pass_known_answer(tmp_path):
+    record(tmp_path)
+    figures, f_osc = mode_bench.measure_pass(RUN, tmp_path, VDD)
+    assert figures.gap_ns == pytest.approx(80, abs=0.1)
+    assert figures.t_osc_us == pytest.approx(2.0, abs=0.005)
+    assert f_osc == pytest.approx(F_OSC, rel=1e-5)
+    assert figures.decay_q_err_pct == pytest.approx(100 * (Q * math.sqrt(2) - 1), rel=1e-3)
+
+
+@pytest.mark.parametrize("entry,leave", [(80e-9, 30e-9), (30e-9, 80e-9)])
+def test_pass_takes_the_shorter_gap(tmp_path, entry, leave):
+    record(tmp_path, entry_gap=entry, exit_gap=leave)
+    figures, _ = mode_bench.measure_pass(RUN, tmp_path, VDD)
+    assert figures.gap_ns == pytest.approx(30, abs=0.1)
+
+
+def test_overlap_reads_negative(tmp_path):
+    record(tmp_path, entry_gap=-40e-9)
+    figures, _ = mode_bench.measure_pass(RUN, tmp_path, VDD)
+    assert figures.gap_ns == pytest.approx(-40, abs=0.1)
+
+
+def test_f_osc_must_lie_in_the_clocked_stretch(tmp_path):
+    record(tmp_path)
+    late = RUN._replace(windows=((0.0, 1.42e-6, 20e-9), (30.0e-6, 42.9e-6, 100e-9)))
+    with pytest.raises(MeasureError, match="clocked stretch"):
+        mode_bench.measure_pass(late, tmp_path, VDD)
+
+
+def test_garbled_or_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        mode_bench.measure_pass(RUN, tmp_path, VDD)
+    record(tmp_path)
+    lines = (tmp_path / "mode_lp.txt").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    (tmp_path / "mode_lp.txt").write_text("\n".join(lines))
+    with pytest.raises(MeasureError):
+        mode_bench.measure_pass(RUN, tmp_path, VDD)
+
+
+def test_no_oscillation_fails(tmp_path):
+    record(tmp_path, start=50e-6)
+    with pytest.raises(MeasureError):
+        mode_bench.measure_pass(RUN, tmp_path, VDD)
+
+
+@pytest.mark.parametrize("order", [("lp", "bp"), ("bp", "lp")])
+def test_combine_takes_the_worst_in_both_orders(order):
+    figures = {"lp": Figures(80.0, 2.0, 3.0), "bp": Figures(60.0, 3.5, 1.0)}
+    worst = mode_bench.combine({name: figures[name] for name in order})
+    assert worst == Figures(60.0, 3.5, 3.0)
+
+
+def test_combine_refuses_nan_and_nothing():
+    with pytest.raises(MeasureError):
+        mode_bench.combine({"lp": Figures(80.0, float("nan"), 3.0)})
+    with pytest.raises(MeasureError):
+        mode_bench.combine({})
+
+
+def test_clock_edges_known():
+    rises = mode_bench.clock_edges(((0.0, 1.42e-6, 20e-9), (16.6e-6, 17.0e-6, 100e-9)))
+    assert len(rises) == 70 + 3
+    assert rises[0] == pytest.approx((10e-9, 20e-9))
+    assert rises[69][0] == pytest.approx(1.39e-6)
+    assert rises[70] == pytest.approx((16.65e-6, 100e-9))
+    assert rises[72][0] == pytest.approx(16.85e-6)
+    assert np.diff([r for r, _ in rises[:70]]) == pytest.approx(np.full(69, 20e-9))
+
+
+@pytest.mark.parametrize("windows", [((5e-9, 1e-6, 20e-9),), ((0.0, 1e-6, 20e-9), (0.5e-6, 2e-6, 20e-9)),
+                                     ((1e-6, 1e-6, 20e-9),), ((0.0, 1e-6, 0.0),)])
+def test_bad_clock_windows_fail(windows):
+    with pytest.raises(ValueError):
+        mode_bench.clock_edges(windows)
+
+
+def test_pins_on_a_clock_edge_fail():
+    rises = mode_bench.clock_edges(((0.0, 1.42e-6, 20e-9), (2.0e-6, 3.0e-6, 100e-9)))
+    mode_bench.check_pins(rises, (0.315e-6, 1.015e-6, 2.015e-6))
+    for pin in (0.310e-6, 0.3105e-6, 0.320e-6, 1.029e-6, 2.05e-6, 2.1e-6):
+        with pytest.raises(ValueError):
+            mode_bench.check_pins(rises, (pin,))
+
+
+def test_every_pass_keeps_its_pins_off_the_clock():
+    for run in (mode_bench.LOWPASS, mode_bench.LOWPASS_CLOCKED, mode_bench.BANDPASS, mode_bench.FULL):
+        mode_bench.check_pins(mode_bench.clock_edges(run.windows), (run.t_reset, run.t_enter, run.t_leave))

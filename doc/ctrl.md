@@ -5,26 +5,47 @@ passes the test enable through a two-flop synchroniser, and drives the router sw
 trim banks from its own flops. The analog top takes s1 to s4 and trim[4:0] as ports, so every
 switch edge the filter sees comes from one flop.
 
+## Clock and reset
+
+clk is the host chip's clock, taken from its clock tree. hubiq_ctrl has no oscillator of its own.
+Any frequency up to 50 MHz may be used, and the flow's SDC (flow/constraint.sdc) times exactly
+that: a 20 ns period with 0.2 ns of uncertainty and a 5% derate. A slower clock lengthens the gap
+and the latencies below in proportion. The clock may be stopped and restarted at any time.
+
+rst_n is asserted asynchronously and released synchronously. It clears a two-flop reset
+synchroniser at once, and the synchroniser's output clears every other flop at once. After rst_n
+rises, that output follows on the second clock edge, so the rest of the logic always leaves reset
+on a clock edge. The flow times recovery and removal from the synchroniser to every cleared flop.
+
 ## Ports
 
 | port | direction | function |
 |---|---|---|
-| clk | in | chip clock (10 MHz in the analog benches, timed at 50 MHz) |
-| rst_n | in | asynchronous reset, active low |
+| clk | in | host chip's clock, 50 MHz at most |
+| rst_n | in | reset, active low, asserted asynchronously and released through a synchroniser |
 | trim_in[4:0] | in | trim code, synchronous to clk |
 | mode_in | in | 0 low-pass, 1 band-pass, synchronous to clk |
-| test_en_in | in | test mode enable from the tester, asynchronous |
+| test_en_in | in | test mode enable from the tester, asynchronous; tie or pull low when unused |
 | s1 to s4 | out | router switch enables, 1 closes the switch |
 | trim[4:0] | out | code to both trim banks |
+
+We declare trim_in and mode_in synchronous to clk, since the host writes them from registers on
+the same clock and the tester reaches them through those registers. The SDC gives them 20% of the
+period as input delay. Taking them only on two agreeing samples would protect a host that drives
+them from another clock, but it doubles the flops (28 against 16 after the flow's hold buffers
+are counted as well) and so the simulation time of every transistor-level bench that runs the
+logic. A host that drives them asynchronously must synchronise them itself.
 
 ## Registers
 
 | register | reset | note |
 |---|---|---|
+| reset_sync[1:0] | 0 | reset synchroniser, cleared by rst_n alone |
 | trim | 11 | takes trim_in on every edge, all five bits together |
 | mode | 0 | takes mode_in |
 | test_sync[1:0] | 0 | synchroniser for test_en_in |
-| s1, s2, s3, s4 | 1, 0, 1, 0 | low-pass routing; s3 and s4 also hold the routing state |
+| s1, s2, s3, s4 | 0, 0, 0, 0 | every switch open; s3 and s4 also hold the routing state |
+| gap_left[1:0] | 3 | clocks left in the gap |
 
 ## Switch routing
 
@@ -32,28 +53,53 @@ switch edge the filter sees comes from one flop.
 |---|---|---|---|---|
 | normal, low-pass | 1 | 0 | 1 | 0 |
 | normal, band-pass | 0 | 1 | 1 | 0 |
-| gap | 0 | 0 | 0 | 0 |
+| gap (and reset) | 0 | 0 | 0 | 0 |
 | test | 0 | 0 | 0 | 1 |
 
-We keep the state in s3 and s4 themselves. Whenever the synchronised enable differs from the
-current routing, the next edge opens every switch, and the edge after that closes whatever the
-enable then asks for. So S3 and S4 are both open for exactly one clock on entry and on exit, and
-S1 or S2 only ever close together with S3. On entry S1 or S2 opens on the same edge as S3.
+We keep the routing state in s3 and s4 themselves. Whenever the synchronised enable differs from
+the current routing, the next edge opens every switch and loads the gap counter, and four clocks
+later the logic closes whatever the enable then asks for. So S3 and S4 are both open for exactly
+four clocks on entry and on exit, and S1 or S2 only ever close together with S3. On entry S1 or
+S2 opens on the same edge as S3.
+
+The gap must last at least 50 ns at the fastest clock. At 50 MHz that is 2.5 clocks, and we round
+up and add one clock (GAP_CLOCKS = 4, 80 ns at 50 MHz), which leaves room for the switches' own
+turn-off and a clock that runs slightly fast.
+
+Reset opens every switch at once, from any routing, and releases into a whole gap. For example, a
+reset in test routing opens S4 as rst_n falls, and S3 closes no earlier than six clocks after
+rst_n rises (two for the reset synchroniser, four for the gap). If test_en_in is still high then,
+the gap ends in test routing instead.
 
 With the enable rising between two edges, s1 to s3 fall on the third edge (two synchroniser
-stages, then the routing flop) and s4 rises on the fourth. At 10 MHz that is a 100 ns gap. An
-enable pulse that is gone by the end of the gap just opens S3 for one clock, and S4 never closes.
-A mode change during test mode is taken when normal routing returns.
+stages, then the routing flop) and s4 rises four edges later. An enable pulse that is gone by the
+end of the gap just opens S3 for one gap, and S4 never closes. A mode change during test mode is
+taken when normal routing returns.
+
+Every input must be driven. An unknown trim bit reaches its own trim output and an unknown mode
+reaches s1 and s2 in normal routing. A floating test_en_in can be taken as high and start the
+oscillation, so the datasheet asks for it to be tied or pulled low when it is not used.
 
 ## Verification
 
 `python3 -m hubiq.ctrl_tb` compiles the RTL with its testbench (rtl/hubiq_ctrl_tb.sv) in Icarus
-and prints `failures = N`. The testbench compares every output on every clock with a cycle model
-of its own, fails on any unknown output (also with all inputs unknown during reset), and watches
-the outputs alone for S3 and S4 closed together, a missing gap and a gap longer than one clock.
-It runs directed sequences (reset, all codes, entry and exit in both modes, mode and code changes
-in test mode, short enable pulses and drops) and 20000 random cycles from a fixed seed with rare
-asynchronous resets.
+at 50 MHz and prints `failures = N`. The testbench compares every output on every clock with a
+cycle model of its own (reset synchroniser, synchroniser, gap counter and routing), and fails on
+any unknown output, also with all inputs unknown during reset. A monitor on the outputs alone
+wakes on every change of s3 and s4 and fails when one closes while the other is not open, or less
+than the gap after the other opened. It keeps its history across reset, so a reset that closed S3
+as S4 opened would be caught.
+
+The directed cases are reset with every input unknown and the gap after release, a reset in
+mid-cycle, all codes, both modes, entry and exit in both modes, a reset in test routing with the
+enable dropped and with it held, mode and code changes in test mode, enable pulses and drops of
+one to seven clocks, and a phase with unknown inputs. That phase drives X and then Z on each input
+in turn (each trim bit, mode_in, test_en_in and rst_n), in normal and in test routing. An unknown
+trim bit may reach only its own trim output, an unknown mode only s1 and s2, and an unknown enable
+or reset nothing at all; every output must be known two clocks after the pin is driven again.
+Then come 20000 random cycles from a fixed seed with rare asynchronous resets. Because Icarus
+takes an unknown condition as false, an unknown enable holds the routing in the RTL, while a real
+floating pin can be read either way. Either way the routing passes through the gap.
 
 `python3 -m hubiq.ctrl_flow` takes the RTL through the kit's OpenROAD flow (flow/config.mk,
 flow/constraint.sdc) with the slow and fast Liberty of the kit's standard cells and a 5% derate.
@@ -64,18 +110,22 @@ its fill. Run alone, the deck finds 13 density errors on the block.
 
 `make ctrl` runs the flow into build/flow and writes the gate-level netlist as kit standard
 cells to build/ctrl/hubiq_ctrl.spice (tools/ctrl_spice.py). `make ctrl_check` clocks that netlist
-alone in ngspice at tt, through 1 kOhm with 1 ns edges at 10 MHz, and checks the reset values, a
-code change and the gap on entry and exit.
+alone in ngspice at tt and 50 MHz, through 1 kOhm with 1 ns edges, and checks the reset values, the
+gap after release, a code change, entry, a reset in test routing with the enable held, and exit.
+
+## Mode bench
+
+The mode bench (hubiq/mode_bench.py) runs the filter with this netlist as its front, through
+the tester's pins with 1 kOhm and 1 ns edges, with the 100 pF of decoupling that the datasheet
+asks for beside the logic. The clock runs at 50 MHz around reset release, entry and exit, where
+it measures the gap, and is held low in between, because every clock edge costs the
+transistor-level cells about 1.6 s of simulation. At tt the clock also runs at 10 MHz through
+the 26 us before exit, and the bench reads f_osc over twenty settled periods there and K against
+the low-pass pole pair of the same part (an AC run under the standard fixture). At tt a second
+pass enters and leaves test mode in band-pass mode (mode_in = 1). The rows take the shortest gap,
+the slowest start and the largest decay Q error over the passes.
+
+`make mode_full` runs the low-pass pass at tt with the clock at 50 MHz all through (2259 clock
+periods), outside CI.
 
 ## Results
-
-From `signoff sim signoff/hubiq.toml ctrl_tb` and `ctrl_flow` on this RTL, and `make ctrl_check`:
-
-| figure | value |
-|---|---|
-| testbench failures | 0 |
-| worst setup slack (slow, fast) | 14.81 ns, 15.35 ns |
-| worst hold slack (slow, fast) | 0.636 ns, 0.149 ns |
-| routing, antenna and DRC violations | 0 |
-| flow wall time, one core | about 1 minute |
-| gate-level gap on entry and exit, tt | 100.0 ns, 100.0 ns |

@@ -19,14 +19,32 @@ registers the pins on the chip clock and drives the filter's switches and banks 
 | vcm | hubiq | input | 0.70 V reference, which must source up to 10 uA (below) |
 | vin | hubiq | input | signal, 0.70 V common mode, from a source of 1 kOhm or less |
 | vout | hubiq | output | filtered signal, drives up to 2 pF |
-| clk | hubiq_ctrl | input | chip clock, up to 50 MHz |
-| rst_n | hubiq_ctrl | input | asynchronous reset, active low, to low-pass with code 11 |
+| clk | hubiq_ctrl | input | host chip's clock, 50 MHz at most |
+| rst_n | hubiq_ctrl | input | reset, active low, asserted asynchronously; opens every switch and sets code 11 |
 | trim_in[4:0] | hubiq_ctrl | input | trim code, synchronous to clk |
 | mode_in | hubiq_ctrl | input | 0 low-pass, 1 band-pass, synchronous to clk |
-| test_en_in | hubiq_ctrl | input | oscillation test mode, asynchronous |
+| test_en_in | hubiq_ctrl | input | oscillation test mode, asynchronous; must be tied or pulled low when unused |
 
 hubiq_ctrl's outputs s1 to s4 and trim[4:0] connect to the ports of the same names on hubiq and
 nowhere else. doc/ctrl.md describes the logic.
+
+## Clock, reset and logic pins
+
+clk comes from the host chip's clock tree, since the IP has no clock source of its own. It may run
+at any frequency up to 50 MHz, which is the frequency that the logic is timed at, and it may be
+stopped. rst_n may fall at any time and opens every switch at once. It is released through a
+two-flop synchroniser, and the normal routing closes six clock edges after rst_n rises.
+
+trim_in and mode_in are synchronous to clk and must meet setup and hold at the clock's edges, as
+from a register of the host on the same clock. A host that drives them from another clock must
+synchronise them first. test_en_in is asynchronous and passes a synchroniser of its own. A
+floating test_en_in can start the oscillation, so when test mode is not used it must be tied low
+or pulled low. Every input must be driven. An unknown trim_in or mode_in bit passes to the trim
+code or to the input switches.
+
+The chip must place at least 100 pF of decoupling between vdd and vss beside hubiq_ctrl (decap
+cells or MIM capacitors). It is not part of the IP. The benches that run the logic model it as
+one 100 pF capacitor behind the package's 1 Ohm.
 
 ## Modes
 
@@ -37,8 +55,9 @@ nowhere else. doc/ctrl.md describes the logic.
 | test | any | 1 | oscillation near f0, 0.2 to 0.3 Vpp about the output's DC level |
 
 test_en_in passes a two-flop synchroniser. On entry the input switch and the damping switch S3
-open on the third clock edge after test_en_in rises, and S4 closes one clock later, so S3 and S4
-are never closed together. Exit runs the same way in reverse. In test mode the input is
+open on the third clock edge after test_en_in rises, and S4 closes four clocks later (80 ns at
+50 MHz), so S3 and S4 are never closed together. Exit runs the same way in reverse, and so does a
+reset in test mode, which opens S4 at once. In test mode the input is
 disconnected, R4b moves from CDBA2's N input to its P input, and a transconductor adds negative
 damping that outweighs the resistors' positive damping. The oscillation reaches 100 mVpp within 6 us in every run of
 the last sign-off (4 us from test_en_in at the pin under hubiq_ctrl) and is limited softly in the transconductor, so its frequency stays a fixed fraction
