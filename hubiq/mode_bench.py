@@ -54,11 +54,13 @@ EXIT_WINDOW = (42.96e-6, 43.22e-6, CLK_PERIOD)
 # low between the windows, as a tester may hold it.
 LOWPASS = Pass("lp", 0, T_RESET, T_ENTER, T_LEAVE, T_STOP, (RESET_WINDOW, ENTRY_WINDOW, EXIT_WINDOW))
 
-# At tt the clock also runs at 10 MHz for 26 us before exit, twenty settled periods for f_osc
-# down to 0.79 MHz. Twenty periods at 50 MHz would take about an hour (make mode_full).
-STRETCH = (16.9e-6, 42.9e-6, 100e-9)
-LOWPASS_CLOCKED = LOWPASS._replace(windows=(RESET_WINDOW, ENTRY_WINDOW, STRETCH, EXIT_WINDOW),
-                                   f_osc_from=STRETCH[0] + F_OSC_DELAY)
+# At tt a third pass runs the clock at 5 MHz through 26 us of settled oscillation, twenty periods
+# for f_osc down to 0.79 MHz, and stops before exit. At 50 MHz these would take about an hour
+# (make mode_full), and at 10 MHz a quarter. With this stretch ahead of exit, the exit at 50 MHz
+# stopped ngspice at tt (doc/failures.md), so the gaps come from the other passes.
+STRETCH = (16.9e-6, 42.9e-6, 200e-9)
+CLOCKED = Pass("clocked", 0, T_RESET, T_ENTER, 1.0, 42.95e-6, (RESET_WINDOW, ENTRY_WINDOW, STRETCH),
+               f_osc_from=STRETCH[0] + F_OSC_DELAY)
 
 # band-pass entry and exit at tt
 BANDPASS = Pass("bp", 1, T_RESET, T_ENTER, 13.015e-6, 15.2e-6,
@@ -70,10 +72,12 @@ FULL = Pass("full", 0, T_RESET, T_ENTER, T_LEAVE, T_STOP, ((0.0, T_STOP, CLK_PER
 
 # vntol 10 uV in place of 1 uV: with 1 uV the step collapsed ('timestep too small' at vdd) on the
 # test_en_in edge or a clock edge at three of the four crossing corners, with 10 uV at two of them
-# (doc/failures.md, doc/crossings.md). reltol 5e-4 in place of 1e-3: with the reset synchroniser
-# the step collapsed at vdd at tt on the clock edge that releases the logic from reset.
+# (doc/failures.md, doc/crossings.md). reltol 5e-4 and a 10 GOhm shunt on every node in place of
+# 1e-3 and 1 TOhm: with 50 MHz windows the step collapsed at vdd at tt on the clock edge that
+# releases the logic from reset, and with reltol alone on an edge at exit. The shunt moves the
+# Z nodes' 1.45 MOhm by 0.015%.
 BODY = """vin vin_src 0 dc 0.70
-.option vntol=1e-5 reltol=5e-4
+.option vntol=1e-5 reltol=5e-4 rshunt=1e10
 .control
 set num_threads=1
 tran 5n {stop} 0 10n
@@ -170,11 +174,7 @@ def measure_pass(run, folder, vdd):
 
     f_osc = None
     if run.f_osc_from is not None:
-        f_osc = 1 / measure.period_after(t, vout, run.f_osc_from, design.GATE_CROSSINGS)
-        crossings, _ = measure.mean_crossings(t, vout, run.f_osc_from, design.GATE_CROSSINGS)
-        if not clocked(run.windows, crossings[0], crossings[-1]) or crossings[-1] >= run.t_leave:
-            raise measure.MeasureError(f"{run.name}: the f_osc crossings leave the clocked stretch before exit")
-        show(f"{run.name}_f_osc_hz", f_osc)
+        f_osc = clocked_f_osc(run, t, vout)
 
     closed = measure.edge_time(t, s3, vdd / 2, run.t_leave, rising=True)
     decay = measure.decay_pole_pair(t, vout, closed + FIT_DELAY, closed + FIT_DELAY + FIT_SPAN, FIT_STEP)
@@ -183,6 +183,22 @@ def measure_pass(run, folder, vdd):
     q_err = 100 * abs(decay.q / Q_TARGET - 1)
     show(f"{run.name}_decay_q_err_pct", q_err)
     return Figures(1e9 * min(entry, leave), t_osc, q_err), f_osc
+
+
+def measure_clocked(run, folder):
+    """f_osc over GATE_CROSSINGS periods with the clock running, from a pass that stops before exit."""
+    t, (vout, _, _) = wrdata.read(folder / f"mode_{run.name}.txt", 3)
+    show(f"{run.name}_t_osc_us", 1e6 * measure.start_time(t, vout, run.t_enter, 0.1, 1.5e-6))
+    return clocked_f_osc(run, t, vout)
+
+
+def clocked_f_osc(run, t, vout):
+    crossings, _ = measure.mean_crossings(t, vout, run.f_osc_from, design.GATE_CROSSINGS)
+    if not clocked(run.windows, crossings[0], crossings[-1]) or crossings[-1] >= min(run.t_leave, run.t_stop):
+        raise measure.MeasureError(f"{run.name}: the f_osc crossings leave the clocked stretch")
+    f_osc = design.GATE_CROSSINGS / float(crossings[-1] - crossings[0])
+    show(f"{run.name}_f_osc_hz", f_osc)
+    return f_osc
 
 
 def clocked(windows, start, stop):
@@ -217,7 +233,7 @@ def main(argv=None):
     if args.full:
         runs = [FULL]
     elif deck.env("SIGNOFF_CORNER") == "tt":
-        runs = [LOWPASS_CLOCKED, BANDPASS]
+        runs = [LOWPASS, BANDPASS, CLOCKED]
     else:
         runs = [LOWPASS]
 
@@ -225,6 +241,9 @@ def main(argv=None):
     f_osc = None
     for run in runs:
         folder = deck.run(f"mode_{run.name}", build(run), [f"mode_{run.name}.txt"])
+        if run is CLOCKED:
+            f_osc = measure_clocked(run, folder)
+            continue
         figures[run.name], found = measure_pass(run, folder, vdd)
         f_osc = found if found is not None else f_osc
 

@@ -56,6 +56,15 @@ def test_pass_known_answer(tmp_path):
     assert figures.decay_q_err_pct == pytest.approx(100 * (Q * math.sqrt(2) - 1), rel=1e-3)
 
 
+def test_clocked_pass_known_answer(tmp_path):
+    record(tmp_path)
+    (tmp_path / "mode_lp.txt").rename(tmp_path / "mode_clocked.txt")
+    run = RUN._replace(name="clocked", t_leave=1.0, t_stop=42.95e-6)
+    assert mode_bench.measure_clocked(run, tmp_path) == pytest.approx(F_OSC, rel=1e-5)
+    with pytest.raises(MeasureError):
+        mode_bench.measure_clocked(run._replace(t_stop=30e-6), tmp_path)
+
+
 @pytest.mark.parametrize("entry,leave", [(80e-9, 30e-9), (30e-9, 80e-9)])
 def test_pass_takes_the_shorter_gap(tmp_path, entry, leave):
     record(tmp_path, entry_gap=entry, exit_gap=leave)
@@ -133,5 +142,5 @@ def test_pins_on_a_clock_edge_fail():
 
 
 def test_every_pass_keeps_its_pins_off_the_clock():
-    for run in (mode_bench.LOWPASS, mode_bench.LOWPASS_CLOCKED, mode_bench.BANDPASS, mode_bench.FULL):
+    for run in (mode_bench.LOWPASS, mode_bench.CLOCKED, mode_bench.BANDPASS, mode_bench.FULL):
         mode_bench.check_pins(mode_bench.clock_edges(run.windows), (run.t_reset, run.t_enter, run.t_leave))
