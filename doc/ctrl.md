@@ -115,17 +115,24 @@ gap after release, a code change, entry, a reset in test routing with the enable
 
 ## Mode bench
 
-The mode bench (hubiq/mode_bench.py) runs the filter with this netlist as its front, through
-the tester's pins with 1 kOhm and 1 ns edges, with the 100 pF of decoupling that the datasheet
-asks for beside the logic. The clock runs at 50 MHz around reset release, entry and exit, where
-it measures the gap, and is held low in between, because every clock edge costs the
-transistor-level cells about 1.6 s of simulation. At tt the clock also runs at 10 MHz through
-the 26 us before exit, and the bench reads f_osc over twenty settled periods there and K against
-the low-pass pole pair of the same part (an AC run under the standard fixture). At tt a second
-pass enters and leaves test mode in band-pass mode (mode_in = 1). The rows take the shortest gap,
-the slowest start and the largest decay Q error over the passes.
+The mode bench (hubiq/mode_bench.py) runs the filter with this netlist as its front, through the
+tester's pins with 1 kOhm and 1 ns edges, with the 100 pF of decoupling that the datasheet asks
+for beside the logic. Its passes are:
+
+| pass | corners | clock | figures |
+|---|---|---|---|
+| lp | tt, ss_cold, ff_hot | 50 MHz around reset release, entry and exit, held low in between | gaps, start, settled swing, decay f0 and Q |
+| bp | tt | the same, with mode_in = 1 | the same |
+| clocked | tt | 50 MHz around reset release and entry, then 5 MHz through the 26 us before the pass stops | f_osc over twenty settled periods, and K against the low-pass pole pair of the same part |
+
+The rows take the shortest gap, the slowest start and the largest decay Q error over the lp and bp
+passes. The clock is held between the windows because every clock edge costs the
+transistor-level cells about 1.6 s of simulation, so twenty settled periods at 50 MHz would take
+about an hour. For the same reason the clocked stretch runs at 5 MHz, and the clocked pass stops
+before exit, because with the stretch ahead of it the exit stopped ngspice (doc/failures.md). K's
+pole pair comes from an AC run of the same part under the standard fixture.
 
 `make mode_full` runs the low-pass pass at tt with the clock at 50 MHz all through (2259 clock
-periods), outside CI.
+periods, signoff/mode_full.toml), outside CI.
 
 ## Results

@@ -294,3 +294,31 @@ schematic runs in ngspice with the kit's models.
   trim point kept its code and counts, and the model bench its figures. The osc bench at tt alone
   went from 179 s to 68 s, and the CI job from 35.6 to 20.6 minutes (`.ci/run` in a fresh clone at
   e245cac, 8 cores).
+
+## Control logic at 50 MHz
+
+- **A reset in test routing closed S3 as S4 opened.** rst_n set s1 to s4 straight to 1010 from any
+  state, and the bench missed it because its break-before-make history was cleared on reset and
+  it expected 1010 in reset. Reset now opens every switch, releases through a synchroniser into a
+  whole gap, and the bench's monitor wakes on every change of s3 and s4 and keeps its history
+  across reset.
+- **The gap was one clock, 20 ns at the datasheet's 50 MHz,** and mode_gap met 50 ns only because
+  the mode bench clocked at 10 MHz. The gap is now a counter of four clocks (80 ns at 50 MHz), and
+  the bench clocks at 50 MHz around reset, entry and exit.
+- **Taking trim_in and mode_in on two agreeing samples doubled the logic.** The flow built it from
+  28 flops and 33 hold buffers (1526 transistors against about 800), and a clock edge in the mode
+  bench cost 2.3 s against 1.6 s. The pins are declared synchronous to clk instead (doc/ctrl.md).
+- **A clock edge costs the mode bench about 1.6 s.** Each edge takes about 28 time points at 5.5
+  iterations, set by the logic alone (the same counts without the filter), and the filter adds
+  about half of each iteration's cost. KLU (the operating point fails), newtrunc, maxord 1,
+  abstol 1e-10, vntol 1e-4, a sine clock (35% fewer iterations) and a looser reltol did not give
+  enough, and the trapezoidal rule had been dropped before. So twenty settled periods at 50 MHz
+  (about 2100 edges) would take about an hour a run, and the clocked stretch runs at 5 MHz at tt.
+- **The mode bench stopped with 'timestep too small' at vdd** at tt, 0.3 ns into a 50 MHz clock
+  edge: on the edge that releases the logic from reset (350 ns), and, with a clocked stretch ahead
+  of exit, on edges of the exit window (43.02 to 43.07 us). gmin 1e-11, abstol 1e-10 and vntol 1e-4
+  still stopped at reset release; reltol 5e-4 or a 10 GOhm shunt on every node ran through it.
+  With reltol alone, and with the shunt alone, the low-pass pass stopped at exit; with both it ran.
+  With both and a 5 MHz or 10 MHz stretch ahead of exit it still stopped at exit, also with 2 ns
+  clock edges (then at entry) and with the clock from a kit buffer. The bench keeps both settings
+  and runs the clocked stretch as a pass of its own that stops before exit.
