@@ -6,8 +6,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 
 JOBS     ?= $(shell nproc)
-# Every trim point of a corner waits, idle, for the one count that its corner shares, so the
-# filter's run takes four jobs a core to keep the cores busy while the counts run.
+# the filter's run takes four jobs a core, the setting of the last timed CI run
 FILTER_JOBS ?= $(shell echo $$((4 * $(JOBS))))
 LP_RUN   := build/signoff/hubiq.sim.lp/spec/lp/tt
 
@@ -22,10 +21,11 @@ all: netlist
 setup:
 	python3 -m pip install --quiet -r requirements.txt
 
-# main job: the low-pass bench at typical, with its plot
-lp: setup netlist
+# main job: the low-pass bench at typical on the drawn core, with its plot under build/
+lp: setup netlist gds
 	signoff sim signoff/hubiq.toml lp --corner tt
-	python3 tools/plot_lp.py $(LP_RUN)/lp_ac.txt doc/plots/lp_tt.png
+	@mkdir -p build/plots
+	python3 tools/plot_lp.py $(LP_RUN)/lp_ac.txt build/plots/lp_tt.png
 
 pytest:
 	python3 -m pytest -q tests
@@ -108,3 +108,4 @@ RUN_NAME ?= sign-off run at commit $(shell git rev-parse --short HEAD)
 datasheet: layout_plot
 	python3 tools/datasheet_table.py --documents doc/datasheet.md README.md
 	python3 tools/plot_datasheet.py build/signoff/hubiq doc/plots --source "$(RUN_NAME)"
+	python3 tools/plot_lp.py build/signoff/hubiq/spec/lp/tt/lp_ac.txt doc/plots/lp_tt.png
