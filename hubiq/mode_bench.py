@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -70,14 +71,20 @@ BANDPASS = Pass("bp", 1, T_RESET, T_ENTER, 13.015e-6, 15.2e-6,
 FULL = Pass("full", 0, T_RESET, T_ENTER, T_LEAVE, T_STOP, ((0.0, T_STOP, CLK_PERIOD),),
             f_osc_from=STRETCH[0] + F_OSC_DELAY)
 
-# vntol 10 uV in place of 1 uV: with 1 uV the step collapsed ('timestep too small' at vdd) on the
-# test_en_in edge or a clock edge at three of the four crossing corners, with 10 uV at two of them
-# (doc/failures.md, doc/crossings.md). reltol 5e-4 and a 10 GOhm shunt on every node in place of
-# 1e-3 and 1 TOhm: with 50 MHz windows the step collapsed at vdd at tt on the clock edge that
-# releases the logic from reset, and with reltol alone on an edge at exit. The shunt moves the
-# Z nodes' 1.45 MOhm by 0.015%.
+# The whole filter with the gate-level logic stops now and then with 'timestep too small' at vdd,
+# about 0.3 ns into a 1 ns edge of the clock or a tester pin, and which edge it hits moves with
+# every setting of the solver (doc/failures.md). A pass whose step collapses runs again with the
+# next of these settings, each of which ran whole passes. The shunts move the Z nodes' 1.45 MOhm
+# by 0.015% (10 GOhm) and add 0.01 fF to nodes of several fF.
+SOLVER = (
+    "vntol=1e-5 reltol=5e-4 rshunt=1e10",
+    "vntol=1e-5 reltol=5e-4 rshunt=1e10 cshunt=1e-17",
+    "vntol=1e-5 rshunt=1e10",
+    "vntol=1e-5",
+)
+
 BODY = """vin vin_src 0 dc 0.70
-.option vntol=1e-5 reltol=5e-4 rshunt=1e10
+.option {solver}
 .control
 set num_threads=1
 tran 5n {stop} 0 10n
@@ -142,11 +149,36 @@ def ctrl_netlist():
     return f".include {cells}\n{CTRL.read_text()}"
 
 
-def build(run):
-    body = clock_source(run) + "\n" + BODY.format(stop=run.t_stop, name=run.name)
+def build(run, solver=SOLVER[0]):
+    body = clock_source(run) + "\n" + BODY.format(solver=solver, stop=run.t_stop, name=run.name)
     return deck.build(f"Hubiq test-mode entry and exit under hubiq_ctrl ({run.name})", body, CODE,
                       fixture_name="mode_fixture.spice", extra=ctrl_netlist(),
                       params=f"mode={run.mode} t_reset={run.t_reset} t_enter={run.t_enter} t_leave={run.t_leave}")
+
+
+def collapse_time(log_text):
+    """Time (s) at which ngspice's step collapsed, from its log, or None for a run that did not."""
+    found = re.findall(r"Timestep too small; time = ([-+0-9.eE]+)", log_text)
+    if not found:
+        return None
+    try:
+        return float(found[0])
+    except ValueError as e:
+        raise deck.SimError(f"unreadable collapse time {found[0]}") from e
+
+
+def run_pass(run):
+    """Run a pass with each solver setting in turn until one gets through; the folder that it wrote."""
+    for number, solver in enumerate(SOLVER, 1):
+        try:
+            return deck.run(f"mode_{run.name}", build(run, solver), [f"mode_{run.name}.txt"])
+        except deck.SimError:
+            log = Path(deck.env("SIGNOFF_DIR")) / f"mode_{run.name}" / f"mode_{run.name}.log"
+            at = collapse_time(log.read_text(errors="replace")) if log.is_file() else None
+            if at is None:
+                raise
+            print(f"# {run.name}: the step collapsed at {1e6 * at:.4f} us with solver setting {number}")
+    raise deck.SimError(f"{run.name}: the step collapsed with every solver setting")
 
 
 def show(name, value):
@@ -240,7 +272,7 @@ def main(argv=None):
     figures = {}
     f_osc = None
     for run in runs:
-        folder = deck.run(f"mode_{run.name}", build(run), [f"mode_{run.name}.txt"])
+        folder = run_pass(run)
         if run is CLOCKED:
             f_osc = measure_clocked(run, folder)
             continue

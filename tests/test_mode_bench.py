@@ -144,3 +144,48 @@ def test_pins_on_a_clock_edge_fail():
 def test_every_pass_keeps_its_pins_off_the_clock():
     for run in (mode_bench.LOWPASS, mode_bench.CLOCKED, mode_bench.BANDPASS, mode_bench.FULL):
         mode_bench.check_pins(mode_bench.clock_edges(run.windows), (run.t_reset, run.t_enter, run.t_leave))
+
+
+def test_collapse_time_known():
+    log = ("Reference value :  4.30400e-05\ndoAnalyses: TRAN:  Timestep too small; time = 4.30403e-05, "
+           "timestep = 1.25e-20: trouble with node \"vdd\"\n")
+    assert mode_bench.collapse_time(log) == pytest.approx(43.0403e-6)
+    assert mode_bench.collapse_time("No. of Data Rows : 900\n") is None
+
+
+def test_collapse_time_garbled_fails():
+    with pytest.raises(mode_bench.deck.SimError):
+        mode_bench.collapse_time("Timestep too small; time = 4.3.0e-05, timestep = 1e-20\n")
+
+
+def test_pass_tries_each_setting_then_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    tried = []
+
+    def collapse(name, text, outputs):
+        tried.append(text)
+        folder = tmp_path / name
+        folder.mkdir(exist_ok=True)
+        (folder / f"{name}.log").write_text("Timestep too small; time = 1.0153e-06, timestep = 1.25e-20\n")
+        raise mode_bench.deck.SimError("ngspice failed")
+
+    monkeypatch.setattr(mode_bench.deck, "run", collapse)
+    monkeypatch.setattr(mode_bench, "build", lambda run, solver: solver)
+    with pytest.raises(mode_bench.deck.SimError, match="every solver setting"):
+        mode_bench.run_pass(mode_bench.BANDPASS)
+    assert tried == list(mode_bench.SOLVER)
+
+
+def test_pass_other_failure_is_not_retried(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    tried = []
+
+    def fail(name, text, outputs):
+        tried.append(text)
+        raise mode_bench.deck.SimError("ngspice failed")
+
+    monkeypatch.setattr(mode_bench.deck, "run", fail)
+    monkeypatch.setattr(mode_bench, "build", lambda run, solver: solver)
+    with pytest.raises(mode_bench.deck.SimError, match="ngspice failed"):
+        mode_bench.run_pass(mode_bench.BANDPASS)
+    assert len(tried) == 1
