@@ -136,3 +136,24 @@ pole pair comes from an AC run of the same part under the standard fixture.
 periods, signoff/mode_full.toml), outside CI.
 
 ## Results
+
+From `signoff sim signoff/hubiq.toml ctrl_tb --corner tt` and `ctrl_flow --corner tt` on this
+RTL, and `make ctrl_check`:
+
+| figure | value |
+|---|---|
+| testbench failures | 0 |
+| testbench failures with the planted overlap (tests/cases/fault_logic_s3_s4_overlap.patch) | 2842 |
+| worst setup slack (slow, fast) | 14.74 ns, 15.32 ns |
+| worst hold slack (slow, fast) | 0.587 ns, 0.110 ns |
+| routing, antenna and DRC violations | 0 |
+| cells after the flow | 16 flops, 18 hold buffers, 129 cells in all |
+| flow wall time, one core | about 1 minute |
+| gate-level gap on entry and exit at 50 MHz, tt | 80.1 ns, 80.0 ns |
+| gate-level S3 close after reset release, tt | 116.1 ns |
+
+The mode bench does not yet run through with this netlist: at tt every pass stops with
+'timestep too small' at vdd on a fast edge, with each of the bench's four solver settings, so
+mode_gap, mode_start and mode_exit_q have no value and the clocked pass has printed no f_osc or K
+(doc/failures.md). `make mode_full` was not run. At the measured 1.6 s a clock edge its 4518
+edges would take about two hours on one core, and the same stop would end it.

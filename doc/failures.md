@@ -379,11 +379,18 @@ schematic runs in ngspice with the kit's models.
   abstol 1e-10, vntol 1e-4, a sine clock (35% fewer iterations) and a looser reltol did not give
   enough, and the trapezoidal rule had been dropped before. So twenty settled periods at 50 MHz
   (about 2100 edges) would take about an hour a run, and the clocked stretch runs at 5 MHz at tt.
-- **The mode bench stopped with 'timestep too small' at vdd** at tt, 0.3 ns into a 50 MHz clock
-  edge: on the edge that releases the logic from reset (350 ns), and, with a clocked stretch ahead
-  of exit, on edges of the exit window (43.02 to 43.07 us). gmin 1e-11, abstol 1e-10 and vntol 1e-4
-  still stopped at reset release; reltol 5e-4 or a 10 GOhm shunt on every node ran through it.
-  With reltol alone, and with the shunt alone, the low-pass pass stopped at exit; with both it ran.
-  With both and a 5 MHz or 10 MHz stretch ahead of exit it still stopped at exit, also with 2 ns
-  clock edges (then at entry) and with the clock from a kit buffer. The bench keeps both settings
-  and runs the clocked stretch as a pass of its own that stops before exit.
+- **The mode bench stops with 'timestep too small' at vdd** at tt, about 0.3 ns into a 1 ns edge
+  of the clock or a tester pin. Before main's hubiq_cdba change was merged, reltol 5e-4 with a
+  10 GOhm shunt on every node ran the low-pass pass through; alone, each stopped at reset release
+  or at exit. After the merge that pass stops at 43.04 us with those settings, with reltol 2.5e-4,
+  with the exit window moved by one clock, and with a 2 ns maximum step (43.02 us); the
+  trapezoidal rule stops at 0.41 us. The bench now runs a pass again with each of four solver
+  settings in turn, and at tt all four stop (at 43.04, 0.35, 0.38 and 0.35 us). The band-pass pass
+  stops on the test_en_in edge at entry (1.015 us), and a 10 MHz exit window on the test_en_in edge
+  at exit. The cause is the new logic netlist, not the 50 MHz windows: the bench as it stood
+  before this change, at 10 MHz, runs through at tt on the merged filter with the old netlist
+  (gap 99.99 ns, start 1.573 us, decay Q error 1.44%), and stops at 1.20 us with the new one. Left
+  out in turn, the hold buffers (stops at 0.65 us), the tie cell of the reset synchroniser
+  (0.85 us) and the reset synchroniser itself (0.35 us) are not the cause; pivrel 1e-2 or pivtol
+  1e-10 carried the old bench past 1.20 us but stopped it at 43.23 us. This is open: the mode rows
+  (mode_gap, mode_start, mode_exit_q) have no value with this logic until it is found.
