@@ -147,7 +147,7 @@ RTL, and `make ctrl_check`:
 | worst setup slack (slow, fast) | 14.74 ns, 15.32 ns |
 | worst hold slack (slow, fast) | 0.587 ns, 0.110 ns |
 | routing, antenna and DRC violations | 0 |
-| cells after the flow | 16 flops, 18 hold buffers, 129 cells in all |
+| cells after the flow | 16 flops, 18 hold buffers, 85 cells in all |
 | flow wall time, one core | about 1 minute |
 | gate-level gap on entry and exit at 50 MHz, tt | 80.1 ns, 80.0 ns |
 | gate-level S3 close after reset release, tt | 116.1 ns |
