@@ -392,5 +392,11 @@ schematic runs in ngspice with the kit's models.
   (gap 99.99 ns, start 1.573 us, decay Q error 1.44%), and stops at 1.20 us with the new one. Left
   out in turn, the hold buffers (stops at 0.65 us), the tie cell of the reset synchroniser
   (0.85 us) and the reset synchroniser itself (0.35 us) are not the cause; pivrel 1e-2 or pivtol
-  1e-10 carried the old bench past 1.20 us but stopped it at 43.23 us. This is open: the mode rows
-  (mode_gap, mode_start, mode_exit_q) have no value with this logic until it is found.
+  1e-10 carried the old bench past 1.20 us but stopped it at 43.23 us. The logic alone, with the
+  filter taken out of the deck, stops too (1.55 us), and runs through its first 1.6 us with a
+  1 mOhm supply in place of the package's 1 Ohm, with 1 nF of decoupling in place of 100 pF, or
+  with 0.2 Ohm in series with the 100 pF. On the whole filter the 0.2 Ohm did not hold: the
+  low-pass pass stopped at 0.35 us at tt and at 43.02 us at ss_cold. At ss_cold the first setting
+  (reltol 5e-4) also fails the operating point. This is open: the mode rows (mode_gap,
+  mode_start, mode_exit_q) have no value with this logic until it is found. The supply node that
+  the logic shares with the filter through 1 Ohm and 100 pF is where to look next.
