@@ -157,7 +157,10 @@ def build(run, solver=SOLVER[0]):
 
 
 def collapse_time(log_text):
-    """Time (s) at which ngspice's step collapsed, from its log, or None for a run that did not."""
+    """Time (s) at which ngspice's step collapsed, from its log (0 for the operating point), or None
+    for a run that did not."""
+    if re.search(r"Timestep too small; initial timepoint", log_text):
+        return 0.0
     found = re.findall(r"Timestep too small; time = ([-+0-9.eE]+)", log_text)
     if not found:
         return None

@@ -151,6 +151,8 @@ def test_collapse_time_known():
            "timestep = 1.25e-20: trouble with node \"vdd\"\n")
     assert mode_bench.collapse_time(log) == pytest.approx(43.0403e-6)
     assert mode_bench.collapse_time("No. of Data Rows : 900\n") is None
+    op = "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"vdd\"\n"
+    assert mode_bench.collapse_time(op) == 0.0
 
 
 def test_collapse_time_garbled_fails():
