@@ -152,8 +152,10 @@ RTL, and `make ctrl_check`:
 | gate-level gap on entry and exit at 50 MHz, tt | 80.1 ns, 80.0 ns |
 | gate-level S3 close after reset release, tt | 116.1 ns |
 
-The mode bench does not yet run through with this netlist: at tt every pass stops with
-'timestep too small' at vdd on a fast edge, with each of the bench's four solver settings, so
-mode_gap, mode_start and mode_exit_q have no value and the clocked pass has printed no f_osc or K
-(doc/failures.md). `make mode_full` was not run. At the measured 1.6 s a clock edge its 4518
+The mode bench does not yet run through with this netlist. Its low-pass pass stops with
+'timestep too small' at vdd on a fast edge with each of the four solver settings at tt (wall
+time 391 s for the four tries) and ff_hot (407 s), and at ss_cold the first setting failed the
+operating point (33 s, before a failed operating point was retried). So mode_gap, mode_start and
+mode_exit_q have no value, and the band-pass and clocked passes have not run, so there is no f_osc
+or K with the clock running (doc/failures.md). `make mode_full` was not run. At the measured 1.6 s a clock edge its 4518
 edges would take about two hours on one core, and the same stop would end it.
