@@ -157,5 +157,12 @@ The mode bench does not yet run through with this netlist. Its low-pass pass sto
 time 391 s for the four tries) and ff_hot (407 s), and at ss_cold the first setting failed the
 operating point (33 s, before a failed operating point was retried). So mode_gap, mode_start and
 mode_exit_q have no value, and the band-pass and clocked passes have not run, so there is no f_osc
-or K with the clock running (doc/failures.md). `make mode_full` was not run. At the measured 1.6 s a clock edge its 4518
-edges would take about two hours on one core, and the same stop would end it.
+or K with the clock running. `make mode_full` was not run. At the measured 1.6 s a clock edge its
+4518 edges would take about two hours on one core, and the same stop would end it.
+
+With the logic alone in ngspice we found that the stop is a Newton iterate that turns to NaN
+on a clock edge that a flop takes new data on, after which every retry at a smaller step starts
+from the NaN solution. The kit's PSP103 model has no voltage limiting, and the flops on the
+1 Ohm and 100 pF supply set it off. Which device goes to NaN, and why the new netlist meets it on
+almost every run where the old one never does, is not found yet (doc/failures.md). The Icarus
+bench and the flow were run again on this RTL at tt with the figures above.

@@ -427,3 +427,26 @@ The notes below are from a redrawn core that was withdrawn (next section).
   (reltol 5e-4) also fails the operating point. This is open: the mode rows (mode_gap,
   mode_start, mode_exit_q) have no value with this logic until it is found. The supply node that
   the logic shares with the filter through 1 Ohm and 100 pF is where to look next.
+- **The step collapse is a NaN, not a step size.** The logic alone on the fixture's supply (1 Ohm
+  and 100 pF, tester pins through 1 kOhm with 1 ns edges, the clock at 50 MHz around reset and
+  entry, tt) stops at 0.3503 us, the third time point after the rising clock edge on which
+  reset_sync_1 takes its 1. With ngspice's debug output on, every retry of that step starts from
+  a solution whose nodes are all NaN, so cutting the step to 1.25e-20 s cannot help, and vdd is
+  named only because it is the first node checked. One Newton iterate turns to NaN, most likely
+  by an overflow, since the kit's PSP103 model (OSDI) has no $limit and ngspice therefore limits
+  no junction or gate voltage of the MOS devices. The flops are what set it off: with the 16 flops on an ideal 1.2 V source and the
+  other cells on the 1 Ohm and 100 pF, the logic runs through its first 2 us; with the flops on a
+  1 Ohm and 100 pF of their own it stops at 0.3503 us, and with reset_sync_1 alone moved to the
+  ideal source it runs to 0.45 us (moving only its wells or only its sources does not). The old
+  netlist runs through with 2 ns edges, 0.1 Ohm, 10 Ohm and 1 nF. The new one stops with each of
+  these, with 0.2 Ohm in series with the 100 pF, with 1 nF (the earlier run with 1 nF held a
+  different clock), with KLU, pivrel 1e-2, gmin 1e-10, reltol 1e-4, itl4 100, cshunt 1e-16 or
+  1e-15, rshunt 1e9, with the routed wire capacitance of 6_final.spef on every net (at 0.3205 us,
+  earlier), without the tie cell and without the reset synchroniser (at 1.1003 us). It runs
+  through with a 1 mOhm supply, the trapezoidal rule, maxord 1 (100 s against 28 s), a 0.1 ns
+  maximum step (230 s), trtol 1, and without the deck's 1 TOhm shunt, but trtol 1 and the
+  unshunted deck then stop with 2 ns edges or 10 Ohm, so those passes are chance. In the new
+  netlist the inner nodes of the flops, hold buffers and complex gates swing up to 0.3 V past the
+  rails (x_46_ to 1.505 V, reset_sync_1's net7 held at 1.336 V when the step collapses), and in
+  the old one no node passes them by more than 0.055 V. Which device's iterate turns to NaN is
+  still open: a floating-point trap set during the run hung ngspice before it reported.
