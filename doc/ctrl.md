@@ -160,9 +160,13 @@ mode_exit_q have no value, and the band-pass and clocked passes have not run, so
 or K with the clock running. `make mode_full` was not run. At the measured 1.6 s a clock edge its
 4518 edges would take about two hours on one core, and the same stop would end it.
 
-With the logic alone in ngspice we found that the stop is a Newton iterate that turns to NaN
-on a clock edge that a flop takes new data on, after which every retry at a smaller step starts
-from the NaN solution. The kit's PSP103 model has no voltage limiting, and the flops on the
-1 Ohm and 100 pF supply set it off. Which device goes to NaN, and why the new netlist meets it on
-almost every run where the old one never does, is not found yet (doc/failures.md). The Icarus
-bench and the flow were run again on this RTL at tt with the figures above.
+With the logic alone in ngspice we found that the stop is not one device. On the rising clock
+edge after a flop takes new data, the first Newton iterate throws the clock tree's nodes about 1 V
+past the rails (the root's output to 2.2 V, the leaf buffers' inner node to -3.1 V), and the next
+iterates run away through the flops and gates on the 1 Ohm supply node until a junction current
+overflows. The kit's PSP103 model has no voltage limiting, and ngspice's OSDI load starts every
+retry at a smaller step from the last iterate, which is NaN. The netlist writer, the flow and the
+decoupling inside the block were checked and are not the cause (doc/failures.md). So far there is
+no fix. ctrl_tb and ctrl_flow were run again at tt on this RTL and give the figures above (flow
+wall time 109 s with two cores allowed). The mode bench was not run again, because nothing in it
+or in the logic changed.

@@ -450,3 +450,30 @@ The notes below are from a redrawn core that was withdrawn (next section).
   rails (x_46_ to 1.505 V, reset_sync_1's net7 held at 1.336 V when the step collapses), and in
   the old one no node passes them by more than 0.055 V. Which device's iterate turns to NaN is
   still open: a floating-point trap set during the run hung ngspice before it reported.
+- **No single device goes to NaN; the whole Newton iteration runs away.** The netlist is right:
+  tools/ctrl_spice.py writes every one of the 19 cell types in the kit's .subckt pin order, the
+  netlist written again from 6_final.v is the same file, every net has exactly one driver and at
+  least one load, the tie cell drives only reset_sync_0's D, and only VDD and VSS pins reach the
+  supplies. The nodes past the rails are series nodes between two transistors that are both off
+  (net7 between P5 and P6 of a flop, net12 between N11 and N10, the stack node of an o21ai), which
+  the rising gate of the outer transistor lifts through its overlap capacitance. Reset_sync_1's
+  net7 rises to 1.37 V as its master takes the 1 at the falling edge at 340.8 ns and leaks back to
+  1.336 V by 350 ns. That is expected of a netlist without wire capacitance, and no current flows
+  there. We built the kit's PSP103 source (libs.tech/verilog-a) with openvaf, once as it is and
+  once with a print of every device's terminal voltages when one leaves -0.25 V to 1.45 V, and
+  loaded it in place of the kit's psp103.osdi in the logic-alone deck. Both stop at 0.3503 us as
+  the kit's build does. In the first step into the rising clock edge (0.4 ns, to 0.3507 us), the
+  first iterate puts the clock root's output at 2.2 V and the inner node of the four leaf buffers
+  at -3.1 V. The following iterates reach hundreds to thousands of volts in every flop, until a
+  junction current overflows. The model limits no voltage, and ngspice's OSDI load evaluates every
+  retry at the last iterate, where its built-in models start from the predicted state, so each
+  smaller step starts from NaN. The clock tree alone on an ideal 1.2 V source still stops at
+  0.3503 us, and everything but the clock tree on that source runs through 2 us (112 s). So the
+  iterate runs away only where the flops and gates share the 1 Ohm supply node. 300 sg13g2_decap_8
+  cells beside the flops, added to the 100 pF, stop at 0.3503 us, and so does a buffer ahead of the
+  clock root. The flow places no decap cells because they are not clean after routing
+  (flow/config.mk), and the area that the fill cells take would hold about 620 decap_8 cells,
+  some 20 pF, so decoupling inside the block cannot take the place of the fixture's 100 pF either.
+  No fix has been found in the netlist, the flow or the block's decoupling. The two causes left
+  are outside the project's files: voltage limiting in the model, or a retry that starts from the
+  last accepted solution in the simulator. The mode rows still have no value.
