@@ -370,33 +370,6 @@ schematic runs in ngspice with the kit's models.
   under the deck's text, so every trim point of a corner read the one count of the first, and a
   later run in the same tree read the counts of an earlier one. Each trim now counts for itself.
 
-## Control logic with a reset synchroniser and a four-clock gap
-
-- **The mode bench stops with 'timestep too small' at vdd with the new logic.** A version of
-  hubiq_ctrl whose reset opens every switch, releases through a two-flop synchroniser and runs a
-  four-clock gap (80 ns at 50 MHz) passed its Icarus bench and the flow, but the mode bench
-  stopped at every corner on a fast edge of the clock or a pin, with each of four solver settings.
-  The bench at 10 MHz runs through with the logic that is in this release and stops at 1.20 us
-  with the new netlist; the logic alone on the fixture's 1 Ohm supply with 100 pF stops at
-  1.55 us, and runs through with 1 nF of decoupling or with 0.2 Ohm in series with the 100 pF.
-  The cause is not found, so that logic is not in this release and findings S8 to S11 stay open.
-- **The step collapse is a runaway Newton iteration, not a short step.** On the first clock edge
-  on which a flop takes new data, the first iterate puts the clock root's output at 2.2 V and a
-  buffer's inner node at -3.1 V, and the next iterates reach hundreds of volts in every flop until
-  a junction current overflows to NaN. The kit's PSP103 limits no terminal voltage, and every
-  retry at a smaller step starts from the last iterate, so every retry fails too. The netlist
-  writer was checked (pin order of all 19 cell types, one driver and at least one load on every
-  net), and 300 decap_8 cells beside the flops, a buffer ahead of the clock root and the solver
-  options tried earlier did not help. With every cell but the clock tree on an ideal supply the
-  logic runs. No fix is in this release.
-- **The mode bench stopped at ss_cold with this release's logic** once vcs was raised: 'timestep
-  too small' at vdd at 43.18 us, on a clock edge of the exit window (`.ci/run` in a fresh clone
-  at d4e8309), the runaway above on the old netlist. The same deck ran through with a largest
-  step of 5 ns in place of 10 ns, with trtol 1 or 3, and gave the same figures (gap 99.98 ns,
-  start 2.49 us, decay Q error 1.32% to 1.42%), while a 10 GOhm shunt or reltol 5e-4 failed its
-  operating point. A run whose step collapses now runs again with a 5 ns step, then with trtol 3,
-  and the bench prints each collapse.
-
 ## The redrawn core and the second cascode, withdrawn and brought back
 
 - **osc_amplitude_low missed with the redrawn core and the second P-copy cascode**: 0.187 Vpp at
@@ -426,3 +399,108 @@ schematic runs in ngspice with the kit's models.
   after loading, found its file already removed by the other build. A failed build is no catch,
   so the faults check failed. The layout target now gives each build its own temporary folder
   under build/tmp.
+
+## Control logic at 50 MHz
+
+- **A reset in test routing closed S3 as S4 opened.** rst_n set s1 to s4 straight to 1010 from any
+  state, and the bench missed it because its break-before-make history was cleared on reset and
+  it expected 1010 in reset. Reset now opens every switch, releases through a synchroniser into a
+  whole gap, and the bench's monitor wakes on every change of s3 and s4 and keeps its history
+  across reset.
+- **The gap was one clock, 20 ns at the datasheet's 50 MHz,** and mode_gap met 50 ns only because
+  the mode bench clocked at 10 MHz. The gap is now a counter of four clocks (80 ns at 50 MHz), and
+  the bench clocks at 50 MHz around reset, entry and exit.
+- **Taking trim_in and mode_in on two agreeing samples doubled the logic.** The flow built it from
+  28 flops and 33 hold buffers (1526 transistors against about 800), and a clock edge in the mode
+  bench cost 2.3 s against 1.6 s. The pins are declared synchronous to clk instead (doc/ctrl.md).
+- **A clock edge costs the mode bench about 1.6 s.** Each edge takes about 28 time points at 5.5
+  iterations, set by the logic alone (the same counts without the filter), and the filter adds
+  about half of each iteration's cost. KLU (the operating point fails), newtrunc, maxord 1,
+  abstol 1e-10, vntol 1e-4, a sine clock (35% fewer iterations) and a looser reltol did not give
+  enough, and the trapezoidal rule had been dropped before. So twenty settled periods at 50 MHz
+  (about 2100 edges) would take about an hour a run, and the clocked stretch runs at 5 MHz at tt.
+- **The mode bench stops with 'timestep too small' at vdd** at tt, about 0.3 ns into a 1 ns edge
+  of the clock or a tester pin. Before main's hubiq_cdba change was merged, reltol 5e-4 with a
+  10 GOhm shunt on every node ran the low-pass pass through; alone, each stopped at reset release
+  or at exit. After the merge that pass stops at 43.04 us with those settings, with reltol 2.5e-4,
+  with the exit window moved by one clock, and with a 2 ns maximum step (43.02 us); the
+  trapezoidal rule stops at 0.41 us. The bench now runs a pass again with each of four solver
+  settings in turn, and at tt all four stop (at 43.04, 0.35, 0.38 and 0.35 us). The band-pass pass
+  stops on the test_en_in edge at entry (1.015 us), and a 10 MHz exit window on the test_en_in edge
+  at exit. The cause is the new logic netlist, not the 50 MHz windows: the bench as it stood
+  before this change, at 10 MHz, runs through at tt on the merged filter with the old netlist
+  (gap 99.99 ns, start 1.573 us, decay Q error 1.44%), and stops at 1.20 us with the new one. Left
+  out in turn, the hold buffers (stops at 0.65 us), the tie cell of the reset synchroniser
+  (0.85 us) and the reset synchroniser itself (0.35 us) are not the cause; pivrel 1e-2 or pivtol
+  1e-10 carried the old bench past 1.20 us but stopped it at 43.23 us. The logic alone, with the
+  filter taken out of the deck, stops too (1.55 us), and runs through its first 1.6 us with a
+  1 mOhm supply in place of the package's 1 Ohm, with 1 nF of decoupling in place of 100 pF, or
+  with 0.2 Ohm in series with the 100 pF. On the whole filter the 0.2 Ohm did not hold: the
+  low-pass pass stopped at 0.35 us at tt and at 43.02 us at ss_cold. At ss_cold the first setting
+  (reltol 5e-4) also fails the operating point. This is open: the mode rows (mode_gap,
+  mode_start, mode_exit_q) have no value with this logic until it is found. The supply node that
+  the logic shares with the filter through 1 Ohm and 100 pF is where to look next.
+- **The step collapse is a NaN, not a step size.** The logic alone on the fixture's supply (1 Ohm
+  and 100 pF, tester pins through 1 kOhm with 1 ns edges, the clock at 50 MHz around reset and
+  entry, tt) stops at 0.3503 us, the third time point after the rising clock edge on which
+  reset_sync_1 takes its 1. With ngspice's debug output on, every retry of that step starts from
+  a solution whose nodes are all NaN, so cutting the step to 1.25e-20 s cannot help, and vdd is
+  named only because it is the first node checked. One Newton iterate turns to NaN, most likely
+  by an overflow, since the kit's PSP103 model (OSDI) has no $limit and ngspice therefore limits
+  no junction or gate voltage of the MOS devices. The flops are what set it off: with the 16 flops on an ideal 1.2 V source and the
+  other cells on the 1 Ohm and 100 pF, the logic runs through its first 2 us; with the flops on a
+  1 Ohm and 100 pF of their own it stops at 0.3503 us, and with reset_sync_1 alone moved to the
+  ideal source it runs to 0.45 us (moving only its wells or only its sources does not). The old
+  netlist runs through with 2 ns edges, 0.1 Ohm, 10 Ohm and 1 nF. The new one stops with each of
+  these, with 0.2 Ohm in series with the 100 pF, with 1 nF (the earlier run with 1 nF held a
+  different clock), with KLU, pivrel 1e-2, gmin 1e-10, reltol 1e-4, itl4 100, cshunt 1e-16 or
+  1e-15, rshunt 1e9, with the routed wire capacitance of 6_final.spef on every net (at 0.3205 us,
+  earlier), without the tie cell and without the reset synchroniser (at 1.1003 us). It runs
+  through with a 1 mOhm supply, the trapezoidal rule, maxord 1 (100 s against 28 s), a 0.1 ns
+  maximum step (230 s), trtol 1, and without the deck's 1 TOhm shunt, but trtol 1 and the
+  unshunted deck then stop with 2 ns edges or 10 Ohm, so those passes are chance. In the new
+  netlist the inner nodes of the flops, hold buffers and complex gates swing up to 0.3 V past the
+  rails (x_46_ to 1.505 V, reset_sync_1's net7 held at 1.336 V when the step collapses), and in
+  the old one no node passes them by more than 0.055 V. Which device's iterate turns to NaN is
+  still open: a floating-point trap set during the run hung ngspice before it reported.
+- **No single device goes to NaN; the whole Newton iteration runs away.** The netlist is right:
+  tools/ctrl_spice.py writes every one of the 19 cell types in the kit's .subckt pin order, the
+  netlist written again from 6_final.v is the same file, every net has exactly one driver and at
+  least one load, the tie cell drives only reset_sync_0's D, and only VDD and VSS pins reach the
+  supplies. The nodes past the rails are series nodes between two transistors that are both off
+  (net7 between P5 and P6 of a flop, net12 between N11 and N10, the stack node of an o21ai), which
+  the rising gate of the outer transistor lifts through its overlap capacitance. Reset_sync_1's
+  net7 rises to 1.37 V as its master takes the 1 at the falling edge at 340.8 ns and leaks back to
+  1.336 V by 350 ns. That is expected of a netlist without wire capacitance, and no current flows
+  there. We built the kit's PSP103 source (libs.tech/verilog-a) with openvaf, once as it is and
+  once with a print of every device's terminal voltages when one leaves -0.25 V to 1.45 V, and
+  loaded it in place of the kit's psp103.osdi in the logic-alone deck. Both stop at 0.3503 us as
+  the kit's build does. In the first step into the rising clock edge (0.4 ns, to 0.3507 us), the
+  first iterate puts the clock root's output at 2.2 V and the inner node of the four leaf buffers
+  at -3.1 V. The following iterates reach hundreds to thousands of volts in every flop, until a
+  junction current overflows. The model limits no voltage, and ngspice's OSDI load evaluates every
+  retry at the last iterate, where its built-in models start from the predicted state, so each
+  smaller step starts from NaN. The clock tree alone on an ideal 1.2 V source still stops at
+  0.3503 us, and everything but the clock tree on that source runs through 2 us (112 s). So the
+  iterate runs away only where the flops and gates share the 1 Ohm supply node. 300 sg13g2_decap_8
+  cells beside the flops, added to the 100 pF, stop at 0.3503 us, and so does a buffer ahead of the
+  clock root. The flow places no decap cells because they are not clean after routing
+  (flow/config.mk), and the area that the fill cells take would hold about 620 decap_8 cells,
+  some 20 pF, so decoupling inside the block cannot take the place of the fixture's 100 pF either.
+  No fix has been found in the netlist, the flow or the block's decoupling. The two causes left
+  are outside the project's files: voltage limiting in the model, or a retry that starts from the
+  last accepted solution in the simulator. The mode rows still have no value.
+- **The mode bench stopped at ss_cold with the earlier logic** once vcs was raised: 'timestep
+  too small' at vdd at 43.18 us, on a clock edge of the exit window (`.ci/run` in a fresh clone
+  at d4e8309), the runaway above on the old netlist. The same deck ran through with a largest
+  step of 5 ns in place of 10 ns, with trtol 1 or 3, and gave the same figures (gap 99.98 ns,
+  start 2.49 us, decay Q error 1.32% to 1.42%), while a 10 GOhm shunt or reltol 5e-4 failed its
+  operating point. A run whose step collapses now runs again with a 5 ns step, then with trtol 3,
+  and the bench prints each collapse.
+- **The fix: a time point at least every 0.1 ns through each edge.** A largest step of 0.1 ns ran
+  the logic alone through 2 us but would take hours over a 45 us pass, and one of 1 ns stopped at
+  0.3503 us as before. ngspice places a time point at every corner of a PWL source, so the mode
+  bench now writes the tester's clock, rst_n and test_en_in with a corner every 0.1 ns over each
+  1 ns edge and 0.6 ns after it, which leaves the waves as they were. The logic alone then runs
+  through 2 us with corners 0.1 ns or 0.2 ns apart, and the whole filter's passes run at tt,
+  ss_cold and ff_hot (gap 80.0 ns at 50 MHz at each). The solver fallback stays behind it.
