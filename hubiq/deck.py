@@ -62,8 +62,9 @@ def build(title, body, code, temp=None, vdd=None, netlist=None, t_test=1, fixtur
     return "\n".join(part for part in parts if part != "") + "\n"
 
 
-def run(name, text, outputs):
-    """Run one deck in its own folder under SIGNOFF_DIR; every file in outputs must appear."""
+def run(name, text, outputs, minutes=30):
+    """Run one deck in its own folder under SIGNOFF_DIR, stopped after `minutes`; every file in
+    outputs must appear."""
     folder = Path(env("SIGNOFF_DIR")) / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -72,7 +73,7 @@ def run(name, text, outputs):
         (folder / out).unlink(missing_ok=True)
     with open(folder / f"{name}.log", "w") as log:
         rc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                            timeout=1800).returncode
+                            timeout=60 * minutes).returncode
     logtext = (folder / f"{name}.log").read_text(errors="replace")
     if rc != 0 or re.search(r"(?im)^\s*error", logtext):
         raise SimError(f"ngspice failed on {deck} (exit {rc}); see {name}.log")

@@ -73,7 +73,8 @@ CLOCKED = Pass("clocked", 0, T_RESET, T_ENTER, 1.0, 42.95e-6, (RESET_WINDOW, ENT
 BANDPASS = Pass("bp", 1, T_RESET, T_ENTER, 13.015e-6, 15.2e-6,
                 (RESET_WINDOW, ENTRY_WINDOW, (12.96e-6, 13.22e-6, CLK_PERIOD)))
 
-# the clock running at 50 MHz all through (make mode_full, outside CI)
+# the clock running at 50 MHz all through (make mode_full, outside CI), which may run for hours
+FULL_MINUTES = 230
 FULL = Pass("full", 0, T_RESET, T_ENTER, T_LEAVE, T_STOP, ((0.0, T_STOP, CLK_PERIOD),),
             f_osc_from=STRETCH[0] + F_OSC_DELAY)
 
@@ -207,7 +208,8 @@ def run_pass(run):
     """Run a pass with each solver setting in turn until one gets through; the folder that it wrote."""
     for number, solver in enumerate(SOLVER, 1):
         try:
-            return deck.run(f"mode_{run.name}", build(run, solver), [f"mode_{run.name}.txt"])
+            return deck.run(f"mode_{run.name}", build(run, solver), [f"mode_{run.name}.txt"],
+                            minutes=FULL_MINUTES if run is FULL else 30)
         except deck.SimError:
             log = Path(deck.env("SIGNOFF_DIR")) / f"mode_{run.name}" / f"mode_{run.name}.log"
             at = collapse_time(log.read_text(errors="replace")) if log.is_file() else None

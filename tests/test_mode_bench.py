@@ -172,7 +172,7 @@ def failing_runs(tmp_path, monkeypatch, log_text):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     tried = []
 
-    def fail(name, text, outputs):
+    def fail(name, text, outputs, minutes):
         tried.append(text)
         folder = tmp_path / name
         folder.mkdir(exist_ok=True)
