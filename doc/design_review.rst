@@ -316,37 +316,44 @@ and gap, the model's own test-mode figures, and the tester at the ends of the tr
        as S4 opens; the control bench clears its break-before-make history on reset and expects
        1010 in reset.
      - high
-     - Open. Reset is to open every switch and release through a synchroniser into a whole gap,
-       with an event-driven monitor that keeps its history across reset. That logic was built and
-       passes its own bench, but the mode bench stops ('timestep too small' at vdd) at every
-       corner with its gate-level netlist. ngspice's Newton iteration runs away from the first
-       clock edge on which a flop takes new data, because the kit's PSP103 limits no terminal
-       voltage and each retry starts from the last iterate, so that logic is not in this release
+     - Reset opens every switch (0000) at once and releases through a two-flop synchroniser into
+       a whole gap before the normal routing closes. The bench's monitor wakes on every change of
+       s3 and s4, keeps its history across reset, expects 0000 in reset, and has directed cases
+       of a reset in test routing with the enable held and released. The mode bench runs this
+       netlist at tt, ss_cold and ff_hot: ngspice's Newton iteration ran away on clock edges
+       until every edge of the tester's waves carried a PWL corner each 0.1 ns
        (doc/failures.md).
-     - none yet; row ``ctrl_bench`` covers the logic as it stands
+     - row ``ctrl_bench`` (the planted overlap gives 2842 failures); rows ``mode_gap``,
+       ``mode_start``, ``mode_exit_q``
    * - S9
      - The gap is one clock, 20 ns at the 50 MHz that the SDC times; mode_gap is met only
        because the mode bench clocks at 10 MHz.
      - high
-     - Open, with S8: a gap counter of four clocks (80 ns at 50 MHz) and the mode bench at
-       50 MHz around entry and exit come with the same logic.
-     - row ``mode_gap`` at 10 MHz, which does not show the fault
+     - The gap is a counter of four clocks, 80 ns at 50 MHz. doc/ctrl.md and the datasheet give
+       the clock's source (the host's clock tree) and its highest frequency, 50 MHz, which the
+       SDC times. The mode bench clocks at 50 MHz over reset, entry and exit, and mode_gap reads
+       80.0 ns at each corner.
+     - row ``mode_gap`` at 50 MHz; rows ``ctrl_setup``, ``ctrl_hold``
    * - S10
      - Unknown inputs after reset were never tried, a floating test_en_in would start the
        oscillation, trim_in and mode_in are sampled every edge, and rst_n's release is not
        synchronised.
      - medium
-     - Partly open. The datasheet asks for test_en_in to be tied or pulled low when unused and
-       for trim_in and mode_in to be driven from clk's domain. The reset synchroniser and the
-       bench phase with unknown inputs come with the logic of S8.
-     - the datasheet's pin table
+     - rst_n is released through two flops. The datasheet declares trim_in and mode_in
+       synchronous to clk (taking each on two agreeing samples doubled the logic,
+       doc/failures.md), and says that test_en_in must be tied or pulled low when unused. The
+       Icarus bench drives X and then Z on each input in turn after reset.
+     - row ``ctrl_bench``; the datasheet's pin table
    * - S11
      - The mode bench holds 100 pF on the logic's supply that no cell holds, stops the clock
        through the oscillation, and never runs band-pass entry and exit.
      - medium
-     - Open, with S8. The 100 pF is to be stated as the user's part; a clocked pass and a
-       band-pass pass come with the new mode bench.
-     - none yet
+     - The datasheet states the 100 pF beside hubiq_ctrl as the user's part. At tt the mode bench
+       runs a band-pass pass and a clocked pass, whose clock runs at 2.5 MHz through twenty
+       settled periods and gives K with the clock running. ``make mode_full`` runs the clock at
+       50 MHz all through, outside CI; its result is in doc/ctrl.md.
+     - rows ``mode_gap``, ``mode_start``, ``mode_exit_q`` (lp and bp passes); the clocked pass's
+       ``k_err_pct`` in doc/ctrl.md
    * - S12
      - The model fault was caught by a transistor row only: under fault_circuit_model,
        model_match and code_agree stay met because both sides move, and no row held the model's
@@ -389,9 +396,11 @@ and gap, the model's own test-mode figures, and the tester at the ends of the tr
    * - M3
      - A mode bench clocked at 50 MHz through the whole oscillation cannot fit in CI.
      - medium
-     - The gap is to be measured at 50 MHz over the entry and exit windows with the clock held
-       between, and one clocked pass added; open with S8.
-     - none yet
+     - The gap is measured at 50 MHz over the reset, entry and exit windows with the clock held
+       low between them, and one clocked pass at 2.5 MHz gives f_osc over twenty settled
+       periods. The passes run side by side. The pass at 50 MHz all through is ``make
+       mode_full``.
+     - rows ``mode_gap``, ``mode_start``, ``mode_exit_q``; ``make mode_full``
    * - M5
      - A clamped part that passes 3% can break the 5% row (needed -0.9: -2.9% at 27 C, about
        -5.9% at 105 C and 1.08 V).

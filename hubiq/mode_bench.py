@@ -57,16 +57,15 @@ RESET_WINDOW = (0.24e-6, 0.50e-6, CLK_PERIOD)
 ENTRY_WINDOW = (0.96e-6, 1.22e-6, CLK_PERIOD)
 EXIT_WINDOW = (42.96e-6, 43.22e-6, CLK_PERIOD)
 
-# Each clock edge costs the transistor-level cells about 1.6 s of simulation, so the clock is held
-# low between the windows, as a tester may hold it.
+# A clock edge costs the transistor-level cells about 2.6 s of simulation with its time points
+# (about 1.6 s without), so the clock is held low between the windows, as a tester may hold it.
 LOWPASS = Pass("lp", 0, T_RESET, T_ENTER, T_LEAVE, T_STOP, (RESET_WINDOW, ENTRY_WINDOW, EXIT_WINDOW))
 
-# At tt a third pass runs the clock at 5 MHz through 26 us of settled oscillation, twenty periods
-# for f_osc down to 0.79 MHz, and stops before exit. At 50 MHz these would take about an hour
-# (make mode_full), and at 10 MHz a quarter. With this stretch ahead of exit, the exit at 50 MHz
-# stopped ngspice at tt (doc/failures.md), so the gaps come from the other passes.
-STRETCH = (16.9e-6, 42.9e-6, 200e-9)
-CLOCKED = Pass("clocked", 0, T_RESET, T_ENTER, 1.0, 42.95e-6, (RESET_WINDOW, ENTRY_WINDOW, STRETCH),
+# At tt a third pass runs the clock at 2.5 MHz through 24 us of settled oscillation, twenty periods
+# for f_osc down to 0.89 MHz, and stops there. At 5 MHz it took 14 minutes, and at 50 MHz it would
+# take hours (make mode_full). The gaps come from the other passes.
+STRETCH = (16.9e-6, 40.9e-6, 400e-9)
+CLOCKED = Pass("clocked", 0, T_RESET, T_ENTER, 1.0, 40.95e-6, (RESET_WINDOW, ENTRY_WINDOW, STRETCH),
                f_osc_from=STRETCH[0] + F_OSC_DELAY)
 
 # band-pass entry and exit at tt

@@ -117,20 +117,27 @@ gap after release, a code change, entry, a reset in test routing with the enable
 
 The mode bench (hubiq/mode_bench.py) runs the filter with this netlist as its front, through the
 tester's pins with 1 kOhm and 1 ns edges, with the 100 pF of decoupling that the datasheet asks
-for beside the logic. Its passes are:
+for beside the logic. Its passes run side by side, one ngspice thread each:
 
 | pass | corners | clock | figures |
 |---|---|---|---|
 | lp | tt, ss_cold, ff_hot | 50 MHz around reset release, entry and exit, held low in between | gaps, start, settled swing, decay f0 and Q |
 | bp | tt | the same, with mode_in = 1 | the same |
-| clocked | tt | 50 MHz around reset release and entry, then 5 MHz through the 26 us before the pass stops | f_osc over twenty settled periods, and K against the low-pass pole pair of the same part |
+| clocked | tt | 50 MHz around reset release and entry, then 2.5 MHz through 24 us of settled oscillation, where the pass stops | f_osc over twenty settled periods, and K against the low-pass pole pair of the same part |
 
 The rows take the shortest gap, the slowest start and the largest decay Q error over the lp and bp
-passes. The clock is held between the windows because every clock edge costs the
-transistor-level cells about 1.6 s of simulation, so twenty settled periods at 50 MHz would take
-about an hour. For the same reason the clocked stretch runs at 5 MHz, and the clocked pass stops
-before exit, because with the stretch ahead of it the exit stopped ngspice (doc/failures.md). K's
-pole pair comes from an AC run of the same part under the standard fixture.
+passes. K's pole pair comes from an AC run of the same part under the standard fixture.
+
+The clock is held between the windows because every clock edge costs the transistor-level cells
+about 2.6 s of simulation. For the same reason the clocked stretch runs at 2.5 MHz: at 5 MHz the
+clocked pass took 14 minutes at tt, and twenty settled periods at 50 MHz would take over an hour.
+
+Every edge of the clock, rst_n and test_en_in is written as a PWL with a corner each 0.1 ns over
+the 1 ns ramp and 0.6 ns after it. The corners do not change the wave. ngspice places a time point
+at each, so it steps through the flops' switching in short steps. Without them, the Newton
+iteration ran away to NaN on a clock edge (the kit's PSP103 limits no terminal voltage) and the
+bench stopped at every corner (doc/failures.md). A pass whose step still collapses runs again with
+a 5 ns largest step, then with trtol 3, and prints the collapse.
 
 `make mode_full` runs the low-pass pass at tt with the clock at 50 MHz all through (2259 clock
 periods, signoff/mode_full.toml), outside CI.
@@ -152,21 +159,17 @@ RTL, and `make ctrl_check`:
 | gate-level gap on entry and exit at 50 MHz, tt | 80.1 ns, 80.0 ns |
 | gate-level S3 close after reset release, tt | 116.1 ns |
 
-The mode bench does not yet run through with this netlist. Its low-pass pass stops with
-'timestep too small' at vdd on a fast edge with each of the four solver settings at tt (wall
-time 391 s for the four tries) and ff_hot (407 s), and at ss_cold the first setting failed the
-operating point (33 s, before a failed operating point was retried). So mode_gap, mode_start and
-mode_exit_q have no value, and the band-pass and clocked passes have not run, so there is no f_osc
-or K with the clock running. `make mode_full` was not run. At the measured 1.6 s a clock edge its
-4518 edges would take about two hours on one core, and the same stop would end it.
+From `signoff sim signoff/hubiq.toml mode --corner C`, the three corners side by side with up to
+six ngspice runs on the 8 cores, on the filter with its drawn core extracted and the other cells
+as schematics:
 
-With the logic alone in ngspice we found that the stop is not one device. On the rising clock
-edge after a flop takes new data, the first Newton iterate throws the clock tree's nodes about 1 V
-past the rails (the root's output to 2.2 V, the leaf buffers' inner node to -3.1 V), and the next
-iterates run away through the flops and gates on the 1 Ohm supply node until a junction current
-overflows. The kit's PSP103 model has no voltage limiting, and ngspice's OSDI load starts every
-retry at a smaller step from the last iterate, which is NaN. The netlist writer, the flow and the
-decoupling inside the block were checked and are not the cause (doc/failures.md). So far there is
-no fix. ctrl_tb and ctrl_flow were run again at tt on this RTL and give the figures above (flow
-wall time 109 s with two cores allowed). The mode bench was not run again, because nothing in it
-or in the logic changed.
+| pass, corner | entry gap | exit gap | start from test_en_in | settled swing | decay Q error | wall time |
+|---|---|---|---|---|---|---|
+| lp, tt | 80.06 ns | 79.97 ns | 1.471 us | 0.267 Vpp | 2.14% | 341 s |
+| bp, tt | 80.06 ns | 79.97 ns | 1.361 us | 0.267 Vpp | 1.29% | 235 s |
+| lp, ss_cold | 80.10 ns | 79.95 ns | 2.285 us | 0.233 Vpp | 1.30% | 342 s |
+| lp, ff_hot | 80.05 ns | 79.97 ns | 1.722 us | 0.233 Vpp | 1.08% | 325 s |
+
+Each pass ran with the first solver setting. The clocked pass at tt (495 s) gives f_osc 951.72 kHz
+against the pole pair's 1.0078 MHz, K 0.94432, 0.055% from K_DESIGN (0.9438), where the osc bench,
+with the clock stopped, gives 0.042% (k_spread at tt in the sign-off run at c7775fd). A first clocked pass at 5 MHz gave K 0.94434.
