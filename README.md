@@ -199,14 +199,15 @@ registers the pins on the chip clock and drives the filter's switches and code f
 | vcm | hubiq | input | 0.70 V reference; it supplies the replica followers' current (see below) |
 | vin | hubiq | input | signal, 0.70 V common mode; the input resistors assume a 1 kOhm source |
 | vout | hubiq | output | W2, drives the ADC's 2 pF and the feedback resistors |
-| clk, rst_n | hubiq_ctrl | input | chip clock; asynchronous reset to low-pass with code 11 |
-| trim_in[4:0], mode_in | hubiq_ctrl | input | trim code; 0 low-pass, 1 band-pass |
-| test_en_in | hubiq_ctrl | input | oscillation test mode, asynchronous, through a two-flop synchroniser |
+| clk, rst_n | hubiq_ctrl | input | host chip's clock, 50 MHz at most; reset, asserted asynchronously, released through a two-flop synchroniser, opens every switch and sets code 11 |
+| trim_in[4:0], mode_in | hubiq_ctrl | input | trim code; 0 low-pass, 1 band-pass; synchronous to clk |
+| test_en_in | hubiq_ctrl | input | oscillation test mode, asynchronous, through a two-flop synchroniser; tie or pull it low when unused |
 | s1, s2, s3, s4 | hubiq_ctrl to hubiq | logic | R1 to P1, R2b to P2, R4b to N2, R4b to P2 with the transconductor on |
 | trim[4:0] | hubiq_ctrl to hubiq | logic | code for both banks |
 
-S3 and S4 are never on together. On test-mode entry hubiq_ctrl opens S1 to S3 one clock before
-S4 closes, and exit runs the same way in reverse. The filter's benches drive s1 to s4 and the code
+S3 and S4 are never on together. On test-mode entry hubiq_ctrl opens S1 to S3 four clocks (80 ns at
+50 MHz) before S4 closes, and exit runs the same way in reverse. Reset opens every switch at once,
+and the normal routing closes a whole gap after its release. The filter's benches drive s1 to s4 and the code
 as flops would, through 1 kOhm with 1 ns edges, and the mode bench drives them from hubiq_ctrl's
 gate-level netlist.
 
