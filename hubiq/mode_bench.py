@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
-from hubiq import deck, design, measure, wrdata
+from hubiq import deck, design, measure, trim_bench, wrdata
 
 CTRL = deck.ROOT / "build" / "ctrl" / "hubiq_ctrl.spice"
 CODE = 11
@@ -96,13 +96,6 @@ tran 5n {stop} 0 {max_step}
 wrdata mode_{name}.txt v(vout) v(s3) v(s4)
 .endc"""
 
-# the low-pass pole pair of the same part, for K
-AC_BODY = """vin vin_src 0 dc 0.70 ac 1
-.control
-set num_threads=1
-ac dec 40 10k 10meg
-wrdata mode_ac.txt v(vout)
-.endc"""
 
 
 def clock_edges(windows):
@@ -289,9 +282,9 @@ def combine(figures):
 
 def pole_pair_f0():
     """Low-pass f0 from the AC response of the same part under the standard fixture."""
-    folder = deck.run("mode_ac", deck.build("Hubiq low-pass AC for the mode bench's K", AC_BODY, CODE),
-                      ["mode_ac.txt"])
-    f, (h,) = wrdata.read(folder / "mode_ac.txt", 1, is_complex=True)
+    text = deck.build("Hubiq low-pass AC for the mode bench's K", trim_bench.AC_BODY, CODE)
+    folder = deck.run("mode_ac", text, ["ac.txt"])
+    f, (h,) = wrdata.read(folder / "ac.txt", 1, is_complex=True)
     return measure.lowpass_pole_pair(f, h).f0
 
 
