@@ -37,8 +37,9 @@ F_OSC_DELAY = 0.5e-6
 
 
 class Pass(NamedTuple):
-    """One run of the bench: the tester's times, the mode pin, and the stretches (start, stop,
-    period) in which the clock runs."""
+    """One run of the bench: the tester's times, the mode pin, the stretches (start, stop, period)
+    in which the clock runs, and the stretches (start, stop) whose clock edges carry the PWL
+    corners (None: every edge)."""
     name: str
     mode: int
     t_reset: float
@@ -47,6 +48,7 @@ class Pass(NamedTuple):
     t_stop: float
     windows: tuple
     f_osc_from: float = None
+    corner_spans: tuple = None
 
 
 T_RESET = 0.315e-6
@@ -57,16 +59,21 @@ RESET_WINDOW = (0.24e-6, 0.50e-6, CLK_PERIOD)
 ENTRY_WINDOW = (0.96e-6, 1.22e-6, CLK_PERIOD)
 EXIT_WINDOW = (42.96e-6, 43.22e-6, CLK_PERIOD)
 
-# A clock edge costs the transistor-level cells about 2.6 s of simulation with its time points
+# A clock edge costs the transistor-level cells about 2.6 s of simulation with its PWL corners
 # (about 1.6 s without), so the clock is held low between the windows, as a tester may hold it.
 LOWPASS = Pass("lp", 0, T_RESET, T_ENTER, T_LEAVE, T_STOP, (RESET_WINDOW, ENTRY_WINDOW, EXIT_WINDOW))
 
-# At tt a third pass runs the clock at 2.5 MHz through 24 us of settled oscillation, twenty periods
-# for f_osc down to 0.89 MHz, and stops there. At 5 MHz it took 14 minutes, and at 50 MHz it would
-# take hours (make mode_full). The gaps come from the other passes.
-STRETCH = (16.9e-6, 40.9e-6, 400e-9)
-CLOCKED = Pass("clocked", 0, T_RESET, T_ENTER, 1.0, 40.95e-6, (RESET_WINDOW, ENTRY_WINDOW, STRETCH),
-               f_osc_from=STRETCH[0] + F_OSC_DELAY)
+# Flops take new data only in the clocks after a pin's edge: the synchronisers, the gap counter and
+# the routing settle within ten clocks. Passes whose clock runs longer give corners only to the
+# edges in the windows around reset release, entry and exit.
+PIN_WINDOWS = tuple(w[:2] for w in (RESET_WINDOW, ENTRY_WINDOW, EXIT_WINDOW))
+
+# At tt a third pass runs the clock at 2 MHz through 23 us of settled oscillation, twenty periods
+# for f_osc down to 0.92 MHz, and stops there. At 5 MHz with corners on every edge it took 14
+# minutes, and at 50 MHz it would take hours (make mode_full). The gaps come from the other passes.
+STRETCH = (16.9e-6, 40.1e-6, 500e-9)
+CLOCKED = Pass("clocked", 0, T_RESET, T_ENTER, 1.0, 40.15e-6, (RESET_WINDOW, ENTRY_WINDOW, STRETCH),
+               f_osc_from=STRETCH[0] + F_OSC_DELAY, corner_spans=PIN_WINDOWS)
 
 # band-pass entry and exit at tt
 BANDPASS = Pass("bp", 1, T_RESET, T_ENTER, 13.015e-6, 15.2e-6,
@@ -75,12 +82,12 @@ BANDPASS = Pass("bp", 1, T_RESET, T_ENTER, 13.015e-6, 15.2e-6,
 # the clock running at 50 MHz all through (make mode_full, outside CI), which may run for hours
 FULL_MINUTES = 230
 FULL = Pass("full", 0, T_RESET, T_ENTER, T_LEAVE, T_STOP, ((0.0, T_STOP, CLK_PERIOD),),
-            f_osc_from=STRETCH[0] + F_OSC_DELAY)
+            f_osc_from=STRETCH[0] + F_OSC_DELAY, corner_spans=PIN_WINDOWS)
 
 # The kit's PSP103 limits no terminal voltage, so a Newton iterate on a clock edge can run away
-# to NaN when a step is long against the cells' switching (doc/failures.md). Every edge of the
-# clock and of the tester's pins therefore carries PWL corners every EDGE_STEP for EDGE_SPAN,
-# at which ngspice places time points. A pass whose step still collapses runs again with the next
+# to NaN when a step is long against the cells' switching (doc/failures.md). The edges of the
+# tester's pins, and the clock's where flops take new data, therefore carry PWL corners every
+# EDGE_STEP for EDGE_SPAN, at which ngspice places time points. A pass whose step still collapses runs again with the next
 # of these settings (options, largest step). vntol is 10 uV in place of 1 uV in each.
 SOLVER = (
     ("vntol=1e-5", 10e-9),
@@ -125,11 +132,13 @@ def check_pins(rises, pins):
                     raise ValueError(f"tester edge at {pin * 1e9:.1f} ns lies on the clock edge at {edge * 1e9:.1f} ns")
 
 
-def edge_points(start, low, high):
+def edge_points(start, low, high, corners=True):
     """One edge as PWL corners (time, level as a fraction of vdd): the straight ramp from low to
     high over EDGE, then the level held, with a corner every EDGE_STEP up to EDGE_SPAN after the
     edge starts. The corners do not change the wave; each is a breakpoint at which ngspice places
-    a time point."""
+    a time point. Without corners, the ramp's two ends alone."""
+    if not corners:
+        return [(start, low), (start + EDGE, high)]
     count = int(round(EDGE_SPAN / EDGE_STEP))
     return [(start + k * EDGE_STEP, low + (high - low) * min(k * EDGE_STEP / EDGE, 1.0)) for k in range(count + 1)]
 
@@ -150,13 +159,19 @@ def pwl_source(name, node, points):
     return f"{name} {node} 0 pwl(" + "\n+ ".join(lines) + ")"
 
 
+def with_corners(run, t):
+    """Whether the clock edge that starts at t carries the PWL corners."""
+    return run.corner_spans is None or any(a <= t < b for a, b in run.corner_spans)
+
+
 def tester_sources(run):
     """The clock, rst_n and test_en_in as the tester drives them: PWL sources through 1 kOhm."""
     rises = clock_edges(run.windows)
     check_pins(rises, (run.t_reset, run.t_enter, run.t_leave))
     clock = [(0.0, 0.0)]
     for rise, period in rises:
-        clock += edge_points(rise, 0.0, 1.0) + edge_points(rise + period / 2, 1.0, 0.0)
+        for start, low, high in ((rise, 0.0, 1.0), (rise + period / 2, 1.0, 0.0)):
+            clock += edge_points(start, low, high, with_corners(run, start))
     reset = [(0.0, 0.0)] + edge_points(run.t_reset, 0.0, 1.0)
     test_en = [(0.0, 0.0)] + edge_points(run.t_enter, 0.0, 1.0) + edge_points(run.t_leave, 1.0, 0.0)
     return "\n".join([pwl_source("vclk", "clk_src", clock), "rclk clk_src clk 1k",

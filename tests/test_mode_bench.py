@@ -199,6 +199,7 @@ def test_pass_other_failure_is_not_retried(tmp_path, monkeypatch):
 
 
 def test_edge_corners_known():
+    assert mode_bench.edge_points(10e-9, 1.0, 0.0, corners=False) == [(10e-9, 1.0), (pytest.approx(11e-9), 0.0)]
     rise = mode_bench.edge_points(10e-9, 0.0, 1.0)
     assert len(rise) == 17
     assert rise[0] == (pytest.approx(10e-9), 0.0)
@@ -234,3 +235,26 @@ def test_tester_sources_follow_the_pass():
     clock = text[:text.index("rclk")]
     rises = mode_bench.clock_edges(run.windows)
     assert clock.count("{0.5*vdd}") == 2 * len(rises)
+
+
+def clock_corners(run):
+    """The clock source's corner count and its rising and falling edge count."""
+    text = mode_bench.tester_sources(run)
+    clock = text[:text.index("rclk")]
+    return clock.count("{0.5*vdd}"), 2 * len(mode_bench.clock_edges(run.windows))
+
+
+def test_corners_only_in_the_pin_windows():
+    ramps, edges = clock_corners(mode_bench.CLOCKED)
+    stretch = mode_bench.clock_edges((mode_bench.STRETCH,))
+    assert ramps == edges - 2 * len(stretch)
+    ramps, edges = clock_corners(mode_bench.FULL)
+    assert ramps == 2 * 3 * 13
+    assert edges == 2 * 2259
+
+
+@pytest.mark.parametrize("t,inside", [(0.2395e-6, False), (0.24e-6, True), (0.4999e-6, True), (0.50e-6, False),
+                                      (20e-6, False), (42.97e-6, True)])
+def test_with_corners_at_the_window_ends(t, inside):
+    assert mode_bench.with_corners(mode_bench.FULL, t) is inside
+    assert mode_bench.with_corners(mode_bench.LOWPASS, t)
