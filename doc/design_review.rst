@@ -349,7 +349,7 @@ and gap, the model's own test-mode figures, and the tester at the ends of the tr
        through the oscillation, and never runs band-pass entry and exit.
      - medium
      - The datasheet states the 100 pF beside hubiq_ctrl as the user's part. At tt the mode bench
-       runs a band-pass pass and a clocked pass, whose clock runs at 2.5 MHz through twenty
+       runs a band-pass pass and a clocked pass, whose clock runs at 2 MHz through twenty
        settled periods and gives K with the clock running. ``make mode_full`` runs the clock at
        50 MHz all through, outside CI; its result is in doc/ctrl.md.
      - rows ``mode_gap``, ``mode_start``, ``mode_exit_q`` (lp and bp passes); the clocked pass's
@@ -397,7 +397,7 @@ and gap, the model's own test-mode figures, and the tester at the ends of the tr
      - A mode bench clocked at 50 MHz through the whole oscillation cannot fit in CI.
      - medium
      - The gap is measured at 50 MHz over the reset, entry and exit windows with the clock held
-       low between them, and one clocked pass at 2.5 MHz gives f_osc over twenty settled
+       low between them, and one clocked pass at 2 MHz gives f_osc over twenty settled
        periods. The passes run side by side. The pass at 50 MHz all through is ``make
        mode_full``.
      - rows ``mode_gap``, ``mode_start``, ``mode_exit_q``; ``make mode_full``

@@ -123,21 +123,28 @@ for beside the logic. Its passes run side by side, one ngspice thread each:
 |---|---|---|---|
 | lp | tt, ss_cold, ff_hot | 50 MHz around reset release, entry and exit, held low in between | gaps, start, settled swing, decay f0 and Q |
 | bp | tt | the same, with mode_in = 1 | the same |
-| clocked | tt | 50 MHz around reset release and entry, then 2.5 MHz through 24 us of settled oscillation, where the pass stops | f_osc over twenty settled periods, and K against the low-pass pole pair of the same part |
+| clocked | tt | 50 MHz around reset release and entry, then 2 MHz through 23 us of settled oscillation, where the pass stops | f_osc over twenty settled periods, and K against the low-pass pole pair of the same part |
 
 The rows take the shortest gap, the slowest start and the largest decay Q error over the lp and bp
 passes. K's pole pair comes from an AC run of the same part under the standard fixture.
 
 The clock is held between the windows because every clock edge costs the transistor-level cells
-about 2.6 s of simulation. For the same reason the clocked stretch runs at 2.5 MHz: at 5 MHz the
-clocked pass took 14 minutes at tt, and twenty settled periods at 50 MHz would take over an hour.
+about 1.6 s of simulation, and 2.6 s with the PWL corners below. For the same reason the clocked
+stretch runs at 2 MHz: at 5 MHz, with corners on every edge, the clocked pass took 14 minutes at
+tt, and twenty settled periods at 50 MHz would take over an hour.
 
-Every edge of the clock, rst_n and test_en_in is written as a PWL with a corner each 0.1 ns over
-the 1 ns ramp and 0.6 ns after it. The corners do not change the wave. ngspice places a time point
-at each, so it steps through the flops' switching in short steps. Without them, the Newton
-iteration ran away to NaN on a clock edge (the kit's PSP103 limits no terminal voltage) and the
-bench stopped at every corner (doc/failures.md). A pass whose step still collapses runs again with
-a 5 ns largest step, then with trtol 3, and prints the collapse.
+The edges of rst_n and test_en_in, and the clock's edges in the windows around reset release,
+entry and exit, are written as PWLs with a corner each 0.1 ns over the 1 ns ramp and 0.6 ns after
+it. The corners do not change the wave. ngspice places a time point at each, so it steps through
+the flops' switching in short steps. Without them, the Newton iteration ran away to NaN on a clock
+edge (the kit's PSP103 limits no terminal voltage) and the bench stopped at every corner
+(doc/failures.md). Flops take new data only in the clocks after a pin's edge, so the clocked
+stretch and the middle of `make mode_full` go without corners; at 2.5 MHz this gave the same K to
+0.002%. A pass whose step still collapses runs again with a 5 ns largest step, then with trtol 3,
+and prints the collapse.
+
+The largest step is 10 ns. With 20 ns, f_osc in the clocked pass read 0.26% lower and the decay
+Q at ss_cold 0.7% higher, so the figures carry an error of that order from the time step.
 
 `make mode_full` runs the low-pass pass at tt with the clock at 50 MHz all through (2259 clock
 periods, signoff/mode_full.toml), outside CI.
@@ -170,6 +177,8 @@ as schematics:
 | lp, ss_cold | 80.10 ns | 79.95 ns | 2.285 us | 0.233 Vpp | 1.30% | 342 s |
 | lp, ff_hot | 80.05 ns | 79.97 ns | 1.722 us | 0.233 Vpp | 1.08% | 325 s |
 
-Each pass ran with the first solver setting. The clocked pass at tt (495 s) gives f_osc 951.72 kHz
-against the pole pair's 1.0078 MHz, K 0.94432, 0.055% from K_DESIGN (0.9438), where the osc bench,
-with the clock stopped, gives 0.042% (k_spread at tt in the sign-off run at c7775fd). A first clocked pass at 5 MHz gave K 0.94434.
+Each pass ran with the first solver setting, with corners on every clock edge. With corners only
+in the windows and the clocked stretch at 2 MHz (this release), the clocked pass at tt (395 s)
+gives f_osc 951.70 kHz against the pole pair's 1.0078 MHz, K 0.94430, 0.053% from K_DESIGN
+(0.9438), where the osc bench, with the clock stopped, gives 0.042% (k_spread at tt in the
+sign-off run at c7775fd). Earlier clocked passes gave K 0.94434 at 5 MHz and 0.94432 at 2.5 MHz.

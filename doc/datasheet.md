@@ -63,8 +63,8 @@ damping that outweighs the resistors' positive damping. The oscillation reaches 
 the last sign-off (4 us from test_en_in at the pin under hubiq_ctrl) and is limited softly in the transconductor, so its frequency stays a fixed fraction
 K = 0.944 of the low-pass f0. On exit the oscillation decays with the normal Q.
 
-The clock may run or stop during test mode. With clk running at 2.5 MHz through twenty settled
-periods, K is 0.94432 at tt, 0.055% from the design K, against 0.042% from the osc bench with the
+The clock may run or stop during test mode. With clk running at 2 MHz through twenty settled
+periods, K is 0.94430 at tt, 0.053% from the design K, against 0.042% from the osc bench with the
 clock stopped (the mode bench's clocked pass, doc/ctrl.md; transistors, drawn core extracted).
 
 ## VCM source

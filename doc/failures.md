@@ -504,3 +504,9 @@ schematic runs in ngspice with the kit's models.
   1 ns edge and 0.6 ns after it, which leaves the waves as they were. The logic alone then runs
   through 2 us with corners 0.1 ns or 0.2 ns apart, and the whole filter's passes run at tt,
   ss_cold and ff_hot (gap 80.0 ns at 50 MHz at each). The solver fallback stays behind it.
+- **The clocked pass made the CI job too long.** With corners on every edge and its clock at
+  2.5 MHz it took 730 s in `.ci/run` at cc894d6 and ended the filter's spec check at 1532 s, and
+  the job took 30.8 minutes (with `make mode_full` running beside it). Flops take new data only in
+  the clocks after a pin's edge, so the corners now sit only in the windows around reset release,
+  entry and exit, and the clocked stretch runs at 2 MHz: 395 s at tt alone against 495 s, with
+  K 0.94430 against 0.94432.
