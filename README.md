@@ -44,11 +44,11 @@ The tables below are written by `make datasheet` (tools/datasheet_table.py) from
 sign-off runs, `signoff run signoff/hubiq.toml` and `signoff run signoff/hubiq_core.toml`, whose
 commit, verdicts and wall time are given here:
 
-commit c7775fd, run by `.ci/run` in a fresh clone with an empty HOME on 8 cores. The core's
+commit 40aa93c, run by `.ci/run` in a fresh clone with an empty HOME on 8 cores. The core's
 configuration ended SIGNOFF PASS. The filter's ended SIGNOFF OPEN, with every row met at every
 corner and sample but psrr, the supply rejection near f0, which is on the pending list, and all
-five planted faults of the filter and the core's layout fault caught. The whole CI job took 28.0
-minutes (the filter's spec check 23.8 minutes, its faults 2.5 minutes); see "CI time" below.
+five planted faults of the filter and the core's layout fault caught. The whole CI job took 26.4
+minutes (the filter's spec check 22.0 minutes, its faults 2.6 minutes); see "CI time" below.
 
 The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff,
 1.32 V, 105 C, fast passives), with ten fixed-seed mismatch samples where a row asks for them.
@@ -82,8 +82,8 @@ worst figure is over the corners, points and samples that its row runs. The data
 | model_yield | Model: share of 200 samples within 3% of 1.00 MHz at 27 C after one trim pass | at least 99 | 100 | 100 | tt | % | model | met on the schematic |
 | model_match | Model against transistors: trimmed low-pass f0 difference | at most 2 | 0.2085 | 0.4236 | ss_cold | % | model | met on the schematic |
 | ctrl_bench | Control logic: failures of its self-checking bench and reset test (Icarus) | at most 0 | 0 | 0 | tt |  | RTL (Icarus) | met |
-| ctrl_setup | Control logic: worst setup slack at the flow's slow and fast corners, 5% derate | at least 0 | 14.81 | 14.81 | tt | ns | routed logic (OpenROAD) | met |
-| ctrl_hold | Control logic: worst hold slack at the flow's slow and fast corners, 5% derate | at least 0 | 0.1489 | 0.1489 | tt | ns | routed logic (OpenROAD) | met |
+| ctrl_setup | Control logic: worst setup slack at the flow's slow and fast corners, 5% derate | at least 0 | 14.74 | 14.74 | tt | ns | routed logic (OpenROAD) | met |
+| ctrl_hold | Control logic: worst hold slack at the flow's slow and fast corners, 5% derate | at least 0 | 0.1097 | 0.1097 | tt | ns | routed logic (OpenROAD) | met |
 | ctrl_route | Control logic: routing and DRC violations after the flow | at most 0 | 0 | 0 | tt |  | routed logic (OpenROAD) | met |
 | noise | Output noise 10 kHz to 1 MHz (.noise estimate on transistors) | at most 300 | 234.3 | 275.2 | ff_hot | uV | transistors, extracted core | met on the schematic (stretch) |
 | dc_gain | Untrimmed low-pass DC gain error from 0 dB | at most 0.5 | 0.01523 | 0.07724 | ff_hot | dB | transistors, extracted core | met on the schematic (stretch) |
@@ -94,9 +94,9 @@ worst figure is over the corners, points and samples that its row runs. The data
 | k_spread | Test mode: measured f_osc/f0 against the design K | at most 1 | 0.04232 | 0.1728 | ss_cold | % | transistors, extracted core | met on the schematic |
 | osc_amplitude_low | Test mode: settled oscillation at the output, at least 0.20 Vpp | at least 0.2 | - | 0.217 | ss_cold sample 7 | V | transistors, extracted core | met on the schematic |
 | osc_amplitude_high | Test mode: settled oscillation at the output, at most 0.30 Vpp | at most 0.3 | - | 0.2837 | tt sample 2 | V | transistors, extracted core | met on the schematic |
-| mode_gap | Test-mode entry and exit under hubiq_ctrl's gate-level netlist: shorter time with S3 and S4 both open | at least 50 | 99.99 | 99.99 | ss_cold | ns | transistors, extracted core | met on the schematic |
-| mode_start | Test-mode entry under hubiq_ctrl: time from test_en_in at the pin until the oscillation reaches 100 mVpp | at most 40 | 1.693 | 2.49 | ss_cold | us | transistors, extracted core | met on the schematic |
-| mode_exit_q | Test-mode exit under hubiq_ctrl: Q of the decay against 0.707 | at most 15 | 2.593 | 2.593 | tt | % | transistors, extracted core | met on the schematic |
+| mode_gap | Test-mode entry and exit under hubiq_ctrl's gate-level netlist: shorter time with S3 and S4 both open | at least 50 | 79.97 | 79.95 | ss_cold | ns | transistors, extracted core | met on the schematic |
+| mode_start | Test-mode entry under hubiq_ctrl: time from test_en_in at the pin until the oscillation reaches 100 mVpp | at most 40 | 1.471 | 2.285 | ss_cold | us | transistors, extracted core | met on the schematic |
+| mode_exit_q | Test-mode exit under hubiq_ctrl: Q of the decay against 0.707 | at most 15 | 2.143 | 2.143 | tt | % | transistors, extracted core | met on the schematic |
 | osc_offset_start | Test mode with the output held 60 mV above and below VCM: longest time from enable until the oscillation reaches 100 mVpp | at most 40 | 1.692 | 2.147 | ss_cold | us | transistors, extracted core | met on the schematic |
 | osc_offset_amplitude | Test mode with the output held 60 mV above and below VCM: settled oscillation, at least 0.20 Vpp | at least 0.2 | 0.269 | 0.2274 | ff_hot | V | transistors, extracted core | met on the schematic |
 | osc_offset_amplitude_high | Test mode with the output held 60 mV above and below VCM: settled oscillation, at most 0.30 Vpp | at most 0.3 | 0.2711 | 0.2711 | tt | V | transistors, extracted core | met on the schematic |
@@ -152,12 +152,12 @@ The planted faults, each a patch in tests/cases that signoff applies to a copy:
 
 ### CI time
 
-The last CI job (`.ci/run` in a fresh clone at c7775fd, empty HOME, 8 cores) took 28.0 minutes,
-close to the 30 minutes that CI allows: about 1 minute of setup, netlists, layout and the control
-flow, 23.8 minutes of the filter's rows, 2.5 minutes of planted faults and about 1 minute for the
-core. The filter's run uses four jobs a core, since the trim points of one corner wait, idle, on
-the two counts that they share. The mode bench ends last. At ss_cold its first run collapsed at
-43.2 us and it ran again with a 5 ns largest step, about 7 minutes in all. The whole-filter runs skip gmin stepping, which failed before
+The last CI job (`.ci/run` in a fresh clone at 40aa93c, empty HOME, 8 cores) took 26.4 minutes,
+with `make mode_full` running beside it at the lowest priority: about 1 minute of setup, netlists,
+layout and the control flow, 22.0 minutes of the filter's rows, 2.6 minutes of planted faults and
+about 1 minute for the core. The filter's run uses four jobs a core, since the trim points of one
+corner wait, idle, on the two counts that they share. The mode bench ends last: at tt its three
+passes run side by side and took 523 s, the clocked pass the longest. The whole-filter runs skip gmin stepping, which failed before
 source stepping at almost every operating point, and the test-mode transients use the
 trapezoidal rule at a 20 ns step (doc/failures.md, sign-off run time). The crossing runs (`make
 crossings`, outside CI) are kept in `doc/crossings.md`, with every result.

@@ -109,7 +109,7 @@ tens of kHz to a few MHz. Below f0 the loop turns any current that the supply dr
 Z node into vout through R3. Each CDBA's P copy therefore has two cascodes under its PMOS mirror,
 and the decaps of the PMOS gate biases return to vdd. The table gives the low-pass gain from vdd
 to vout at code 11, from the psrr bench on the whole filter with the extracted core, in the
-sign-off run at commit c7775fd. Near f0 the
+sign-off run at commit 40aa93c. Near f0 the
 filter rejects only about 31 dB, so ripple near 1 MHz must be filtered on the supply.
 
 | corner | 10 kHz | 100 kHz | 1 MHz | 3 MHz | unit |
@@ -120,7 +120,7 @@ filter rejects only about 31 dB, so ripple near 1 MHz must be filtered on the su
 
 ## Electrical characteristics
 
-The tables come from the last full sign-off runs, at commit c7775fd, named in the README. Each figure is the worst
+The tables come from the last full sign-off runs, at commit 40aa93c, named in the README. Each figure is the worst
 over the corners tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff,
 1.32 V, 105 C, fast passives), over the supply and temperature points that its row runs, and over
 ten fixed-seed mismatch samples where the row asks for them. The typical value is tt without
@@ -153,8 +153,8 @@ parameters from block benches at the same corner. Stretch rows are printed and g
 | model_yield | Model: share of 200 samples within 3% of 1.00 MHz at 27 C after one trim pass | at least 99 | 100 | 100 | tt | % | model | met on the schematic |
 | model_match | Model against transistors: trimmed low-pass f0 difference | at most 2 | 0.2085 | 0.4236 | ss_cold | % | model | met on the schematic |
 | ctrl_bench | Control logic: failures of its self-checking bench and reset test (Icarus) | at most 0 | 0 | 0 | tt |  | RTL (Icarus) | met |
-| ctrl_setup | Control logic: worst setup slack at the flow's slow and fast corners, 5% derate | at least 0 | 14.81 | 14.81 | tt | ns | routed logic (OpenROAD) | met |
-| ctrl_hold | Control logic: worst hold slack at the flow's slow and fast corners, 5% derate | at least 0 | 0.1489 | 0.1489 | tt | ns | routed logic (OpenROAD) | met |
+| ctrl_setup | Control logic: worst setup slack at the flow's slow and fast corners, 5% derate | at least 0 | 14.74 | 14.74 | tt | ns | routed logic (OpenROAD) | met |
+| ctrl_hold | Control logic: worst hold slack at the flow's slow and fast corners, 5% derate | at least 0 | 0.1097 | 0.1097 | tt | ns | routed logic (OpenROAD) | met |
 | ctrl_route | Control logic: routing and DRC violations after the flow | at most 0 | 0 | 0 | tt |  | routed logic (OpenROAD) | met |
 | noise | Output noise 10 kHz to 1 MHz (.noise estimate on transistors) | at most 300 | 234.3 | 275.2 | ff_hot | uV | transistors, extracted core | met on the schematic (stretch) |
 | dc_gain | Untrimmed low-pass DC gain error from 0 dB | at most 0.5 | 0.01523 | 0.07724 | ff_hot | dB | transistors, extracted core | met on the schematic (stretch) |
@@ -165,9 +165,9 @@ parameters from block benches at the same corner. Stretch rows are printed and g
 | k_spread | Test mode: measured f_osc/f0 against the design K | at most 1 | 0.04232 | 0.1728 | ss_cold | % | transistors, extracted core | met on the schematic |
 | osc_amplitude_low | Test mode: settled oscillation at the output, at least 0.20 Vpp | at least 0.2 | - | 0.217 | ss_cold sample 7 | V | transistors, extracted core | met on the schematic |
 | osc_amplitude_high | Test mode: settled oscillation at the output, at most 0.30 Vpp | at most 0.3 | - | 0.2837 | tt sample 2 | V | transistors, extracted core | met on the schematic |
-| mode_gap | Test-mode entry and exit under hubiq_ctrl's gate-level netlist: shorter time with S3 and S4 both open | at least 50 | 99.99 | 99.99 | ss_cold | ns | transistors, extracted core | met on the schematic |
-| mode_start | Test-mode entry under hubiq_ctrl: time from test_en_in at the pin until the oscillation reaches 100 mVpp | at most 40 | 1.693 | 2.49 | ss_cold | us | transistors, extracted core | met on the schematic |
-| mode_exit_q | Test-mode exit under hubiq_ctrl: Q of the decay against 0.707 | at most 15 | 2.593 | 2.593 | tt | % | transistors, extracted core | met on the schematic |
+| mode_gap | Test-mode entry and exit under hubiq_ctrl's gate-level netlist: shorter time with S3 and S4 both open | at least 50 | 79.97 | 79.95 | ss_cold | ns | transistors, extracted core | met on the schematic |
+| mode_start | Test-mode entry under hubiq_ctrl: time from test_en_in at the pin until the oscillation reaches 100 mVpp | at most 40 | 1.471 | 2.285 | ss_cold | us | transistors, extracted core | met on the schematic |
+| mode_exit_q | Test-mode exit under hubiq_ctrl: Q of the decay against 0.707 | at most 15 | 2.143 | 2.143 | tt | % | transistors, extracted core | met on the schematic |
 | osc_offset_start | Test mode with the output held 60 mV above and below VCM: longest time from enable until the oscillation reaches 100 mVpp | at most 40 | 1.692 | 2.147 | ss_cold | us | transistors, extracted core | met on the schematic |
 | osc_offset_amplitude | Test mode with the output held 60 mV above and below VCM: settled oscillation, at least 0.20 Vpp | at least 0.2 | 0.269 | 0.2274 | ff_hot | V | transistors, extracted core | met on the schematic |
 | osc_offset_amplitude_high | Test mode with the output held 60 mV above and below VCM: settled oscillation, at most 0.30 Vpp | at most 0.3 | 0.2711 | 0.2711 | tt | V | transistors, extracted core | met on the schematic |
