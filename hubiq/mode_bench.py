@@ -64,8 +64,8 @@ EXIT_WINDOW = (42.96e-6, 43.22e-6, CLK_PERIOD)
 LOWPASS = Pass("lp", 0, T_RESET, T_ENTER, T_LEAVE, T_STOP, (RESET_WINDOW, ENTRY_WINDOW, EXIT_WINDOW))
 
 # Flops take new data only in the clocks after a pin's edge: the synchronisers, the gap counter and
-# the routing settle within ten clocks. Passes whose clock runs longer give corners only to the
-# edges in the windows around reset release, entry and exit.
+# the routing settle within ten clocks. Passes whose clock runs outside the windows around reset
+# release, entry and exit give corners only to the edges inside them.
 PIN_WINDOWS = tuple(w[:2] for w in (RESET_WINDOW, ENTRY_WINDOW, EXIT_WINDOW))
 
 # At tt a third pass runs the clock at 2 MHz through 23 us of settled oscillation, twenty periods
@@ -87,8 +87,9 @@ FULL = Pass("full", 0, T_RESET, T_ENTER, T_LEAVE, T_STOP, ((0.0, T_STOP, CLK_PER
 # The kit's PSP103 limits no terminal voltage, so a Newton iterate on a clock edge can run away
 # to NaN when a step is long against the cells' switching (doc/failures.md). The edges of the
 # tester's pins, and the clock's where flops take new data, therefore carry PWL corners every
-# EDGE_STEP for EDGE_SPAN, at which ngspice places time points. A pass whose step still collapses runs again with the next
-# of these settings (options, largest step). vntol is 10 uV in place of 1 uV in each.
+# EDGE_STEP for EDGE_SPAN, at which ngspice places time points. A pass whose step still collapses
+# runs again with the next of these settings (options, largest step). vntol is 10 uV in place of
+# 1 uV in each.
 SOLVER = (
     ("vntol=1e-5", 10e-9),
     ("vntol=1e-5", 5e-9),
@@ -102,7 +103,6 @@ set num_threads=1
 tran 5n {stop} 0 {max_step}
 wrdata mode_{name}.txt v(vout) v(s3) v(s4)
 .endc"""
-
 
 
 def clock_edges(windows):
