@@ -510,3 +510,13 @@ schematic runs in ngspice with the kit's models.
   the clocks after a pin's edge, so the corners now sit only in the windows around reset release,
   entry and exit, and the clocked stretch runs at 2 MHz: 395 s at tt alone against 495 s, with
   K 0.94430 against 0.94432.
+- **K leaves its 1% at two crossings (open).** `make crossings` at 4a2799b ran the mode bench at
+  all four crossings (gap 79.9 to 80.1 ns; two of them had stopped ngspice before), but the osc
+  bench gave K 0.93434 at ss_cold_bcs and 0.95355 at ff_hot_wcs, 1.002% and 1.033% from
+  K_DESIGN, against 0.958% and 0.767% with the core before it was redrawn (d0636d1). The sign-off
+  corners move the devices and the passives together, so the CDBAs' delay keeps about the same
+  share of the filter's period, and k_spread there is at most 0.17%. The crossings move them apart:
+  slow devices with low passives lengthen that share, fast devices with high passives shorten it.
+  K_DESIGN already sits at the middle of the two (0.94395), so only a CDBA with less delay at f0
+  narrows the spread. No fix yet; k_spread is held at the sign-off corners, and the crossings
+  are outside CI.
