@@ -514,9 +514,9 @@ schematic runs in ngspice with the kit's models.
   all four crossings (gap 79.9 to 80.1 ns; two of them had stopped ngspice before), but the osc
   bench gave K 0.93434 at ss_cold_bcs and 0.95355 at ff_hot_wcs, 1.002% and 1.033% from
   K_DESIGN, against 0.958% and 0.767% with the core before it was redrawn (d0636d1). The sign-off
-  corners move the devices and the passives together, so the CDBAs' delay keeps about the same
-  share of the filter's period, and k_spread there is at most 0.17%. The crossings move them apart:
-  slow devices with low passives lengthen that share, fast devices with high passives shorten it.
-  K_DESIGN already sits at the middle of the two (0.94395), so only a CDBA with less delay at f0
-  narrows the spread. No fix yet; k_spread is held at the sign-off corners, and the crossings
+  corners move the devices and the passives together, and k_spread there is at most 0.17%; the
+  crossings move them apart. The direction of the shift fits the CDBAs' delay as a share of the
+  filter's period, which slow devices with low passives lengthen and fast devices with high
+  passives shorten; no run has separated that delay yet. K_DESIGN already sits at the middle of
+  the two (0.94395), so re-centring it cannot help, and a CDBA with less delay at f0 would. No fix yet; k_spread is held at the sign-off corners, and the crossings
   are outside CI.
