@@ -351,7 +351,7 @@ and gap, the model's own test-mode figures, and the tester at the ends of the tr
      - The datasheet states the 100 pF beside hubiq_ctrl as the user's part. At tt the mode bench
        runs a band-pass pass and a clocked pass, whose clock runs at 2 MHz through twenty
        settled periods and gives K with the clock running. ``make mode_full`` runs the clock at
-       50 MHz all through, outside CI; its result is in doc/ctrl.md.
+       50 MHz all through, outside CI: K 0.15% from K_DESIGN, gap 79.97 ns (doc/ctrl.md).
      - rows ``mode_gap``, ``mode_start``, ``mode_exit_q`` (lp and bp passes); the clocked pass's
        ``k_err_pct`` in doc/ctrl.md
    * - S12

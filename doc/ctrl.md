@@ -147,7 +147,8 @@ The largest step is 10 ns. With 20 ns, f_osc in the clocked pass read 0.26% lowe
 Q at ss_cold 0.7% higher, so the figures carry an error of that order from the time step.
 
 `make mode_full` runs the low-pass pass at tt with the clock at 50 MHz all through (2259 clock
-periods, signoff/mode_full.toml), outside CI.
+periods, signoff/mode_full.toml), outside CI. Its clock edges carry the PWL corners only in the
+windows around reset release, entry and exit, as in the clocked pass.
 
 ## Results
 
@@ -182,3 +183,10 @@ in the windows and the clocked stretch at 2 MHz (this release), the clocked pass
 gives f_osc 951.70 kHz against the pole pair's 1.0078 MHz, K 0.94430, 0.053% from K_DESIGN
 (0.9438), where the osc bench, with the clock stopped, gives 0.042% (k_spread at tt in the
 sign-off run at c7775fd). Earlier clocked passes gave K 0.94434 at 5 MHz and 0.94432 at 2.5 MHz.
+
+`make mode_full` ran once, at commit 14ea1c2, at the lowest priority beside other runs: 136 minutes
+wall time (118 minutes of CPU), with the first solver setting. With the clock at 50 MHz from 0 to
+45.2 us it gives entry and exit gaps of 80.06 and 79.97 ns, a start 1.466 us after test_en_in,
+a settled swing of 0.267 Vpp, and a decay Q error of 2.13%. f_osc over twenty periods from
+17.4 us is 952.63 kHz, so K is 0.94523, 0.15% from K_DESIGN, against 0.053% with the clock at
+2 MHz in the clocked pass and 0.042% with the clock stopped.

@@ -66,6 +66,7 @@ K = 0.944 of the low-pass f0. On exit the oscillation decays with the normal Q.
 The clock may run or stop during test mode. With clk running at 2 MHz through twenty settled
 periods, K is 0.94430 at tt, 0.053% from the design K, against 0.042% from the osc bench with the
 clock stopped (the mode bench's clocked pass, doc/ctrl.md; transistors, drawn core extracted).
+With clk at 50 MHz all through (`make mode_full`, once at tt) K is 0.94523, 0.15% from the design K.
 At the sign-off corners K stays within 0.17% of its design value. Where slow devices meet
 low-valued passives or fast devices meet high-valued ones, it moves further: 1.00% at ss_cold_bcs
 and 1.03% at ff_hot_wcs (osc bench, `make crossings` at 4a2799b, doc/crossings.md), just past the
