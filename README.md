@@ -152,8 +152,11 @@ The planted faults, each a patch in tests/cases that signoff applies to a copy:
 
 ### CI time
 
-The last CI job (`.ci/run` in a fresh clone at 40aa93c, empty HOME, 8 cores) took 26.4 minutes,
-with `make mode_full` running beside it at the lowest priority: about 1 minute of setup, netlists,
+The CI job at 5693078 (`.ci/run` in a fresh clone, empty HOME, 8 cores, nothing else running)
+took 29.4 minutes, with the same rows, figures and verdicts as at 40aa93c; its filter's spec check
+took 24.3 minutes and its mode bench at tt 632 s, so the margin to the 30 minutes that CI allows
+is small. The job at 40aa93c took 26.4 minutes, with `make mode_full` running beside it at the
+lowest priority: about 1 minute of setup, netlists,
 layout and the control flow, 22.0 minutes of the filter's rows, 2.6 minutes of planted faults and
 about 1 minute for the core. The filter's run uses four jobs a core, since the trim points of one
 corner wait, idle, on the two counts that they share. The mode bench ends last: at tt its three
