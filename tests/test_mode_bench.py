@@ -232,9 +232,8 @@ def test_tester_sources_follow_the_pass():
     assert f"{run.t_enter + 1e-9:.7e} {{vdd}}" in ten
     assert f"{run.t_leave:.7e} {{vdd}}" in ten
     assert f"{run.t_leave + 1e-9:.7e} 0" in ten
-    clock = text[:text.index("rclk")]
-    rises = mode_bench.clock_edges(run.windows)
-    assert clock.count("{0.5*vdd}") == 2 * len(rises)
+    ramps, edges = clock_corners(run)
+    assert ramps == edges
 
 
 def clock_corners(run):
