@@ -407,3 +407,9 @@ and gap, the model's own test-mode figures, and the tester at the ends of the tr
      - low
      - The tester's pass band is 2%, what the trimmed-f0 budget's drift terms leave of 5%.
      - ``tests/test_tester.py``; row ``trimmed_f0``; ``stress_yield_pct``
+   * - D1
+     - psrr_lf misses 40 dB at 1.08 V, 105 C; K rises with the code, so recounts misread end
+       codes.
+     - low
+     - Stated in README, datasheet and pending.
+     - no CI run at 1.08 V, 105 C or K off code 11

@@ -27,16 +27,17 @@ capacitor and a 2 MOhm resistor, so an output offset of tens of millivolts does 
 currents are copies of VCM across an rppd resistor, so its gain follows the filter's resistors,
 and a two-sided current clip sets the amplitude. Most of the clip current is V/R too, and a fifth
 of it comes from the bias block's constant-gm current, which makes up the swing that the clip
-loses when hot. The tester counts the oscillation, which runs at K = 0.944 times the low-pass f0,
-and writes the code (see hubiq/tester.py).
+loses when hot. The tester counts the oscillation at code 11, where it runs at K = 0.944 times
+the low-pass f0, and writes the code (see hubiq/tester.py).
 
 CDBA2's N transfer and W buffer sit inside the damping loop, where their lag would move Q and f0.
 Small phase-advance capacitors across R4a and R4b (in hubiq_rnet) cancel it.
 
 Below f0 the loop turns any current that the supply drives into CDBA1's Z node into vout through
 R3. The P copy's PMOS mirror has its input on a node that follows vdd, so two NMOS cascodes stand
-under it, and the PMOS gate biases are decoupled to vdd. The filter rejects supply ripple by
-45.3 dB or more up to 100 kHz, but only by about 31 dB near f0 (doc/attempts/psrr.md).
+under it, and the PMOS gate biases are decoupled to vdd. At the three sign-off corners the filter
+rejects supply ripple by 45.3 dB or more up to 100 kHz, but only by about 31 dB near f0
+(doc/attempts/psrr.md). At 1.08 V and 105 C it rejects less than 40 dB below 100 kHz.
 
 ## Results
 

@@ -60,15 +60,17 @@ open on the third clock edge after test_en_in rises, and S4 closes four clocks l
 reset in test mode, which opens S4 at once. In test mode the input is
 disconnected, R4b moves from CDBA2's N input to its P input, and a transconductor adds negative
 damping that outweighs the resistors' positive damping. The oscillation reaches 100 mVpp within 6 us in every run of
-the last sign-off (4 us from test_en_in at the pin under hubiq_ctrl) and is limited softly in the transconductor, so its frequency stays a fixed fraction
-K = 0.944 of the low-pass f0. On exit the oscillation decays with the normal Q.
+the last sign-off (4 us from test_en_in at the pin under hubiq_ctrl) and is limited softly in the
+transconductor. At code 11 its frequency is K = 0.944 times the low-pass f0. K rises with the
+code, so it is lower at code 0 and higher at code 31. On exit the oscillation decays with the
+normal Q.
 
 The clock may run or stop during test mode. With clk running at 2 MHz through twenty settled
 periods, K is 0.94430 at tt, 0.053% from the design K, against 0.042% from the osc bench with the
 clock stopped (the mode bench's clocked pass, doc/ctrl.md; transistors, drawn core extracted).
 With clk at 50 MHz all through (`make mode_full`, once at tt) K is 0.94523, 0.15% from the design K.
-At the sign-off corners K stays within 0.17% of its design value. Where slow devices meet
-low-valued passives or fast devices meet high-valued ones, it moves further: 1.00% at ss_cold_bcs
+At code 11 and the sign-off corners K stays within 0.17% of its design value. Where slow devices
+meet low-valued passives or fast devices meet high-valued ones, it moves further: 1.00% at ss_cold_bcs
 and 1.03% at ff_hot_wcs (osc bench, `make crossings` at 4a2799b, doc/crossings.md), just past the
 1% that our row k_spread holds at the sign-off corners.
 
@@ -94,18 +96,20 @@ that the model and the trim bench run):
 4. Write the code and count again. The part passes if N / (1000 K) is within 2% of 1.00 MHz.
 5. Drop test_en_in.
 
-K is 0.9438. The 2% window is a guard band, narrower than the 3% that the yield counts. The
+K is 0.9438 at code 11, where the first count is taken. Because K rises with the code, the
+recount of step 4 reads a part at a low code lower, and one at a high code higher, than it
+lands. The 2% window is a guard band, narrower than the 3% that the yield counts. The
 trimmed_f0 row allows 5% over supply and temperature, and the drift terms of that budget
 (temperature 1.6%, K 0.5%, CDBA 0.5%, supply 0.3%) leave about 2% for the trim itself. A part whose
 code needs no clamping lands within half a step of an ideal bank (at most 1.6%, at code 0), so the
-window mostly decides parts clamped at an end. In the model at ff_hot two of the 31 stress parts
-(RC 0.70 to 1.30) were refused (doc/model.md).
+window mostly decides parts at or near an end of the bank. In the model at ff_hot two of the 31
+stress parts (RC 0.70 to 1.30) were refused (doc/model.md).
 
 For example, a part whose RC product runs 10% high oscillates at about 0.864 MHz at code 11,
 counts 863, and gets code 7. One whose RC runs 10% low counts about 1055 and gets code 16. A part
-that needs code -0.55 gets code 0 and lands 1.8% low, so it passes, while one that needs -0.9 lands
-2.9% low at code 0 and is rejected. At the other end a part that needs 31.8 lands 1.3% high at code
-31 and passes.
+that needs code -0.55 gets code 0 and lands 1.8% low, but its recount reads beyond 2% and it is
+refused, as is one that needs -0.9 and lands 2.9% low at code 0. At the other end a part that needs
+31.8 lands 1.3% high at code 31, and its recount refuses it too.
 
 ## Supply rejection
 
@@ -122,6 +126,9 @@ filter rejects only about 31 dB, so ripple near 1 MHz must be filtered on the su
 | tt | -50.5 | -48.3 | -30.8 | -27.8 | dB |
 | ss_cold | -48.9 | -47.2 | -31.4 | -28.0 | dB |
 | ff_hot | -46.2 | -45.3 | -30.9 | -27.1 | dB |
+
+The table holds at the sign-off corners. At 1.08 V and 105 C the rejection below 100 kHz falls
+short of 40 dB, and near f0 it is poorer than the table shows.
 
 ## Electrical characteristics
 
